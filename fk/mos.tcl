@@ -1,0 +1,168 @@
+# fk/mos.tcl: one row of MOS fingers sharing diffusion, from a pattern string.
+#
+# The pattern has one letter a finger, left to right: D is a dummy, any other
+# capital letter a device (D A A B B B B A A D). Source and drain regions
+# alternate along a run of one device's fingers, starting and ending on the
+# source, so a run has an even length and each drain is shared by two fingers
+# of the same device. Regions at a dummy belong to the source: a dummy's two
+# diffusion terminals are both on the source net (a shorted dummy), its gate
+# goes to the bulk.
+#
+# Net names: source s, drain of device X dx, gate of device X gx, dummy gate b.
+#
+# Geometry (rules in fk/rules.tcl): gates at pitch L + sd_in; each region holds
+# a contact column; gates are contacted below the diffusion (poly head, Cnt.e
+# clear of Activ); terminals are taken to metal2 straps above (regions) and
+# below (gates) by fk::mos::straps.
+
+namespace eval fk::mos {}
+
+# The region nets of a finger pattern, n + 1 of them for n fingers.
+proc fk::mos::regions {fingers} {
+    if {![regexp {^[A-Z]+$} $fingers]} {
+        error "fk::mos: pattern '$fingers' must be capital letters, one a finger"
+    }
+    set n [string length $fingers]
+    set r [lrepeat [expr {$n + 1}] s]
+    set i 0
+    while {$i < $n} {
+        set c [string index $fingers $i]
+        set j $i
+        while {$j + 1 < $n && [string index $fingers [expr {$j + 1}]] eq $c} {incr j}
+        set k [expr {$j - $i + 1}]
+        if {$c ne "D"} {
+            if {$k % 2} {
+                error "fk::mos: pattern '$fingers' has a run of $k fingers of $c: a run must be even, so that its drains are shared and its ends are the source"
+            }
+            for {set m 1} {$m < $k} {incr m 2} {
+                lset r [expr {$i + $m}] d[string tolower $c]
+            }
+        }
+        set i [expr {$j + 1}]
+    }
+    return $r
+}
+
+# Draw the row with its lower-left diffusion corner at (x0, y0).
+#   type n|p, wf finger width, l gate length, fingers the pattern.
+# Returns a dict: regions {{x net} ...}, gates {{x letter} ...}, xl xr (diffusion),
+# ytop (diffusion top), ypad (bottom of the gate contact pads), ycap (top of poly).
+proc fk::mos::row {type wf l fingers x0 y0} {
+    namespace upvar ::fk::rule sd_in sd_in sd_end sd_end Cnt_c Cnt_c Cnt_a Cnt_a \
+        Cnt_f Cnt_f Cnt_e Cnt_e Cnt_d Cnt_d Gat_c Gat_c poly_head poly_head \
+        m1_col m1_col M1_c1 M1_c1 NW_c NW_c
+    set nets [regions $fingers]
+    set n [string length $fingers]
+    if {$type eq "n"} {
+        set diff ndiff; set dc ndc
+    } else {
+        set diff pdiff; set dc pdc
+    }
+    set len [expr {2 * $sd_end + $n * $l + ($n - 1) * $sd_in}]
+    set xl $x0
+    set xr [expr {$x0 + $len}]
+    set ytop [expr {$y0 + $wf}]
+    ::fk::paint $diff $xl $y0 $xr $ytop
+    if {$type eq "p"} {
+        ::fk::paint nwell [expr {$xl - $NW_c}] [expr {$y0 - $NW_c}] \
+            [expr {$xr + $NW_c}] [expr {$ytop + $NW_c}]
+    }
+
+    # Gate contact: its Cont sits Cnt.e below the Activ, inside a poly head.
+    set pc_top [expr {$y0 - $Cnt_e - 0.16}]
+    set pc_bot [expr {$pc_top - $Cnt_a}]
+    set head_top [expr {$pc_top + $Cnt_d}]
+    set head_bot [expr {$pc_bot - $Cnt_d}]
+    set hw [expr {max($l, $poly_head) / 2.0}]
+    set ycap [expr {$ytop + $Gat_c}]
+    set ypad [expr {$pc_bot - $M1_c1}]
+    set c [expr {$m1_col / 2.0}]
+
+    set gates {}
+    set regs {}
+    for {set i 0} {$i <= $n} {incr i} {
+        # Region i: its contact centre.
+        if {$i == 0} {
+            set xc [expr {$xl + $Cnt_c + $Cnt_a / 2.0}]
+        } else {
+            set xc [expr {$xl + $sd_end + $i * $l + ($i - 1) * $sd_in + $Cnt_f + $Cnt_a / 2.0}]
+        }
+        ::fk::paint $dc [expr {$xc - $Cnt_a / 2.0}] [expr {$y0 + $Cnt_c}] \
+            [expr {$xc + $Cnt_a / 2.0}] [expr {$ytop - $Cnt_c}]
+        ::fk::paint m1 [expr {$xc - $c}] [expr {$y0 + $Cnt_c - $M1_c1}] \
+            [expr {$xc + $c}] [expr {$ytop - $Cnt_c + $M1_c1}]
+        lappend regs [list [::fk::snap $xc] [lindex $nets $i]]
+        if {$i == $n} break
+        # Gate i.
+        set xg [expr {$xl + $sd_end + $i * ($l + $sd_in)}]
+        set gc [expr {$xg + $l / 2.0}]
+        ::fk::paint poly $xg $head_top [expr {$xg + $l}] $ycap
+        ::fk::paint poly [expr {$gc - $hw}] $head_bot [expr {$gc + $hw}] $head_top
+        ::fk::paint pc [expr {$gc - $Cnt_a / 2.0}] $pc_bot [expr {$gc + $Cnt_a / 2.0}] $pc_top
+        ::fk::paint m1 [expr {$gc - $c}] $ypad [expr {$gc + $c}] [expr {$pc_top + $M1_c1}]
+        lappend gates [list [::fk::snap $gc] [string index $fingers $i]]
+    }
+    return [dict create regions $regs gates $gates xl $xl xr $xr y0 $y0 \
+        ytop $ytop ypad $ypad ycap $ycap]
+}
+
+# Metal2 straps on one side of a row, and the metal1 columns up (top, from the
+# regions) or down (bottom, from the gate pads) to them, with a via1 on each
+# column's own strap.
+#   side   top | bottom
+#   order  strap nets from the row outward, e.g. {da s db}
+#   netof  for bottom: a dict letter -> gate net; for top the region nets are used
+#   full   nets whose columns run out to the outermost strap, so that the
+#          columns of matched nets cross the same straps
+# Returns a dict net -> {x1 y1 x2 y2} of each strap.
+proc fk::mos::straps {row side order netof full} {
+    namespace upvar ::fk::rule m2_strap h m2_gap g m1_col m1_col
+    set c [expr {$m1_col / 2.0}]
+    set xl [expr {[dict get $row xl] - 0.10}]
+    set xr [expr {[dict get $row xr] + 0.10}]
+    set straps [dict create]
+    set k 0
+    foreach net $order {
+        if {$side eq "top"} {
+            set y1 [expr {[dict get $row ycap] + $g + $k * ($h + $g)}]
+            set y2 [expr {$y1 + $h}]
+        } else {
+            set y2 [expr {[dict get $row ypad] - $g - $k * ($h + $g)}]
+            set y1 [expr {$y2 - $h}]
+        }
+        ::fk::paint m2 $xl $y1 $xr $y2
+        dict set straps $net [list [::fk::snap $xl] [::fk::snap $y1] [::fk::snap $xr] [::fk::snap $y2]]
+        incr k
+    }
+    set outer [dict get $straps [lindex $order end]]
+    if {$side eq "top"} {
+        set cols [dict get $row regions]
+        set from [expr {[dict get $row ytop] - 0.10}]
+    } else {
+        set cols {}
+        foreach gt [dict get $row gates] {
+            lassign $gt x letter
+            if {![dict exists $netof $letter]} {
+                error "fk::mos: no gate net for finger $letter"
+            }
+            lappend cols [list $x [dict get $netof $letter]]
+        }
+        set from [expr {[dict get $row ypad] + 0.10}]
+    }
+    foreach col $cols {
+        lassign $col x net
+        if {![dict exists $straps $net]} {
+            error "fk::mos: no $side strap for net $net"
+        }
+        set own [dict get $straps $net]
+        set reach [expr {[lsearch $full $net] >= 0 ? $outer : $own}]
+        if {$side eq "top"} {
+            set to [lindex $reach 3]
+        } else {
+            set to [lindex $reach 1]
+        }
+        ::fk::paint m1 [expr {$x - $c}] $from [expr {$x + $c}] $to
+        ::fk::via1 $x [expr {([lindex $own 1] + [lindex $own 3]) / 2.0}]
+    }
+    return $straps
+}

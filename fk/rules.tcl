@@ -1,0 +1,75 @@
+# fk/rules.tcl: the SG13G2 rule values that fk draws to, in um (um2 for areas).
+# Each value cites "SG13G2 Layout Rules" (Rev. 0.4, in the kit's libs.doc), its
+# section and rule name. fk draws on the 5 nm grid; derived spacings below are
+# sums of these rules, never new numbers.
+
+namespace eval fk::rule {
+    # 5.1 NWell
+    variable NW_a   0.62   ;# NW.a  min NWell width
+    variable NW_c   0.31   ;# NW.c  min NWell enclosure of P+Activ (thin oxide)
+    variable NW_d   0.31   ;# NW.d  min NWell space to external N+Activ (thin oxide)
+    variable NW_e   0.24   ;# NW.e  min NWell enclosure of an NWell tie
+    variable NW_f   0.24   ;# NW.f  min NWell space to a substrate tie in P+Activ
+    # 5.5 Activ
+    variable Act_a  0.15   ;# Act.a min Activ width
+    variable Act_b  0.21   ;# Act.b min Activ space or notch
+    variable Act_c  0.23   ;# Act.c min Activ drain/source extension
+    # 5.8 GatPoly
+    variable Gat_a  0.13   ;# Gat.a1/Gat.a2 min GatPoly width (1.2 V NFET and PFET channel length)
+    variable Gat_b  0.18   ;# Gat.b min GatPoly space or notch
+    variable Gat_c  0.18   ;# Gat.c min GatPoly extension over Activ (end cap)
+    variable Gat_d  0.07   ;# Gat.d min GatPoly space to Activ
+    # 5.10 pSD
+    variable pSD_j  0.30   ;# pSD.j min pSD space to NFET gate (thin oxide)
+    variable pSD_i  0.30   ;# pSD.i min pSD enclosure of PFET gate (thin oxide)
+    # 5.14 Cont
+    variable Cnt_a  0.16   ;# Cnt.a min and max Cont width
+    variable Cnt_b  0.18   ;# Cnt.b min Cont space
+    variable Cnt_c  0.07   ;# Cnt.c min Activ enclosure of Cont
+    variable Cnt_d  0.07   ;# Cnt.d min GatPoly enclosure of Cont
+    variable Cnt_e  0.14   ;# Cnt.e min Cont on GatPoly space to Activ
+    variable Cnt_f  0.11   ;# Cnt.f min Cont on Activ space to GatPoly
+    # 5.16 Metal1
+    variable M1_a   0.16   ;# M1.a  min Metal1 width
+    variable M1_b   0.18   ;# M1.b  min Metal1 space or notch
+    variable M1_c1  0.05   ;# M1.c1 min Metal1 endcap enclosure of Cont
+    variable M1_d   0.09   ;# M1.d  min Metal1 area
+    variable M1_e   0.22   ;# M1.e  min Metal1 space where one line is wider than 0.3 um
+    # 5.17 Metal(n=2-5)
+    variable Mn_a   0.20   ;# Mn.a  min Metal(n) width
+    variable Mn_b   0.21   ;# Mn.b  min Metal(n) space or notch
+    variable Mn_c1  0.05   ;# Mn.c1 min Metal(n) endcap enclosure of Via(n-1)
+    variable Mn_d   0.144  ;# Mn.d  min Metal(n) area
+    variable Mn_e   0.24   ;# Mn.e  min Metal(n) space where one line is wider than 0.39 um
+    # 5.19 Via1
+    variable V1_a   0.19   ;# V1.a  min and max Via1 width
+    variable V1_b   0.22   ;# V1.b  min Via1 space
+    variable V1_c   0.01   ;# V1.c  min Metal1 enclosure of Via1
+    variable V1_c1  0.05   ;# V1.c1 min Metal1 endcap enclosure of Via1
+    # 7.2 Latch-up Guidelines
+    variable LU_b  20.0    ;# LU.b  max space from N+Activ in PWell to a substrate tie
+    variable LU_d1  6.0    ;# LU.d1 max extension of a substrate tie's Activ beyond Cont
+
+    # The kit's minimum channel length for sg13_lv_nmos/pmos (Gat.a1, Gat.a2).
+    variable Lmin   0.13
+    variable grid   0.005
+
+    # Derived pitches (sums of the rules above).
+    # Source/drain region between two gates: Cont plus Cnt.f on both sides.
+    variable sd_in  [expr {$Cnt_f + $Cnt_a + $Cnt_f}]          ;# 0.38
+    # End region of a row: Cnt.c + Cont + Cnt.f (Act.c 0.23 is met by it).
+    variable sd_end [expr {$Cnt_c + $Cnt_a + $Cnt_f}]          ;# 0.34
+    # Smallest contactable finger: Cont plus Activ enclosure on both sides.
+    variable wf_min [expr {$Cnt_c + $Cnt_a + $Cnt_c}]          ;# 0.30
+    # Poly head around a gate contact: Cont plus GatPoly enclosure.
+    variable poly_head [expr {$Cnt_d + $Cnt_a + $Cnt_d}]       ;# 0.30
+    # Magic's via1 contact area is the cut plus Mn.c on both sides (0.20).
+    variable v1_area 0.20
+    # Metal1 column wide enough to hold a via1 with V1.c on both sides.
+    variable m1_col  [expr {$V1_a + 2*$V1_c + 0.01}]            ;# 0.22
+    # Metal2 strap height and gap (Mn.a, Mn.b with margin to Mn.e's width).
+    variable m2_strap 0.30
+    variable m2_gap   0.26
+    # Tap diffusion of a ring: Cont plus Cnt.c on both sides, rounded up.
+    variable tap_w   0.36
+}

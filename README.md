@@ -1,0 +1,63 @@
+# fukuro-cells
+
+fukuro-cells is a library of analog layout primitives for the IHP SG13G2 open
+process kit (sg13_lv_nmos, sg13_lv_pmos, rppd), written in Magic Tcl, and the
+blocks built from it. Its first block is the CML divide-by-2 (cmldiv2) of a
+UHF RFID reader's frequency synthesizer: VCO at twice the carrier, a
+master-slave CML divider giving I and Q, a 4/5 prescaler and a 20 MHz
+reference, after "Design of a Frequency Synthesizer for UHF RFID Reader
+Application", section 2.1.2. The divider's specification is locked in
+signoff/cmldiv2.limits.toml: it divides by 2 over 1.6 to 2.08 GHz at 200 and
+800 mVpp in every corner, draws at most 750 uA at 1.2 V, swings at least
+300 mVpp into 20 fF, and holds under mismatch.
+
+## What is built, in order
+
+| step | what |
+|---|---|
+| 1 | fk core: fk::diffpair and fk::guardring; sample cells, each primitive inside its ring, DRC and LVS clean (signoff/fk_cells.toml) |
+| 2 | fk::mirror, fk::resload (rppd), the guard-ring check with its tests |
+| 3 | sizing script, xschem schematics, benches, schematic-level table |
+| 4 | cmldiv2 layout from the primitives, post-layout table, planted faults (signoff/cmldiv2.toml) |
+| 5 | Monte Carlo (row 5, `make mc`), I/Q phase stretch, CACE datasheet |
+| 6 | fk::gmcell with CMFB, its sizing script, gm/ro stretch rows |
+| next | gm-C biquad channel filter, switched-capacitor variant, 4/5 prescaler, PFD with charge pump |
+
+Whatever is unmet or not built yet stands as a row, with its reason, in
+signoff/pending.
+
+## Folders
+
+    fk/             the library (Tcl package fukuro, namespace fk)
+    gen/            layout generators: fk_cells.tcl, cmldiv2.tcl
+    sizing/         sizing scripts (tclsh)
+    xschem/         schematics and symbols
+    benches/        ngspice decks and their measurement scripts
+    signoff/        sign-off configurations, the locked limits copy, pending
+    cace/           CACE datasheet and templates
+    tests/cases/    inputs the project writes (reference netlists, ring cases, waveforms)
+    tests/fixtures/ files taken from elsewhere
+    tests/faults/   planted patches (each says it is a deliberate test bug)
+    doc/, docs/     design review cases; datasheets, review table, short reports
+    build/          everything generated; never committed (GDS, extraction, waveforms)
+
+## Tools
+
+- Magic (with the kit's rc file), Netgen, KLayout
+- ngspice 45
+- xschem
+- tclsh 8.6 with tcltest
+- GNU make
+- `signoff`, the project's sign-off. Only a run whose last line is
+  `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything failing
+  is on signoff/pending, and is not signed off.
+- $PDK_ROOT holding ihp-sg13g2.
+
+The generators run in Magic batch mode with the kit's rc file, for example:
+
+    magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc gen/fk_cells.tcl </dev/null
+
+## Commands
+
+    make signoff    the main job: builds the views, then runs signoff on signoff/fk_cells.toml and signoff/cmldiv2.toml
+    make test       unit tests, then make signoff, then prints signoff/pending
