@@ -7,7 +7,7 @@
 .lib cornerMOSlv.lib mos_tt
 .include ../../tests/cases/fk_cells/dp_clk_gr.spice
 .param vdd=1.2
-.param itail=100u rl=4k fac=1meg
+.param itail=100u rl=4k
 
 Xdut da db ga gb s b dp_clk_gr
 
@@ -34,6 +34,9 @@ Ccb nb db 1m
 
 .control
 set num_threads=1
+* operating point, for the log (not figures)
+op
+print v(da) v(db) v(s)
 * --- drain-capacitance balance: one drain at a time, AC 1 V on it, all else AC-grounded ---
 alter vaca acmag = 1
 alter vacb acmag = 0
