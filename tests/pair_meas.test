@@ -1,0 +1,234 @@
+# The measurement code of the fk pair benches (benches/fk/dp_clk_gr.sp, dp_p_gr.sp, dp_l05_gr.sp),
+# run as it is: each case copies one deck into build/test/pair_meas/CASE/, replaces only the deck's
+# .include of the reference netlist by a synthetic cell from tests/cases/meas/ (same subckt name and
+# ports, a plain pair of kit devices plus one explicit element that plants a known effect), puts the
+# kit's .spiceinit beside it and runs the deck's own .control block in ngspice -b.
+#
+# How the deck's ".lib cornerMOSlv.lib mos_tt" resolves: the kit's .spiceinit adds
+# $PDK_ROOT/$PDK/libs.tech/ngspice/models to ngspice's sourcepath and loads the PSP OSDI models from
+# $PDK_ROOT/$PDK/libs.tech/ngspice/osdi; ngspice reads .spiceinit from the folder it runs in, and
+# takes PDK_ROOT and PDK from the environment. So each run sets PDK=ihp-sg13g2 itself (a shell whose
+# PDK names another kit makes ngspice stop with "library file cornerMOSlv.lib not found").
+#
+# Sign convention of vos_mv (the same in all three decks): vos_mv is the differential input
+# vid = v(ga) - v(gb) at which v(da) = v(db). The loads are equal, so that is where A and B carry the
+# same current, i.e. where A's own gate and B's own gate sit at the same voltage. A cell whose gate A
+# is shifted by +X inside the cell (A's gate at v(ga) + X) therefore gives vos_mv = -X. The p-type
+# bench (dp_p_gr.sp: tail from vdd, loads to ground) is mirrored in supply, not in sign: equal
+# currents still mean equal gate voltages (same source node, same |Vgs|), so +X planted on gate A
+# gives vos_mv = -X there too. (In both benches v(da) - v(db) falls as vid rises: in the n-type
+# bench more current in A pulls da down from vdd; in the p-type bench a higher ga leaves A less
+# current, so da, loaded to ground, falls.)
+#
+# Figures are read by this file's own parser (figures, below): a "name = value" line of a figure
+# whose value is not a plain number is an error, never a 0; a figure printed twice is an error.
+package require tcltest
+namespace import ::tcltest::*
+
+set root [pwd]
+set work [file join $root build test pair_meas]
+set cells [file join $root tests cases meas]
+set benches [file join $root benches fk]
+set spiceinit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+set figure_names {ca_ff cb_ff cbal_pct vos_mv}
+
+proc slurp {path} {set f [open $path]; set t [read $f]; close $f; return $t}
+
+# Copies benches/fk/DECK into build/test/pair_meas/CASE/, with its one .include line replaced by
+# the given .param lines and an .include of CELL (a path, which may not exist), and the kit's
+# .spiceinit beside it; runs ngspice -b there. Returns {exit-code output}.
+proc run_deck {case deck cell {params {}}} {
+    global root work benches spiceinit
+    set dir [file join $work $case]
+    file delete -force $dir
+    file mkdir $dir
+    set text [slurp [file join $benches $deck]]
+    set n [regexp -all -line {^\.include\s} $text]
+    if {$n != 1} {error "$deck: $n .include lines, expected exactly 1"}
+    set repl ""
+    foreach {name value} $params {append repl ".param $name=$value\n"}
+    append repl ".include $cell"
+    regsub -line {^\.include\s.*$} $text [string map {\\ \\\\ & \\&} $repl] text
+    set f [open [file join $dir $deck] w]; puts -nonewline $f $text; close $f
+    file copy $spiceinit [file join $dir .spiceinit]
+    cd $dir
+    try {
+        set rc [catch {exec env PDK=ihp-sg13g2 timeout 120 ngspice -b $deck </dev/null 2>@1} out]
+    } finally {
+        cd $root
+    }
+    set f [open [file join $dir ngspice.log] w]; puts $f $out; close $f
+    return [list $rc $out]
+}
+
+# The figures a run printed, as a dict name -> number. A figure line whose value is not a plain
+# number (e.g. "vos_mv = abc", "vos_mv = ", "vos_mv = nan") is an error, as is a figure printed twice.
+proc figures {out} {
+    global figure_names
+    set figs [dict create]
+    foreach line [split $out \n] {
+        if {![regexp {^\s*([A-Za-z_]\w*)\s*=(.*)$} $line -> name value]} continue
+        if {$name ni $figure_names} continue
+        set value [string trim $value]
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+            error "unparsed figure line: '$line'"
+        }
+        if {[dict exists $figs $name]} {error "figure $name printed twice"}
+        dict set figs $name [expr {double($value)}]
+    }
+    return $figs
+}
+
+# One figure of a run that must have succeeded.
+proc fig {run name} {
+    lassign $run rc out
+    if {$rc} {error "ngspice failed: [join [lrange [split $out \n] end-5 end] { | }]"}
+    set figs [figures $out]
+    if {![dict exists $figs $name]} {error "no $name line in the output"}
+    return [dict get $figs $name]
+}
+
+# 1 when |v - want| <= tol, else a message with the value (so a failure shows it).
+proc within {v want tol} {
+    if {abs($v - $want) <= $tol} {return 1}
+    return "$v (want $want +- $tol)"
+}
+
+# C0: Ca of the balanced pair (clk_bal), measured once by this file and used by the capacitance cases.
+proc c0 {} {
+    global cells C0
+    if {![info exists C0]} {
+        set C0 [fig [run_deck c0 dp_clk_gr.sp [file join $cells clk_bal.spice]] ca_ff]
+    }
+    return $C0
+}
+# Hand figure of cbal_pct for a pair of C0 and C0 + dc.
+proc hand_cbal {c0 dc} {expr {100.0 * $dc / ((2 * $c0 + $dc) / 2)}}
+# The capacitor (fF) that gives cbal_pct = p on a pair of C0: p = 200 dc / (2 C0 + dc).
+proc cap_for {c0 p} {expr {2.0 * $p * $c0 / (200.0 - $p)}}
+
+# ---- the three decks share one measurement block, so the n-type deck's cases cover it ----
+
+test control-blocks-same {the three decks' .control blocks are the same text} -body {
+    set blocks {}
+    foreach d {dp_clk_gr.sp dp_p_gr.sp dp_l05_gr.sp} {
+        if {![regexp {(?w)^\.control$.*^\.endc$} [slurp [file join $benches $d]] b]} {
+            error "$d: no .control block"
+        }
+        lappend blocks $b
+    }
+    llength [lsort -unique $blocks]
+} -result 1
+
+# ---- 1. planted offset ----
+
+test offset-n-plus5 {n-type: +5 mV on gate A gives vos_mv = -5 mV} -body {
+    within [fig [run_deck offset_n_p5 dp_clk_gr.sp [file join $cells clk_vos_p5.spice]] vos_mv] -5.0 0.5
+} -result 1
+
+test offset-n-minus5 {n-type: -5 mV on gate A gives vos_mv = +5 mV} -body {
+    within [fig [run_deck offset_n_m5 dp_clk_gr.sp [file join $cells clk_vos_m5.spice]] vos_mv] 5.0 0.5
+} -result 1
+
+test offset-n-beyond-sweep {n-type: +150 mV on gate A, outside the +-100 mV sweep, prints vos_mv = 999 and exits 0} -body {
+    set run [run_deck offset_n_p150 dp_clk_gr.sp [file join $cells clk_vos_p150.spice]]
+    list [lindex $run 0] [fig $run vos_mv]
+} -result {0 999.0}
+
+test offset-p-plus5 {p-type (mirrored bench): +5 mV on gate A gives vos_mv = -5 mV, the n-type sign} -body {
+    within [fig [run_deck offset_p_p5 dp_p_gr.sp [file join $cells p_vos_p5.spice]] vos_mv] -5.0 0.5
+} -result 1
+
+test offset-p-minus5 {p-type (mirrored bench): -5 mV on gate A gives vos_mv = +5 mV} -body {
+    within [fig [run_deck offset_p_m5 dp_p_gr.sp [file join $cells p_vos_m5.spice]] vos_mv] 5.0 0.5
+} -result 1
+
+test offset-l05-plus5 {n-type, L 0.5 deck: +5 mV on gate A gives vos_mv = -5 mV} -body {
+    within [fig [run_deck offset_l05_p5 dp_l05_gr.sp [file join $cells l05_vos_p5.spice]] vos_mv] -5.0 0.5
+} -result 1
+
+# ---- 2. capacitance balance, both orders ----
+
+test cbal-balanced {a balanced pair: Ca = Cb > 0 and cbal_pct below 0.01} -body {
+    set run [run_deck cap_bal dp_clk_gr.sp [file join $cells clk_bal.spice]]
+    set ca [fig $run ca_ff]
+    set cb [fig $run cb_ff]
+    list [expr {$ca > 0}] [within $cb $ca 1e-6] [expr {[fig $run cbal_pct] < 0.01}]
+} -result {1 1 1}
+
+test cbal-cap-on-da {0.3 fF on da: Ca = C0 + 0.3, Cb = C0, cbal_pct = the hand figure within 0.3 points} -body {
+    set c0 [c0]
+    set run [run_deck cap_da dp_clk_gr.sp [file join $cells clk_cap_da.spice]]
+    list [within [fig $run ca_ff] [expr {$c0 + 0.3}] 0.01] [within [fig $run cb_ff] $c0 0.01] \
+        [within [fig $run cbal_pct] [hand_cbal $c0 0.3] 0.3]
+} -result {1 1 1}
+
+test cbal-cap-on-db {0.3 fF on db: Cb = C0 + 0.3, Ca = C0, cbal_pct = the hand figure within 0.3 points} -body {
+    set c0 [c0]
+    set run [run_deck cap_db dp_clk_gr.sp [file join $cells clk_cap_db.spice]]
+    list [within [fig $run ca_ff] $c0 0.01] [within [fig $run cb_ff] [expr {$c0 + 0.3}] 0.01] \
+        [within [fig $run cbal_pct] [hand_cbal $c0 0.3] 0.3]
+} -result {1 1 1}
+
+test cbal-both-orders {the capacitor on da or on db gives the same cbal_pct, with Ca and Cb exchanged} -body {
+    set a [run_deck cap_da2 dp_clk_gr.sp [file join $cells clk_cap_da.spice]]
+    set b [run_deck cap_db2 dp_clk_gr.sp [file join $cells clk_cap_db.spice]]
+    list [within [fig $a cbal_pct] [fig $b cbal_pct] 1e-4] \
+        [within [fig $a ca_ff] [fig $b cb_ff] 1e-6] [within [fig $a cb_ff] [fig $b ca_ff] 1e-6]
+} -result {1 1 1}
+
+# ---- 3. either side of the 5 % limit (the limit itself is judged by signoff) ----
+
+test cbal-just-past-limit {a capacitor on da chosen from C0 for 5.2 % prints cbal_pct within 0.1 of 5.2} -body {
+    set dc [cap_for [c0] 5.2]
+    set run [run_deck cap_5p2 dp_clk_gr.sp [file join $cells clk_cap_da_x.spice] \
+        [list meas_cx [format %.6ef $dc]]]
+    within [fig $run cbal_pct] 5.2 0.1
+} -result 1
+
+test cbal-just-under-limit {a capacitor on da chosen from C0 for 4.8 % prints cbal_pct within 0.1 of 4.8} -body {
+    set dc [cap_for [c0] 4.8]
+    set run [run_deck cap_4p8 dp_clk_gr.sp [file join $cells clk_cap_da_x.spice] \
+        [list meas_cx [format %.6ef $dc]]]
+    within [fig $run cbal_pct] 4.8 0.1
+} -result 1
+
+# ---- 4. a missing cell ----
+
+# ngspice must have run and named the missing file: a missing ngspice also prints no figure, and
+# that is a failure here, not a pass.
+test missing-cell {an .include of a file that does not exist: no vos_mv line, and no other figure} -body {
+    set cell [file join $cells no_such_cell.spice]
+    if {[file exists $cell]} {error "$cell exists; the case needs a missing file"}
+    if {[auto_execok ngspice] eq ""} {error "ngspice not found"}
+    lassign [run_deck missing dp_clk_gr.sp $cell] rc out
+    set printed {}
+    foreach line [split $out \n] {
+        if {[regexp {^\s*(ca_ff|cb_ff|cbal_pct|vos_mv)\s*=} $line -> name]} {lappend printed $name}
+    }
+    list $printed [string match "*no_such_cell.spice*" $out]
+} -result {{} 1}
+
+# ---- 5. the parser ----
+
+test parser-reads-figures {the parser reads ngspice's printed figures} -body {
+    figures "v(da) = 1.000000e+00\nca_ff = 2.562459e+00\nvos_mv = -5.00000e+00\nNo. of Data Rows : 201"
+} -result {ca_ff 2.562459 vos_mv -5.0}
+
+test parser-garbled {a garbled figure line is an error, never read as 0} -body {
+    set errs {}
+    foreach line {"vos_mv = abc" "vos_mv = " "vos_mv = nan" "vos_mv = 1.0x" "cbal_pct = -"} {
+        if {[catch {figures "ca_ff = 2.5\n$line\n"} msg]} {
+            lappend errs [string match "unparsed figure line*" $msg]
+        } else {
+            lappend errs "read as: $msg"
+        }
+    }
+    set errs
+} -result {1 1 1 1 1}
+
+test parser-twice {a figure printed twice is an error} -body {
+    figures "vos_mv = 1.0\nvos_mv = 2.0\n"
+} -returnCodes error -result {figure vos_mv printed twice}
+
+cleanupTests

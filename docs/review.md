@@ -13,8 +13,8 @@ project's design review cases (doc/design_review.rst).
 | R2 | CI cannot finish on 2 cores | .ci/run timed once on two cores (taskset -c 0,1) in plan steps 4 and 5, the figure written here; issue 4 records one schematic transient at 1.6 GHz | open: issue 4 (partly), plan steps 4 and 5 |
 | R3 | a lone primitive cannot pass the kit's DRC or LVS | `signoff run signoff/fk_cells.toml` ends SIGNOFF PASS on the sample cells each inside its guard ring, bulk on the ring's port (dp_clk_gr, dp_p_gr, dp_l05_gr) | done: issue 2 |
 | R4 | an either/or fault cannot be written | the strong-latch fault's run in signoff's faults check, its one entry on the row the schematic study shows it breaking | open: plan steps 4 and 5 |
-| R5 | `make gds drc lvs pex cace` on a clean clone judges missing or stale views | tests/test_make.tcl: views rebuilt on a generator change (`make lvs` alone on a fresh clone builds the views; after touching a generator `make drc` rebuilds) | done: issue 2 (placeholder, to be confirmed by the lead) |
-| R6 | Magic exits 0 when its script fails | tests "a refused argument makes `make views` exit non-zero" and "a Magic script error makes make views exit non-zero"; the ring check on a missing file exits non-zero | make views part done: issue 2; ring-check part open: issue 3 |
+| R5 | `make gds drc lvs pex cace` on a clean clone judges missing or stale views | tests/make.test: r5-fresh-lvs (on a fresh copy `make lvs` alone draws the views, writes the GDS, then runs lvs) and r5-rebuild-on-change (a change in fk/*.tcl draws the views and the GDS again) | done: issue 2 (cace joins when it exists, plan step 5) |
+| R6 | Magic exits 0 when its script fails | tests/make.test: r6-tcl-error (a Tcl error in the generator fails `make views` and leaves no old .mag or GDS), r6-refused-argument (a refused argument fails `make views`), r6-view-not-written; tests/fk_refuse.test: each refusal errors and writes nothing; the ring check on a missing file exits non-zero (issue 3) | make views part done: issue 2; ring-check part open: issue 3 |
 | R7 | a transient that stops early still reads ratio 2 and a passing swing | counter test: a waveform cut at 70% of the window gives 0; Monte Carlo summary test with an aborted run counts a fail | open: issue 4 (counter), plan step 5 (Monte Carlo summary) |
 | R8 | a failed measurement that errors voids signoff's run | measurements print failing values (ratio 0, swing 0, vmin 999); a search test where flat-output steps still give the right least amplitude | open: issue 4 (measurements), plan steps 4 and 5 (search) |
 | R9 | the ring check tests the generator's own list and the wrong metal | ring-check tests: one latch device outside the ring fails; ring metal cut from vss fails | open: issue 3 |
