@@ -56,10 +56,13 @@ own diffusion areas) reads 3.7 fF, because each finger then gets an unshared dra
 netlist carries the drawn areas, so Ca after extraction should stay near the ng = 4 figure plus
 wiring.
 
-### A first look after extraction (provisional)
+### After extraction
 
-The same benches on Magic's extraction (signoff's, parasitics "c") of the layouts as they stood
-in build/gds at 17:38 on 2026-12-20, in a scratch copy, `signoff sim signoff/fk_cells.toml BENCH`:
+The same benches on Magic's extraction (signoff's, parasitics "c") of the layouts of
+gen/fk_cells.tcl, first in a scratch copy (`signoff sim signoff/fk_cells.toml BENCH`), then in
+the sign-off run of commit "fk_cells: benches, cbal and offset rows from Pelgrom's law"
+(`signoff run signoff/fk_cells.toml`, SIGNOFF PASS), which gave the same cbal figures to the
+last digit and the same 30-sample offsets (6.40 / 3.71 / 4.70 mV):
 
 | cell | Ca | Cb | cbal (tt / ss / ff) | wiring on da / db | of it, to s |
 |---|---|---|---|---|---|
@@ -143,7 +146,7 @@ draws: signoff gives every bench the same seeds, and the devices draw in the sam
 offsets of dp_clk_gr and dp_l05_gr over seeds 1..30 correlate at 0.93 (and dp_p_gr at -0.35). The
 0.78 of dp_p_gr is at the 5 % lower bound of a 30-sample estimate. None of this moved a limit.
 
-On the extraction of the provisional layouts (one device per finger, the second form above), the
+On the extraction of the layouts (one device per finger, the second form above), the
 same seeds gave 6.40 / 3.71 / 4.70 mV at 30 samples and 8.32 / 3.66 / 4.34 mV at 300 samples
 (dp_clk_gr / dp_p_gr / dp_l05_gr). The 4.70 mV of dp_l05_gr is 1.19 sigma_p, 9 % under its
 limit; 1,000 more samples of dp_l05_gr in plain ngspice (seeds 5001..6000, one thread a run, the
