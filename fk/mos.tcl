@@ -68,7 +68,10 @@ proc fk::mos::row {type wf l fingers x0 y0} {
             [expr {$xr + $NW_c}] [expr {$ytop + $NW_c}]
     }
 
-    # Gate contact: its Cont sits Cnt.e below the Activ, inside a poly head.
+    # Gate contact, inside a poly head below the Activ. Cnt.e alone would allow
+    # its top at y0 - 0.14; it sits 0.16 lower, so that the metal1 pad over it
+    # ends 0.27 below the contact columns' metal1 (M1.b asks 0.18): the pads
+    # and the columns alternate at half the gate pitch.
     set pc_top [expr {$y0 - $Cnt_e - 0.16}]
     set pc_bot [expr {$pc_top - $Cnt_a}]
     set head_top [expr {$pc_top + $Cnt_d}]

@@ -65,8 +65,8 @@ namespace eval fk::rule {
     variable poly_head [expr {$Cnt_d + $Cnt_a + $Cnt_d}]       ;# 0.30
     # Magic's via1 contact area is the cut plus Mn.c on both sides (0.20).
     variable v1_area 0.20
-    # Metal1 column wide enough to hold a via1 with V1.c on both sides.
-    variable m1_col  [expr {$V1_a + 2*$V1_c + 0.01}]            ;# 0.22
+    # Metal1 column wide enough to hold Magic's via1 area with V1.c on both sides.
+    variable m1_col  [expr {$v1_area + 2*$V1_c}]                ;# 0.22
     # Metal2 strap height and gap (Mn.a, Mn.b with margin to Mn.e's width).
     variable m2_strap 0.30
     variable m2_gap   0.26

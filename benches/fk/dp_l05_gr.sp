@@ -2,7 +2,7 @@
 * Prints cbal_pct, ca_ff, cb_ff (drain-capacitance balance) and vos_mv (input offset).
 * Bias as in use: tail 100 uA from a bench current source, 4 kohm bench loads to vdd, gates at vdd - 0.2 V
 * (the common mode of the divider's pairs), so each drain sits at vdd - 0.2 V and each device is saturated.
-* Run by hand: PDK=ihp-sg13g2 ngspice -b dp_l05_gr.sp with the kit's .spiceinit beside it; signoff drops
+* Run outside signoff: PDK=ihp-sg13g2 ngspice -b dp_l05_gr.sp with the kit's .spiceinit beside it; signoff drops
 * the .lib and the cell's .include below and supplies its own models, corner and cell netlist.
 .lib cornerMOSlv.lib mos_tt
 .include ../../tests/cases/fk_cells/dp_l05_gr.spice

@@ -3,7 +3,7 @@
 * Bias as in use, the n-type benches mirrored: tail 100 uA from vdd by a bench current source, 4 kohm bench
 * loads to ground, gates at 0.2 V, so each drain sits at 0.2 V (|vdg| = 0) and each device is saturated.
 * The bulk b (the nwell, the ring's port) is tied to vdd.
-* Run by hand: PDK=ihp-sg13g2 ngspice -b dp_p_gr.sp with the kit's .spiceinit beside it; signoff drops
+* Run outside signoff: PDK=ihp-sg13g2 ngspice -b dp_p_gr.sp with the kit's .spiceinit beside it; signoff drops
 * the .lib and the cell's .include below and supplies its own models, corner and cell netlist.
 .lib cornerMOSlv.lib mos_tt
 .include ../../tests/cases/fk_cells/dp_p_gr.spice

@@ -1,5 +1,5 @@
 * dp_l05_gr: LVS reference for the sample cell "n-type diff pair, L = 0.5 um, inside its guard ring"
-* (fk core step 1; written by hand from the cell's description, not from any generator).
+* (fk core step 1; written from the cell's description, apart from the generator).
 * Pair: sg13_lv_nmos, each device W = 4 um total, L = 0.5 um, 4 fingers of 1 um,
 * two dummy fingers at each end.
 * Dummies: both diffusion terminals on s, gate on b, finger width 1 um.

@@ -1,5 +1,5 @@
 * dp_p_gr: LVS reference for the sample cell "p-type diff pair inside its guard ring"
-* (fk core step 1; written by hand from the cell's description, not from any generator).
+* (fk core step 1; written from the cell's description, apart from the generator).
 * Pair: sg13_lv_pmos, each device W = 8 um total, L = 0.13 um, 4 fingers of 2 um,
 * one dummy finger at each end.
 * Dummies: both diffusion terminals on s, gate on b, finger width 2 um.

@@ -41,6 +41,21 @@ signoff/pending.
     doc/, docs/     design review cases; datasheets, review table, short reports
     build/          everything generated; never committed (GDS, extraction, waveforms)
 
+## The library
+
+Inside Magic started with the kit's rc file:
+
+    lappend auto_path fk; package require fukuro
+    fk::config -out build/mag
+    fk::diffpair dp_clk -w 4 -l min -nf 4 -pattern ABBA -dummies 1 -type n
+    fk::guardring dp_clk_gr -tap ptap -around {dp_clk} -space 0.5
+
+Each proc writes one cell: NAME.mag, NAME.pins (one line a pin: name, layer,
+box in um) and NAME.spice (a subckt written from its arguments, which is not
+the LVS reference). A proc refuses what it cannot draw with an error naming
+the argument, and then writes nothing. The rule values it draws to are in
+fk/rules.tcl, each citing "SG13G2 Layout Rules" by section and rule name.
+
 ## Tools
 
 - Magic (with the kit's rc file), Netgen, KLayout

@@ -10,8 +10,34 @@ ring, with the bulk on the ring's port (design review, finding R3). Ports, in th
 | dp_p_gr | sg13_lv_pmos | 8 um | 0.13 um | 4 | 1 each end | ntap, nwell = b |
 | dp_l05_gr | sg13_lv_nmos | 4 um | 0.5 um | 4 | 2 each end | ptap, p-substrate |
 
-The LVS references are written by hand from this description (tests/cases/fk_cells/), flat,
+The LVS references are written from this description, apart from the generator (tests/cases/fk_cells/), flat,
 with each dummy as its own device (w = finger width, ng = 1, both diffusions on s, gate on b).
+
+## Layout
+
+gen/fk_cells.tcl draws each pair with fk::diffpair and puts it in its ring
+with fk::guardring (-space 0.5 um). In the row, each letter of the pattern is
+two fingers around a shared drain, so every A/B junction is the source and both
+devices have -nf/2 drain regions between two of their own fingers (ABBA, -nf 4:
+D AA BB BB AA D). Terminals leave on metal2 straps: da, s, db above the row,
+ga, b, gb below it. The drain columns of A and of B all run out to the outer
+drain strap, and the gate columns to the outer gate strap, so that A and B
+cross the same straps; each matched strap has the source (or b) strap as its
+neighbour on one side.
+
+Figures of the sign-off run named above (`signoff run signoff/fk_cells.toml`):
+dp_clk_gr 50.4 um2, dp_p_gr 67.8 um2, dp_l05_gr 87.7 um2 (area, ring included);
+drc, lvs and pex pass on all three.
+
+Seen in that extraction and left as it is:
+- each drain carries about 2.8 fF of wiring, 2.2 fF of it to the source net (the
+  source columns run beside the drain columns up to the middle strap), about as
+  much as the device's own drain capacitance; a block that needs a lighter
+  drain can ask for fewer, wider fingers;
+- dp_p_gr has no substrate tap (its ring is an ntap in the NWell), so the
+  NWell's junction capacitance goes to a substrate node that Magic names
+  untied_substrate and that only capacitors reach; it loads nothing that the
+  benches measure. A block ties its substrate with its own ptap ring.
 
 ## Benches
 
