@@ -25,7 +25,8 @@ drain strap, and the gate columns to the outer gate strap, so that A and B
 cross the same straps; each matched strap has the source (or b) strap as its
 neighbour on one side.
 
-Figures of the sign-off run named above (`signoff run signoff/fk_cells.toml`):
+Figures of the sign-off run of commit "fk_cells: benches, cbal and offset rows from
+Pelgrom's law" (`signoff run signoff/fk_cells.toml`, SIGNOFF PASS):
 dp_clk_gr 50.4 um2, dp_p_gr 67.8 um2, dp_l05_gr 87.7 um2 (area, ring included);
 drc, lvs and pex pass on all three.
 
