@@ -65,8 +65,9 @@ proc fk::guardring {name args} {
     set dir [config -out]
     # Load each enclosed cell from its written view before starting the ring.
     set boxes {}
+    catch {mg addpath $dir}
     foreach c $around {
-        if {[mg cellname list exists $c] eq "0"} {mg load [file join $dir $c]}
+        if {[mg cellname list exists $c] eq "0"} {mg load $c}
         lappend boxes [bbox $c]
     }
     begin $name

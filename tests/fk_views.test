@@ -70,6 +70,16 @@ test ring-encloses {the ring's port lies outside the pair's straps by -space and
     expr {[lindex $ring 5] <= [lindex $gb 3] - 0.5}
 } -result 1
 
+test ring-from-disk {a ring around a cell that is only on disk (not in Magic's memory) encloses it} -body {
+    fk::diffpair dq -w 4 -nf 4
+    cellname delete dq
+    set gone [cellname list exists dq]
+    fk::guardring dq_gr -tap ptap -around {dq}
+    set ring [lindex [fk::read_pins dq_gr] [lsearch -index 0 [fk::read_pins dq_gr] b]]
+    set gb [lindex [fk::read_pins dq_gr] [lsearch -index 0 [fk::read_pins dq_gr] gb]]
+    list $gone [cellname list exists dq] [expr {[lindex $ring 5] <= [lindex $gb 3] - 0.5}]
+} -result {0 dq 1}
+
 cleanupTests
 } e]} {
     puts "fk_views.test: $e\n$::errorInfo"
