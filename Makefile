@@ -67,8 +67,7 @@ unit:
 	tclsh tests/run.tcl
 
 test:
-	@mkdir -p build/test
-	@rc=0; tclsh tests/run.tcl || rc=1; \
+	@rc=0; $(MAKE) --no-print-directory unit || rc=1; \
 	$(MAKE) --no-print-directory signoff || rc=1; \
 	echo "--- signoff/pending ---"; cat signoff/pending; \
 	echo "--- unit tests ---"; cat build/test/summary 2>/dev/null || { echo "0 passed, 1 failed"; rc=1; }; \
