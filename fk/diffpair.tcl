@@ -40,17 +40,28 @@ proc fk::_name {proc name} {
 }
 
 # Parse "-opt value" pairs against a dict of defaults; an unknown option or a
-# missing value is an error naming it.
-proc fk::_opts {proc defaults argv} {
+# missing value is an error naming it. Options named in flags take no value
+# and read 1 when given, 0 when not.
+proc fk::_opts {proc defaults argv {flags {}}} {
     set o $defaults
-    if {[llength $argv] % 2} {
-        error "$proc: option [lindex $argv end] has no value"
-    }
-    foreach {k v} $argv {
-        if {![dict exists $defaults $k]} {
-            error "$proc: unknown option $k (options: [join [dict keys $defaults] {, }])"
+    foreach f $flags {dict set o $f 0}
+    set known [concat [dict keys $defaults] $flags]
+    set i 0
+    while {$i < [llength $argv]} {
+        set k [lindex $argv $i]
+        if {$k ni $known} {
+            error "$proc: unknown option $k (options: [join $known {, }])"
         }
-        dict set o $k $v
+        if {$k in $flags} {
+            dict set o $k 1
+            incr i
+            continue
+        }
+        if {$i + 1 >= [llength $argv]} {
+            error "$proc: option $k has no value"
+        }
+        dict set o $k [lindex $argv [expr {$i + 1}]]
+        incr i 2
     }
     dict for {k v} $o {
         if {$v eq "\0required"} {error "$proc: option $k is required"}

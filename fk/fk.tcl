@@ -27,7 +27,7 @@ proc fk::config {args} {
     return
 }
 
-foreach f {rules draw views mos diffpair guardring} {
+foreach f {rules draw views mos diffpair guardring mirror resload ringcheck} {
     source [file join $fk::here $f.tcl]
 }
 unset f

@@ -1,0 +1,1 @@
+# fk/mirror.tcl: current mirror in unit devices

@@ -1,0 +1,1 @@
+# fk/resload.tcl: matched rppd load pair

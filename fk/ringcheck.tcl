@@ -1,0 +1,1 @@
+# fk/ringcheck.tcl: guard-ring check
