@@ -1,10 +1,4 @@
-# fukuro-cells: views, sign-off and tests.
-#   make signoff   the main job: views, then signoff on every configuration
-#   make test      unit tests, then make signoff, then the pending list
-# Every Magic script runs inside catch and exits 1 on an error (design review
-# R6); each target is deleted before it is remade, and the recipe fails if it
-# was not written again. drc, lvs and pex depend on the views, whose files
-# depend on fk/*.tcl and gen/*.tcl (R5).
+# fukuro-cells: views, sign-off and tests
 
 SHELL       := /bin/bash
 PDK_ROOT    ?= /opt/pdk
@@ -20,13 +14,13 @@ FK_SRC      := $(wildcard fk/*.tcl)
 
 # The sample cells of signoff/fk_cells.toml (each a primitive inside its ring)
 # and the primitives that gen/fk_cells.tcl draws for them.
-FK_SAMPLES  := dp_clk_gr dp_p_gr dp_l05_gr
-FK_PRIMS    := dp_clk dp_p dp_l05
+FK_SAMPLES  := dp_clk_gr dp_p_gr dp_l05_gr tail_gr rl_gr
+FK_PRIMS    := dp_clk dp_p dp_l05 tail rl
 FK_CELLS    := $(FK_PRIMS) $(FK_SAMPLES)
 FK_MAG      := $(foreach c,$(FK_CELLS),build/mag/$(c).mag build/mag/$(c).pins build/mag/$(c).spice)
 FK_GDS      := $(foreach c,$(FK_SAMPLES),build/gds/$(c).gds)
 
-.PHONY: all views mag gds drc lvs pex signoff test unit sim
+.PHONY: all views mag gds drc lvs pex signoff test unit sim check-ring check-rings
 .DELETE_ON_ERROR:
 
 all: views
@@ -37,22 +31,44 @@ mag: $(FK_MAG)
 
 gds: $(FK_GDS)
 
-# One Magic run draws every fk sample cell.
+# One Magic run draws every fk sample cell. Magic exits 0 when its script
+# fails, so each target is deleted first and must be written again.
 $(FK_MAG) &: gen/fk_cells.tcl $(FK_SRC)
 	@rm -f $(FK_MAG) $(FK_GDS)
 	@mkdir -p build/mag
 	$(MAGIC) gen/fk_cells.tcl </dev/null >build/mag/fk_cells.log 2>&1 || { tail -n 20 build/mag/fk_cells.log; exit 1; }
 	@for f in $(FK_MAG); do test -s $$f || { echo "make: $$f was not written by gen/fk_cells.tcl" >&2; exit 1; }; done
 
-# Magic writes the GDS of each sample cell with its subcells.
-$(FK_GDS) &: $(FK_MAG) gen/gds.tcl
+# Magic writes the GDS of each sample cell with its subcells, one run a cell
+# (a second write in one run loses the pSD over rppd). Magic writes no
+# EXTBlock over rppd: gen/extblock.py adds it.
+$(FK_GDS) &: $(FK_MAG) gen/gds.tcl gen/extblock.py
 	@rm -f $(FK_GDS)
 	@mkdir -p build/gds
-	CELLS="$(FK_SAMPLES)" $(MAGIC) gen/gds.tcl </dev/null >build/gds/gds.log 2>&1 || { tail -n 20 build/gds/gds.log; exit 1; }
+	@: >build/gds/gds.log
+	for c in $(FK_SAMPLES); do CELL=$$c $(MAGIC) gen/gds.tcl </dev/null >>build/gds/gds.log 2>&1 || { tail -n 20 build/gds/gds.log; exit 1; }; done
+	$${PYTHON_EXE:-python3} gen/extblock.py $(FK_GDS) >>build/gds/gds.log 2>&1 || { tail -n 20 build/gds/gds.log; exit 1; }
 	@for f in $(FK_GDS); do test -s $$f || { echo "make: $$f was not written by gen/gds.tcl" >&2; exit 1; }; done
 
 drc lvs pex: views
 	@rc=0; for c in $(LAYOUT_CONFIGS); do $(SIGNOFF) run $$c --only $@ || rc=1; done; exit $$rc
+
+# make check-ring CELL=x [PORT=vss] [TAP=ptap] [MAG=build/mag]: the ring check
+# of one cell. The views are drawn first when MAG is build/mag. Magic's own
+# messages go to build/ringcheck/CELL.log, the check's report to the terminal.
+check-ring: $(if $(CELL),$(if $(filter build/mag,$(or $(MAG),build/mag)),mag))
+	@test -n "$(CELL)" || { echo "make check-ring: name the cell, CELL=..." >&2; exit 1; }
+	@mkdir -p build/ringcheck
+	@CELL="$(CELL)" PORT="$(or $(PORT),vss)" TAP="$(or $(TAP),ptap)" MAG="$(or $(MAG),build/mag)" \
+		$(MAGIC) gen/ringcheck.tcl </dev/null >build/ringcheck/$(CELL).log
+
+# The sample rings that enclose transistors, as CELL:TAP (the port is b)
+RING_SAMPLES := dp_clk_gr:ptap dp_p_gr:ntap dp_l05_gr:ptap tail_gr:ptap
+
+check-rings: mag
+	@rc=0; for s in $(RING_SAMPLES); do \
+		$(MAKE) --no-print-directory check-ring CELL=$${s%%:*} TAP=$${s##*:} PORT=b || rc=1; \
+	done; exit $$rc
 
 signoff: views
 	@rc=0; for c in $(CONFIGS); do $(SIGNOFF) run $$c || rc=1; done; exit $$rc
@@ -68,6 +84,7 @@ unit:
 
 test:
 	@rc=0; $(MAKE) --no-print-directory unit || rc=1; \
+	$(MAKE) --no-print-directory check-rings || rc=1; \
 	$(MAKE) --no-print-directory signoff || rc=1; \
 	echo "--- signoff/pending ---"; cat signoff/pending; \
 	echo "--- unit tests ---"; cat build/test/summary 2>/dev/null || { echo "0 passed, 1 failed"; rc=1; }; \

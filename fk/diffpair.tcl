@@ -1,20 +1,4 @@
-# fk/diffpair.tcl: a matched pair A/B sharing its source, in one row of fingers.
-#
-#   fk::diffpair NAME -w UM -l UM|min -nf N -pattern ABBA|ABAB|AB -dummies N -type n|p
-#
-# -w is the total width of one device and -nf its fingers, as the kit's models
-# count them (w total, ng fingers). Each letter of -pattern is a pair of fingers
-# of one device around their shared drain (S g D g S), so every junction
-# between A and B is the source and both devices have the same number of drain
-# regions, each between two of their own fingers. The pattern is repeated until
-# each device has -nf fingers. -dummies fingers at each end, gate on the bulk.
-#
-# Terminals on metal2 straps with port labels:
-#   above the row  da, s, db   (drain columns all reach the outer strap)
-#   below the row  ga, b, gb   (gate columns all reach the outer strap; b takes
-#                               the dummy gates and is the bulk pin)
-# Ports, in this order: da db ga gb s b. The pair does not tie its own bulk:
-# a sample cell puts it inside fk::guardring with b on the ring's port.
+# fk/diffpair.tcl: matched pair in one row
 
 proc fk::_num {opt v {min ""}} {
     if {![string is double -strict $v]} {

@@ -1,6 +1,4 @@
-# fukuro (namespace fk): analog layout primitives for IHP SG13G2, drawn in Magic.
-# Load inside Magic started with the kit's rc file:
-#   lappend auto_path fk; package require fukuro
+# fk/fk.tcl: package fukuro
 package provide fukuro 0.1
 
 namespace eval fk {

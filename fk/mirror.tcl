@@ -1,1 +1,160 @@
 # fk/mirror.tcl: current mirror in unit devices
+
+# Device letters in the row: R the reference, then one letter an output
+namespace eval fk::mirror {
+    variable letters {R A B C E F G H J K}
+}
+
+# Unit order along the row, as a list of device indexes
+proc fk::mirror::order {counts centroid} {
+    set n [llength $counts]
+    if {!$centroid} {
+        set units {}
+        for {set i 0} {$i < $n} {incr i} {
+            lappend units {*}[lrepeat [lindex $counts $i] $i]
+        }
+        return $units
+    }
+
+    # Find the one device that may sit at the centre
+    set odd {}
+    for {set i 0} {$i < $n} {incr i} {
+        if {[lindex $counts $i] % 2} {lappend odd $i}
+    }
+    if {[llength $odd] > 1} {
+        error "-ratio [join $counts :]: cannot be placed common-centroid in one row, [llength $odd] devices have an odd count of units and only one can take the centre"
+    }
+
+    # Spread each device's half over the slots from the centre outward
+    set keyed {}
+    for {set i 0} {$i < $n} {incr i} {
+        set h [expr {[lindex $counts $i] / 2}]
+        for {set k 0} {$k < $h} {incr k} {
+            lappend keyed [list [expr {($k + 0.5) / $h}] $i]
+        }
+    }
+    set half [lmap x [lsort -real -index 0 $keyed] {lindex $x 1}]
+
+    # Mirror the half about the centre
+    set units [lreverse $half]
+    if {[llength $odd]} {lappend units [lindex $odd 0]}
+    lappend units {*}$half
+    return $units
+}
+
+# Check the arguments and return what the mirror needs; draws nothing
+proc fk::mirror_plan {name argv} {
+    _name fk::mirror $name
+    set o [_opts fk::mirror {-ratio "\0required" -w "\0required" -l min -nf 2 -dummies 1 -type n} $argv {-centroid}]
+    dict with o {}
+
+    # Ratio in whole units
+    set counts [split ${-ratio} :]
+    if {[llength $counts] < 2} {
+        error "-ratio ${-ratio}: give the reference and at least one output, as R:O\[:O...\]"
+    }
+    if {[llength $counts] > [llength $fk::mirror::letters]} {
+        error "-ratio ${-ratio}: at most [expr {[llength $fk::mirror::letters] - 1}] outputs"
+    }
+    foreach c $counts {
+        if {![string is integer -strict $c] || $c < 1} {
+            error "-ratio ${-ratio}: each count must be a whole number of units, at least 1"
+        }
+    }
+
+    # Device and finger sizes
+    set type ${-type}
+    if {$type ni {n p}} {
+        error "-type $type: unknown device type, use n or p"
+    }
+    set w [_num -w ${-w} 0]
+    if {$w <= 0} {error "-w $w: must be above 0"}
+    if {${-l} eq "min"} {
+        set l $fk::rule::Lmin
+    } else {
+        set l [_num -l ${-l} $fk::rule::Lmin]
+    }
+    if {abs([snap $l] - $l) > 1e-9} {error "-l $l: not on the 5 nm grid"}
+    set nf [_int -nf ${-nf} 2]
+    if {$nf % 2} {
+        error "-nf $nf: a unit must have an even count of fingers, so that its drains are shared and its ends are the source"
+    }
+    set dummies [_int -dummies ${-dummies} 1]
+    set wf [expr {$w / double($nf)}]
+    if {abs([snap $wf] - $wf) > 1e-9} {
+        error "-w $w / -nf $nf: finger width $wf um is not on the 5 nm grid"
+    }
+    if {$wf < $fk::rule::wf_min - 1e-9} {
+        error "-w $w / -nf $nf: finger width $wf um is below [format %.2f $fk::rule::wf_min] um, the least that holds a contact"
+    }
+
+    # Finger pattern of the row
+    set units [mirror::order $counts ${-centroid}]
+    set fingers [string repeat D $dummies]
+    foreach u $units {
+        append fingers [string repeat [lindex $fk::mirror::letters $u] $nf]
+    }
+    append fingers [string repeat D $dummies]
+
+    # Drain nets: dr for the reference, do or do1 do2 for the outputs
+    set drains [list dr]
+    set nout [expr {[llength $counts] - 1}]
+    for {set i 1} {$i <= $nout} {incr i} {
+        lappend drains [expr {$nout == 1 ? "do" : "do$i"}]
+    }
+    return [dict create name $name type $type w $w l $l nf $nf wf $wf \
+        dummies $dummies counts $counts centroid ${-centroid} \
+        units $units fingers $fingers drains $drains]
+}
+
+proc fk::mirror {name args} {
+    set p [mirror_plan $name $args]
+    dict with p {}
+    namespace upvar ::fk::rule m1_col m1_col M1_b M1_b
+    begin $name
+
+    # Row of fingers, region nets renamed to the drain pins
+    set row [mos::row $type $wf $l $fingers 0 0]
+    set rename [dict create s s]
+    set netof [dict create D b]
+    foreach d $drains letter [lrange $fk::mirror::letters 0 [llength $drains]-1] {
+        dict set rename d[string tolower $letter] $d
+        dict set netof $letter g
+    }
+    set regions {}
+    foreach r [dict get $row regions] {
+        lassign $r x net
+        lappend regions [list $x [dict get $rename $net]]
+    }
+    dict set row regions $regions
+
+    # Straps: source and drains above, gates and dummy gates below
+    set top [mos::straps $row top [concat s $drains] {} $drains]
+    set bot [mos::straps $row bottom {g b} $netof {g}]
+
+    # Tie the reference's gate to its drain at the row's left end
+    set xc [expr {[dict get $row xl] - $M1_b - $m1_col / 2.0 - 0.20}]
+    lassign [dict get $top dr] -> ry1 -> ry2
+    lassign [dict get $bot g] gx1 gy1 -> gy2
+    set half [expr {$m1_col / 2.0}]
+    paint m1 [expr {$xc - $half}] [expr {($gy1 + $gy2) / 2.0}] [expr {$xc + $half}] [expr {($ry1 + $ry2) / 2.0}]
+    paint m2 [expr {$xc - 0.15}] $ry1 $gx1 $ry2
+    paint m2 [expr {$xc - 0.15}] $gy1 $gx1 $gy2
+    via1 $xc [expr {($ry1 + $ry2) / 2.0}]
+    via1 $xc [expr {($gy1 + $gy2) / 2.0}]
+
+    # Pins
+    foreach net [concat s $drains] {pin $net m2 {*}[dict get $top $net]}
+    pin b m2 {*}[dict get $bot b]
+
+    # View lines
+    set model [expr {$type eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
+    set lines [list "* -ratio [join $counts :] -w $w -l $l -nf $nf -dummies $dummies -type $type[expr {$centroid ? " -centroid" : ""}]; fingers $fingers"]
+    foreach d $drains c $counts letter [lrange $fk::mirror::letters 0 [llength $drains]-1] {
+        lappend lines "X$letter $d dr s b $model w=[snap [expr {$w * $c}]]u l=[snap $l]u ng=[expr {$nf * $c}]"
+    }
+    for {set i 1} {$i <= 2 * $dummies} {incr i} {
+        lappend lines "XD$i s b s b $model w=[snap $wf]u l=[snap $l]u ng=1"
+    }
+    return [write_views [concat $drains s b] $lines]
+}

@@ -1,7 +1,4 @@
-# fk/rules.tcl: the SG13G2 rule values that fk draws to, in um (um2 for areas).
-# Each value cites "SG13G2 Layout Rules" (Rev. 0.4, in the kit's libs.doc), its
-# section and rule name. fk draws on the 5 nm grid; derived spacings below are
-# sums of these rules, never new numbers.
+# fk/rules.tcl: SG13G2 rule values, in um
 
 namespace eval fk::rule {
     # 5.1 NWell
@@ -72,4 +69,35 @@ namespace eval fk::rule {
     variable m2_gap   0.26
     # Tap diffusion of a ring: Cont plus Cnt.c on both sides, rounded up.
     variable tap_w   0.36
+}
+
+# fk::resload (rppd bars): SG13G2 Layout Rules, sections 5.13 and 6.3
+namespace eval fk::rule {
+    # 5.13 SalBlock
+    variable Sal_c  0.20   ;# Sal.c min SalBlock extension over Activ or GatPoly
+    # 6.3 Rppd
+    variable Rppd_a 0.50   ;# Rppd.a min GatPoly width
+    variable Rppd_b 0.18   ;# Rppd.b min pSD enclosure of GatPoly
+    variable Rppd_c 0.20   ;# Rppd.c min and max SalBlock space to Cont
+    variable Rppd_d 0.18   ;# Rppd.d min EXTBlock enclosure of GatPoly
+    variable Rppd_e 0.50   ;# Rppd.e min SalBlock length (the body length)
+
+    # Head of a bar past its body: Rppd.c to the contact row, Cont, Cnt.d.
+    variable rppd_head  [expr {$Rppd_c + $Cnt_a + $Cnt_d}]    ;# 0.43
+    # Space between bars: their SalBlocks, Sal.c past each body, meet.
+    variable rppd_space [expr {2 * $Sal_c}]                   ;# 0.40
+    # Straps reach past the outer bars by the SalBlock, pSD and EXTBlock grown around them.
+    variable rppd_edge  [expr {max($Sal_c, $Rppd_b, $Rppd_d)}] ;# 0.20
+}
+
+# fk::ringcheck (contact reach of a ring): SG13G2 Layout Rules, section 7.2.2
+namespace eval fk::rule {
+    variable LU_d   6.0    ;# LU.d  max extension of an NWell tie's Activ beyond Cont
+
+    # LU.d (ntap) and LU.d1 (ptap) bound how far a tie's Activ runs beyond a
+    # Cont. The kit's Magic and KLayout decks measure them by growing every
+    # Cont by squares inside the tie's Activ, so the bound is a distance along
+    # the diffusion: no point of a ring's diffusion farther from a contact than
+    # this. Two contacts along a straight side may then stand twice as far apart.
+    variable ring_contact_reach [expr {min($LU_d, $LU_d1)}]   ;# 6.0
 }

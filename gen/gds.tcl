@@ -1,22 +1,25 @@
-# gen/gds.tcl: Magic writes build/gds/CELL.gds for each cell named in $env(CELLS),
-# from build/mag (its subcells with it). Run from the project's root:
-#   CELLS="a b" magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc gen/gds.tcl </dev/null
+# gen/gds.tcl: GDS of one cell
+
 # Magic exits 0 when a script fails, so all of it runs inside catch (R6).
 if {[catch {
     set mag [expr {[info exists env(FK_OUT)] ? $env(FK_OUT) : "build/mag"}]
     set gds [expr {[info exists env(FK_GDS)] ? $env(FK_GDS) : "build/gds"}]
-    if {![info exists env(CELLS)] || [llength $env(CELLS)] == 0} {
-        error "no cell named in CELLS"
+
+    # Refuse a second cell in the same run. Magic's second gds write in one
+    # session drops the pSD over an rppd drawn in a subcell already written.
+    if {![info exists env(CELL)] || [llength $env(CELL)] != 1} {
+        error "name one cell in CELL (one Magic run a cell)"
     }
+    set c $env(CELL)
+
     file mkdir $gds
     addpath $mag
-    foreach c $env(CELLS) {
-        if {![file exists [file join $mag $c.mag]]} {
-            error "no [file join $mag $c.mag]"
-        }
-        load [file join $mag $c]
-        gds write [file join $gds $c.gds]
+    if {![file exists [file join $mag $c.mag]]} {
+        error "no [file join $mag $c.mag]"
     }
+    load [file join $mag $c]
+    gds write [file join $gds $c.gds]
+    puts "gen/gds.tcl: wrote [file join $gds $c.gds]"
 } e]} {
     puts stderr "gen/gds.tcl: $e"
     exit 1

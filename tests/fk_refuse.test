@@ -1,7 +1,5 @@
 # run: magic
-# Refusals of the fk procs (the fk core issue, step 3): each refused call errors
-# with a message naming the argument, and writes no file. A refused call with
-# the name of a cell already written leaves that cell as it was.
+# fk proc refusals
 if {[catch {
 package require tcltest
 namespace import ::tcltest::*
@@ -111,6 +109,70 @@ test refuse-odd-run {fk::mos refuses a pattern with an odd run of one device} -b
 test mos-regions {regions of D AA BB BB AA D: source at every A/B junction, drains shared} -body {
     fk::mos::regions DAABBBBAAD
 } -result {s s da s db s db s da s s}
+
+# fk::resload: each refusal names its argument and writes nothing.
+test refuse-resload-dev {an unknown -dev names -dev} -body {
+    lassign [refused fk::resload r1 -dev rhigh -w 1 -l 2 -segments 2] msg files
+    list [string match "-dev rhigh*only rppd*" $msg] $files
+} -result {1 {}}
+
+test refuse-resload-segments-zero {-segments 0 names -segments} -body {
+    lassign [refused fk::resload r1 -dev rppd -w 1 -l 2 -segments 0] msg files
+    list [string match "-segments 0*integer*" $msg] $files
+} -result {1 {}}
+
+test refuse-resload-segments-fraction {-segments 1.5 names -segments} -body {
+    lassign [refused fk::resload r1 -dev rppd -w 1 -l 2 -segments 1.5] msg files
+    list [string match "-segments 1.5*integer*" $msg] $files
+} -result {1 {}}
+
+test refuse-resload-w-grid {-w off the 5 nm grid names -w} -body {
+    lassign [refused fk::resload r1 -dev rppd -w 1.002 -l 2 -segments 2] msg files
+    list [string match "-w 1.002*5 nm grid*" $msg] $files
+} -result {1 {}}
+
+test refuse-resload-l-grid {-l off the 5 nm grid names -l} -body {
+    lassign [refused fk::resload r1 -dev rppd -w 1 -l 2.001 -segments 2] msg files
+    list [string match "-l 2.001*5 nm grid*" $msg] $files
+} -result {1 {}}
+
+test refuse-resload-narrow {-w below the kit's minimum rppd width (Rppd.a) names -w} -body {
+    lassign [refused fk::resload r1 -dev rppd -w 0.45 -l 2 -segments 2] msg files
+    list [string match "-w 0.45*Rppd.a*" $msg] $files
+} -result {1 {}}
+
+test refuse-resload-short {-l below the kit's minimum rppd length (Rppd.e) names -l} -body {
+    lassign [refused fk::resload r1 -dev rppd -w 1 -l 0.4 -segments 2] msg files
+    list [string match "-l 0.4*Rppd.e*" $msg] $files
+} -result {1 {}}
+
+test refuse-resload-not-number {-w that is not a number names -w} -body {
+    lassign [refused fk::resload r1 -dev rppd -w wide -l 2 -segments 2] msg files
+    list [string match "-w wide*not a number*" $msg] $files
+} -result {1 {}}
+
+test refuse-resload-unknown-option {an unknown option is named} -body {
+    lassign [refused fk::resload r1 -dev rppd -w 1 -l 2 -segments 2 -dummies 1] msg files
+    list [string match "*unknown option -dummies*" $msg] $files
+} -result {1 {}}
+
+test refuse-resload-missing-segments {-segments is required} -body {
+    lassign [refused fk::resload r1 -dev rppd -w 1 -l 2] msg files
+    list [string match "*option -segments is required*" $msg] $files
+} -result {1 {}}
+
+test refuse-resload-keeps-old-cell {a refused call leaves a load pair of the same name as it was} -body {
+    set dir [file join $tmp keep_resload]
+    file mkdir $dir
+    fk::config -out $dir
+    fk::resload k2 -dev rppd -w 1 -l 2 -segments 2
+    set f [open [file join $dir k2.spice]]; set old [read $f]; close $f
+    set mt [file mtime [file join $dir k2.mag]]
+    after 1100
+    set rc [catch {fk::resload k2 -dev rppd -w 1 -l 2 -segments 0} msg]
+    set f [open [file join $dir k2.spice]]; set new [read $f]; close $f
+    list $rc [expr {$old eq $new}] [expr {[file mtime [file join $dir k2.mag]] == $mt}]
+} -result {1 1 1}
 
 cleanupTests
 } e]} {

@@ -1,9 +1,5 @@
 # run: magic
-# The views a proc writes say what its arguments ask for (the fk core issue,
-# step 9): the .spice view of the sample pair dp_clk holds the device count,
-# W, L and fingers asked for; a second size point (p-type, long, AB pattern)
-# likewise; the .pins view holds every port on metal2; the ring's .spice view
-# encloses the pair with its bulk on the ring's port.
+# fk views
 if {[catch {
 package require tcltest
 namespace import ::tcltest::*
@@ -79,6 +75,86 @@ test ring-from-disk {a ring around a cell that is only on disk (not in Magic's m
     set gb [lindex [fk::read_pins dq_gr] [lsearch -index 0 [fk::read_pins dq_gr] gb]]
     list $gone [cellname list exists dq] [expr {[lindex $ring 5] <= [lindex $gb 3] - 0.5}]
 } -result {0 dq 1}
+
+# fk::resload: the load pair of the sample cell, an odd count without dummies,
+# and the pair inside its ring.
+fk::resload rl -dev rppd -w 1 -l 2 -segments 4 -matched
+fk::resload rl3 -dev rppd -w 0.5 -l 1.5 -segments 3
+fk::guardring rl_gr -tap ptap -around {rl} -space 0.5
+
+# rppd lines of a .spice view: {name 1 2 bn w l}.
+proc rppds {cell} {
+    global dir
+    set devs {}
+    foreach line [split [slurp [file join $dir $cell.spice]] \n] {
+        if {[regexp {^X(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+rppd\s+w=([0-9.]+)u\s+l=([0-9.]+)u$} \
+                $line -> n a b bn w l]} {
+            lappend devs [list $n $a $b $bn [expr {$w + 0}] [expr {$l + 0}]]
+        }
+    }
+    return $devs
+}
+
+# Bars of a .mag view (Magic's type ppolyres, 10 nm units): {x1 y1 x2 y2} in um.
+proc bars {cell} {
+    global dir
+    set in 0
+    set out {}
+    foreach line [split [slurp [file join $dir $cell.mag]] \n] {
+        if {[string match "<< *" $line]} {set in [expr {$line eq "<< ppolyres >>"}]; continue}
+        if {$in && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
+            lappend out [lmap v [list $x1 $y1 $x2 $y2] {expr {$v / 100.0}}]
+        }
+    }
+    return [lsort -real -index 0 $out]
+}
+
+test rl-spice {rl: A and B each 4 segments in series from p to n, 2 dummies on b, all W 1 L 2} -body {
+    rppds rl
+} -result {{RA1 pa ma1 b 1.0 2.0} {RA2 ma1 ma2 b 1.0 2.0} {RA3 ma2 ma3 b 1.0 2.0} {RA4 ma3 na b 1.0 2.0} {RB1 pb mb1 b 1.0 2.0} {RB2 mb1 mb2 b 1.0 2.0} {RB3 mb2 mb3 b 1.0 2.0} {RB4 mb3 nb b 1.0 2.0} {RD1 b b b 1.0 2.0} {RD2 b b b 1.0 2.0}}
+
+test rl3-spice {rl3: 3 segments a resistor of W 0.5 L 1.5, no dummies without -matched} -body {
+    rppds rl3
+} -result {{RA1 pa ma1 b 0.5 1.5} {RA2 ma1 ma2 b 0.5 1.5} {RA3 ma2 na b 0.5 1.5} {RB1 pb mb1 b 0.5 1.5} {RB2 mb1 mb2 b 0.5 1.5} {RB3 mb2 nb b 0.5 1.5}}
+
+test rl-subckt-ports {ports in the order pa na pb nb b} -body {
+    regexp -line {^\.subckt rl (.*)$} [slurp [file join $dir rl.spice]] -> p
+    set p
+} -result {pa na pb nb b}
+
+test rl-pins {every port is a metal2 strap; b is drawn without -matched too} -body {
+    list [lsort [lmap p [fk::read_pins rl] {lrange $p 0 1}]] \
+        [lsort [lmap p [fk::read_pins rl3] {lrange $p 0 1}]]
+} -result {{{b m2} {na m2} {nb m2} {pa m2} {pb m2}} {{b m2} {na m2} {nb m2} {pa m2} {pb m2}}}
+
+test rl-bars {one bar a segment and dummy, each W by L, side by side at one pitch} -body {
+    set b [bars rl]
+    set sizes [lsort -unique [lmap r $b {format "%.2f %.2f" [expr {[lindex $r 2] - [lindex $r 0]}] [expr {[lindex $r 3] - [lindex $r 1]}]}]]
+    set pitch {}
+    for {set i 1} {$i < [llength $b]} {incr i} {
+        lappend pitch [format %.2f [expr {[lindex $b $i 0] - [lindex $b $i-1 0]}]]
+    }
+    list [llength $b] $sizes [lsort -unique $pitch]
+} -result {10 {{1.00 2.00}} 1.40}
+
+test rl-n-ends {na and nb lie below the row for an even count, above it for an odd count} -body {
+    set out {}
+    foreach {cell l} {rl 2 rl3 1.5} {
+        set pins [fk::read_pins $cell]
+        foreach n {pa na nb} {
+            set y1 [lindex $pins [lsearch -index 0 $pins $n] 3]
+            lappend out [expr {$y1 > $l ? "above" : "below"}]
+        }
+    }
+    set out
+} -result {below below below below above above}
+
+test rl-ring {the ring encloses the load pair, its bulk on the ring's port b} -body {
+    set t [slurp [file join $dir rl_gr.spice]]
+    list [regexp -line {^\.subckt rl_gr pa na pb nb b$} $t] \
+        [regexp -line {^Xrl pa na pb nb b rl$} $t] \
+        [lsort [lmap p [fk::read_pins rl_gr] {lrange $p 0 1}]]
+} -result {1 1 {{b m1} {na m2} {nb m2} {pa m2} {pb m2}}}
 
 cleanupTests
 } e]} {

@@ -1,27 +1,7 @@
-# The measurement code of the fk pair benches (benches/fk/dp_clk_gr.sp, dp_p_gr.sp, dp_l05_gr.sp),
-# run as it is: each case copies one deck into build/test/pair_meas/CASE/, replaces only the deck's
-# .include of the reference netlist by a synthetic cell from tests/cases/meas/ (same subckt name and
-# ports, a plain pair of kit devices plus one explicit element that plants a known effect), puts the
-# kit's .spiceinit beside it and runs the deck's own .control block in ngspice -b.
-#
-# How the deck's ".lib cornerMOSlv.lib mos_tt" resolves: the kit's .spiceinit adds
-# $PDK_ROOT/$PDK/libs.tech/ngspice/models to ngspice's sourcepath and loads the PSP OSDI models from
-# $PDK_ROOT/$PDK/libs.tech/ngspice/osdi; ngspice reads .spiceinit from the folder it runs in, and
-# takes PDK_ROOT and PDK from the environment. So each run sets PDK=ihp-sg13g2 itself (a shell whose
-# PDK names another kit makes ngspice stop with "library file cornerMOSlv.lib not found").
-#
-# Sign convention of vos_mv (the same in all three decks): vos_mv is the differential input
-# vid = v(ga) - v(gb) at which v(da) = v(db). The loads are equal, so that is where A and B carry the
-# same current, i.e. where A's own gate and B's own gate sit at the same voltage. A cell whose gate A
-# is shifted by +X inside the cell (A's gate at v(ga) + X) therefore gives vos_mv = -X. The p-type
-# bench (dp_p_gr.sp: tail from vdd, loads to ground) is mirrored in supply, not in sign: equal
-# currents still mean equal gate voltages (same source node, same |Vgs|), so +X planted on gate A
-# gives vos_mv = -X there too. (In both benches v(da) - v(db) falls as vid rises: in the n-type
-# bench more current in A pulls da down from vdd; in the p-type bench a higher ga leaves A less
-# current, so da, loaded to ground, falls.)
-#
-# Figures are read by this file's own parser (figures, below): a "name = value" line of a figure
-# whose value is not a plain number is an error, never a 0; a figure printed twice is an error.
+# fk sample bench measurements
+
+# Each case runs one deck of benches/fk as it is, with its cell replaced by a
+# synthetic one from tests/cases/meas that plants a known effect.
 package require tcltest
 namespace import ::tcltest::*
 
@@ -30,10 +10,13 @@ set work [file join $root build test pair_meas]
 set cells [file join $root tests cases meas]
 set benches [file join $root benches fk]
 set spiceinit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
-set figure_names {ca_ff cb_ff cbal_pct vos_mv}
+set figure_names {ca_ff cb_ff cbal_pct vos_mv ratio ra_ohm rb_ohm rmis_pct}
 
 proc slurp {path} {set f [open $path]; set t [read $f]; close $f; return $t}
 
+# Set PDK=ihp-sg13g2 for each run: ngspice finds the kit's libraries through
+# the .spiceinit beside the deck, which reads PDK, and a shell whose PDK names
+# another kit stops at "library file cornerMOSlv.lib not found".
 # Copies benches/fk/DECK into build/test/pair_meas/CASE/, with its one .include line replaced by
 # the given .param lines and an .include of CELL (a path, which may not exist), and the kit's
 # .spiceinit beside it; runs ngspice -b there. Returns {exit-code output}.
@@ -122,6 +105,10 @@ test control-blocks-same {the three decks' .control blocks are the same text} -b
 
 # ---- 1. planted offset ----
 
+# vos_mv is the input vid = v(ga) - v(gb) at which the drains are equal, so a
+# gate A shifted by +X inside the cell reads -X. The p-type bench is mirrored
+# in supply, not in sign: equal currents still mean equal gate voltages.
+
 test offset-n-plus5 {n-type: +5 mV on gate A gives vos_mv = -5 mV} -body {
     within [fig [run_deck offset_n_p5 dp_clk_gr.sp [file join $cells clk_vos_p5.spice]] vos_mv] -5.0 0.5
 } -result 1
@@ -209,7 +196,44 @@ test missing-cell {an .include of a file that does not exist: no vos_mv line, an
     list $printed [string match "*no_such_cell.spice*" $out]
 } -result {{} 1}
 
-# ---- 5. the parser ----
+# ---- 5. the mirror and load benches ----
+
+test tail-ratio-past-high {an output of 4.09 times the reference reads ratio 4.09, past the 4.08 limit} -body {
+    within [fig [run_deck tail_409 tail_gr.sp [file join $cells tail_ratio_4p09.spice]] ratio] 4.09 1e-4
+} -result 1
+
+test tail-ratio-past-low {an output of 3.91 times the reference reads ratio 3.91, past the 3.92 limit} -body {
+    within [fig [run_deck tail_391 tail_gr.sp [file join $cells tail_ratio_3p91.spice]] ratio] 3.91 1e-4
+} -result 1
+
+test tail-missing-cell {the mirror deck with a missing cell prints no ratio} -body {
+    lassign [run_deck tail_missing tail_gr.sp [file join $cells no_such_cell.spice]] rc out
+    list [regexp -line {^\s*ratio\s*=} $out] [string match "*no_such_cell.spice*" $out]
+} -result {0 1}
+
+test rl-a-high {A 1 ohm past the high limit, B 1 ohm past the low one, rmis_pct positive} -body {
+    set run [run_deck rl_a_high rl_gr.sp [file join $cells rl_a_high.spice]]
+    list [within [fig $run ra_ohm] 2541.9 0.01] [within [fig $run rb_ohm] 2128.8 0.01] \
+        [within [fig $run rmis_pct] [expr {100 * (2541.9 - 2128.8) / ((2541.9 + 2128.8) / 2)}] 1e-3]
+} -result {1 1 1}
+
+test rl-b-high {the same values the other way round: A and B exchanged, rmis_pct negative} -body {
+    set run [run_deck rl_b_high rl_gr.sp [file join $cells rl_b_high.spice]]
+    list [within [fig $run ra_ohm] 2128.8 0.01] [within [fig $run rb_ohm] 2541.9 0.01] \
+        [within [fig $run rmis_pct] [expr {-100 * (2541.9 - 2128.8) / ((2541.9 + 2128.8) / 2)}] 1e-3]
+} -result {1 1 1}
+
+test rl-a-open {an open resistor A reads ra_ohm 0 and rmis_pct 999, and ngspice exits 0} -body {
+    set run [run_deck rl_a_open rl_gr.sp [file join $cells rl_a_open.spice]]
+    list [lindex $run 0] [fig $run ra_ohm] [within [fig $run rb_ohm] 2335 0.01] [fig $run rmis_pct]
+} -result {0 0.0 1 999.0}
+
+test rl-missing-cell {the load deck with a missing cell prints no value} -body {
+    lassign [run_deck rl_missing rl_gr.sp [file join $cells no_such_cell.spice]] rc out
+    list [regexp -line {^\s*(ra_ohm|rb_ohm|rmis_pct)\s*=} $out] [string match "*no_such_cell.spice*" $out]
+} -result {0 1}
+
+# ---- 6. the parser ----
 
 test parser-reads-figures {the parser reads ngspice's printed figures} -body {
     figures "v(da) = 1.000000e+00\nca_ff = 2.562459e+00\nvos_mv = -5.00000e+00\nNo. of Data Rows : 201"

@@ -48,6 +48,8 @@ Inside Magic started with the kit's rc file:
     lappend auto_path fk; package require fukuro
     fk::config -out build/mag
     fk::diffpair dp_clk -w 4 -l min -nf 4 -pattern ABBA -dummies 1 -type n
+    fk::mirror tail -ratio 1:4 -w 2 -l 0.3 -nf 2 -dummies 1 -centroid
+    fk::resload rl -dev rppd -w 1 -l 2 -segments 4 -matched
     fk::guardring dp_clk_gr -tap ptap -around {dp_clk} -space 0.5
 
 Each proc writes one cell: NAME.mag, NAME.pins (one line a pin: name, layer,
@@ -55,10 +57,35 @@ box in um) and NAME.spice (a subckt written from its arguments, which is not
 the LVS reference). A proc refuses what it cannot draw with an error naming
 the argument, and then writes nothing. The rule values it draws to are in
 fk/rules.tcl, each citing "SG13G2 Layout Rules" by section and rule name.
+No primitive ties its own bulk: its pin b goes to the port of the
+fk::guardring around it.
+
+| proc | draws | ports |
+|---|---|---|
+| fk::diffpair | two devices A and B in one row sharing their source; -w is one device's total width, -nf its fingers; each letter of -pattern is two fingers around a shared drain; -dummies fingers at each end with the gate on b | da db ga gb s b |
+| fk::mirror | a diode-connected reference and one or more outputs in unit devices of -w and -nf fingers each; -ratio counts units (1:4, 1:2:2); -centroid mirrors every device about the row's middle and refuses a ratio with two odd counts | dr do s b, or dr do1 do2 ... s b |
+| fk::resload | two rppd resistors A and B of -segments bars each, -w by -l a bar, interleaved A B A B, series jumpers on metal2; -matched adds a dummy bar at each end, tied to b | pa na pb nb b |
+| fk::guardring | a closed, contacted ring of ptap or ntap around the cells of -around, -space um outside them; each enclosed cell's pin b joins the ring | the cells' pins and the ring's port b |
+
+All terminals come out on metal2 straps with port labels, so the level above
+can route without knowing the finger order.
+
+### The ring check
+
+    make check-ring CELL=dp_clk_gr PORT=b TAP=ptap
+
+It reads build/mag/CELL.mag (MAG=DIR reads another folder), flattens it in
+Magic and passes when every transistor lies inside one closed loop of TAP
+diffusion, no point of that loop lies more than 6 um from a contact (LU.d1,
+LU.d), and the loop's metal reaches the top cell's port PORT. A ring that is
+not closed is reported as "ring open" before anything else. `make
+check-rings` runs it on every sample cell that holds transistors.
 
 ## Tools
 
 - Magic (with the kit's rc file), Netgen, KLayout
+- Python with KLayout's module (`$PYTHON_EXE`, else python3): make gds adds EXTBlock
+  over rppd with gen/extblock.py, since Magic's GDS has none
 - ngspice 45
 - xschem
 - tclsh 8.6 with tcltest
@@ -75,4 +102,4 @@ The generators run in Magic batch mode with the kit's rc file, for example:
 ## Commands
 
     make signoff    the main job: builds the views, then runs signoff on signoff/fk_cells.toml and signoff/cmldiv2.toml
-    make test       unit tests, then make signoff, then prints signoff/pending
+    make test       unit tests, the sample rings' check, make signoff, then prints signoff/pending

@@ -1,17 +1,22 @@
 # fk sample cells: benches and limits
 
-The sample cells of the fk_cells configuration are the diff pair primitive inside its guard
-ring, with the bulk on the ring's port (design review, finding R3). Ports, in this order:
-`da db ga gb s b`.
+The sample cells of the fk_cells configuration are the fk primitives, each inside its guard
+ring with the bulk on the ring's port (design review, finding R3).
 
-| cell | device | W (total) | L | fingers | dummies | ring |
-|---|---|---|---|---|---|---|
-| dp_clk_gr | sg13_lv_nmos | 4 um | 0.13 um | 4 (ABBA, drain-sharing pairs) | 1 each end | ptap, p-substrate |
-| dp_p_gr | sg13_lv_pmos | 8 um | 0.13 um | 4 | 1 each end | ntap, nwell = b |
-| dp_l05_gr | sg13_lv_nmos | 4 um | 0.5 um | 4 | 2 each end | ptap, p-substrate |
+| cell | primitive | device | size | ring | ports |
+|---|---|---|---|---|---|
+| dp_clk_gr | fk::diffpair | sg13_lv_nmos | W 4 um, L 0.13 um, 4 fingers (ABBA), 1 dummy each end | ptap | da db ga gb s b |
+| dp_p_gr | fk::diffpair | sg13_lv_pmos | W 8 um, L 0.13 um, 4 fingers, 1 dummy each end | ntap, nwell = b | da db ga gb s b |
+| dp_l05_gr | fk::diffpair | sg13_lv_nmos | W 4 um, L 0.5 um, 4 fingers, 2 dummies each end | ptap | da db ga gb s b |
+| tail_gr | fk::mirror | sg13_lv_nmos | 1:4, unit W 2 um, L 0.3 um, 2 fingers, O O R O O, 1 dummy each end | ptap | dr do s b |
+| rl_gr | fk::resload | rppd | 4 bars of 1 um x 2 um a resistor, D A B A B A B A B D | ptap | pa na pb nb b |
 
 The LVS references are written from this description, apart from the generator (tests/cases/fk_cells/), flat,
-with each dummy as its own device (w = finger width, ng = 1, both diffusions on s, gate on b).
+with each dummy as its own device (both terminals on s and the gate on b for a transistor, both ends on b
+for an rppd bar).
+
+The sections below up to "Offset limits from Pelgrom's law" are about the three pairs; the mirror, the
+loads and the ring check follow after them.
 
 ## Layout
 
@@ -194,3 +199,155 @@ The extraction runs used the same scratch copy with `layout = "build/gds/{cell}.
 of the GDS: `signoff sim signoff/fk_cells.toml BENCH` (the rows' corners and 30 samples), the
 same with `--samples 0`, and with `--corner tt --samples 300`. The 1,000-sample checks ran the deck's DC sweep with the mos_tt_mismatch
 section and `.option seed=N`, four one-thread ngspice runs at a time (xargs -P 4).
+
+## The tail mirror (tail_gr)
+
+fk::mirror draws the 1:4 mirror in one row of ten fingers and one dummy at each end:
+D AAAA RR AAAA D, so the reference sits at the centroid of the output. The reference is
+diode-connected by a metal1 column at the row's left end, from the gate strap below the row
+to the reference drain strap above it. Drains and the source come out on metal2 straps
+above the row, the gates and the dummy gates below it. The cell is extracted with wire
+resistance (parasitics "rc"), so the ratio row also judges the source strap's drop.
+
+The bench (benches/fk/tail_gr.sp) feeds 37.5 uA into dr and holds do at the voltage of dr
+with a bench voltage source, so both sides see the same drain voltage. It prints
+`ratio` = output current / reference current, 0 when no reference current flows.
+
+| row | limit | tt | ss | ff |
+|---|---|---|---|---|
+| tail_ratio | 3.92 to 4.08 (4 within 2 %) | 4.0029 | 4.0025 | 4.0033 |
+
+The ratio reads exactly 4 on the reference netlist and with capacitance only; the 0.07 to
+0.08 % above 4 come from the wiring resistance of the source and drain straps.
+
+### Spread limit from the kit's mismatch model
+
+With the reference current fixed, the ratio moves by the difference of the two devices'
+relative current errors at the common Vgs. Each device's error is its threshold shift times
+gm/Id, its mobility factor, and its dl and dw terms (same model and figures as the pairs
+above). At the bench's tt bias (18.75 uA a um, Vgs 0.523 V, from ngspice operating points of
+one unit): gm/Id = 9.35 /V; a 2 nm longer L gives +0.105 % of current (reverse short-channel
+effect), a 4 nm wider W +0.217 % for the 2 um unit and +0.434 % for one 1 um finger.
+
+| term | reference (W 2 um) | output (W 8 um) |
+|---|---|---|
+| sVT x gm/Id | 5.035 mV x 9.35 = 4.708 % | 2.517 mV x 9.35 = 2.354 % |
+| mobility | 0.645 % | 0.323 % |
+| dl, one device / per finger | 0.105 % / 0.074 % | 0.105 % / 0.037 % |
+| dw, one device / per finger | 0.217 % / 0.307 % | 0.054 % / 0.153 % |
+
+The sum of squares gives 5.320 % for the form with one device each and 5.325 % for one device
+per finger, so the predicted sigma of the ratio is 4 x 5.325 % = 0.2130, and the limit with the
+same 99 % chi-square factor as the pairs is 0.2130 x 1.3076 = 0.2785.
+
+| run | samples | sigma of the ratio |
+|---|---|---|
+| prediction | | 0.2130 |
+| signoff sim, reference netlist | 30 / 300 | 0.182 / 0.214 |
+| signoff sim, extraction (rc) | 300 | 0.198 |
+| sign-off run, extraction (rc), row tail_ratio_spread | 30 | 0.2157 |
+
+The prediction holds to 1 % on the reference netlist at 300 samples and to 7 % on the
+extraction.
+
+## The load pair (rl_gr)
+
+fk::resload draws the two resistors as ten parallel rppd bars at a pitch of w + 0.40 um, so
+that the SalBlocks of neighbouring bars just meet (Sal.c). Each head has one row of contacts
+0.20 um from the body (Rppd.c), drawn as single cuts ('bar 0', CntB.h1). Segment k of a
+resistor joins segment k + 1 on metal2 above the row for odd k and below it for even k,
+each jump on its own track, so one resistor's jumpers never cross the other's heads on
+metal1. The dummy bars have both heads on b. rl is 14.0 um x 7.9 um.
+
+The bench (benches/fk/rl_gr.sp) holds each resistor 0.25 V below vdd at its n end, with the
+body at 0 V, and prints `ra_ohm`, `rb_ohm` and `rmis_pct` = 100 (Ra - Rb) / mean.
+
+### Value against the kit's sheet-resistance corners
+
+The limits are the drawn value at the kit's low and high sheet resistance, from the same
+deck on the reference netlist with the kit's res_bcs and res_wcs sections at 27 C: 2129.8 and
+2540.9 ohm. A hand figure from the rppd model (rsh l / (w + 6 nm) per bar, plus 35 ohm um / w
+at each end) gives 4 x (516.9 + 70) = 2347.6 ohm typical against 2335.3 simulated, and
+2140.9 and 2554.4 ohm at the corners against 2129.8 and 2540.9: within 0.6 %.
+
+| row | limit | tt | ss | ff |
+|---|---|---|---|---|
+| rl_ra | 2129.8 to 2540.9 ohm | 2419.9 | 2429.5 | 2415.7 |
+| rl_rb | 2129.8 to 2540.9 ohm | 2422.2 | 2431.8 | 2418.0 |
+
+The extraction reads 85 ohm (3.6 %) above the reference netlist: the extracted rppd carry
+postsim = 1, which takes the contact part out of the model's end resistance, and Magic adds the
+heads, contacts and jumpers as wiring. B reads 0.09 % above A at every corner, from its longer
+jumpers. Over temperature the value moves by under 0.5 %, because the body's positive and the
+contacts' negative temperature coefficients nearly cancel. The rows run with typical
+resistors at every corner (the configuration sets no res corner), since their limits are the
+resistor corners themselves.
+
+### Mismatch limit from the kit's model
+
+The kit's rppd model draws per bar a relative sheet-resistance error of 1.5 % um / sqrt(L W),
+a width error of 0.01 um^1.5 / sqrt(L) and a length error of 0.01 um^1.5 / sqrt(W). For a 1 um
+x 2 um bar that is 1.058 %, 0.703 % and 0.499 % of the body, 1.364 % in all. The body is 88 %
+of a bar's value, so a bar varies by 1.201 %, a resistor of four bars by 0.601 %, and the
+difference of two by 0.849 %. The limit is 0.849 % x 1.3076 = 1.111 %.
+
+| run | samples | sigma of rmis_pct |
+|---|---|---|
+| prediction | | 0.849 % |
+| signoff sim, reference netlist | 30 / 300 | 0.890 % / 0.867 % |
+| signoff sim, extraction (rc) | 300 | 0.792 % |
+| sign-off run, extraction (rc), row rl_mismatch | 30 | 0.636 % |
+
+The extraction reads 7 % under the prediction at 300 samples: part of each resistor is now
+wiring that has no mismatch. The 30-sample figure is the lowest, 0.75 of the prediction, about
+two standard errors of a 30-sample estimate under it.
+
+### EXTBlock
+
+Magic's GDS of this kit has no EXTBlock (111/0) over the rppd bodies, although the kit's
+cifout rules name the layer. Without it the kit's DRC deck does not see a resistor at all (a
+clean DRC means nothing), and Magic, reading the GDS back for LVS, extracts no rppd (signoff's
+LVS fails with "rppd: 0 in the layout"). make gds therefore runs gen/extblock.py (KLayout
+Python) after Magic: it draws EXTBlock in the cell that holds the bars, over each body as wide
+as its SalBlock and over each head as wide as its pSD, and closes gaps under EXTB.b. A second
+run adds nothing. With the block shrunk by 0.1 um the kit's DRC reports 26 Rppd.d errors, so
+the resistor rules do run on it. tests/extblock.test covers the case: Magic's GDS of four bars
+with no EXTBlock extracts no rppd; after the step it extracts four.
+
+A second trap came with it: a second `gds write` in one Magic run drops the pSD over an rppd
+in a subcell already written. gen/gds.tcl therefore writes one cell a run, and
+gen/extblock.py refuses rppd bodies without pSD.
+
+## The ring check
+
+`make check-ring CELL=x PORT=b TAP=ptap` (fk/ringcheck.tcl, run in Magic batch mode) flattens
+the cell and reads it as rectangles with its own strict reader. It passes when every
+transistor of the layout lies inside one closed loop of tap diffusion, no point of the loop
+lies more than 6 um from a contact (LU.d1 for ptap, LU.d for ntap: two contacts on a straight
+side may be 12 um apart), and the loop's contacts reach the top cell's port through metal1,
+via1 and metal2. It prints "ring open" before any other fault, and exits 1 on a fault, a
+missing file or a garbled .mag. `make check-rings`, run by make test, passes on dp_clk_gr,
+dp_p_gr (ntap), dp_l05_gr and tail_gr. rl_gr holds no transistor, so the check refuses it.
+
+Its tests (tests/ring.test, inputs in tests/cases/ring/) fail each of these with its own
+message: one ring side removed, a 5 nm cut, a ring closed only at a corner, a contact gap of
+12.005 um (12.0 um passes), a device outside the ring, the ring's metal cut from the port, a
+missing file and a garbled file.
+
+It checks one kind of ring: a cell with nmos in a ptap ring and pmos in an ntap ring passes
+neither check, since every transistor must lie in the ring of the asked kind.
+
+## Planted faults
+
+Two patches in tests/faults/ run as [[fault]] entries of the fk_cells configuration, on every
+run. In the sign-off run of this section both were caught:
+
+| fault | patch | caught by |
+|---|---|---|
+| ring_segment_deleted | fk/guardring.tcl draws no right side | `make check-ring CELL=dp_clk_gr PORT=b`, exit 2, "ring open" |
+| ring_spacing | gen/fk_cells.tcl draws dp_clk_gr's ring 0.05 um outside the pair | drc:dp_clk_gr (Act.b, pSD.d and M1.b) |
+
+Figures of this part come from `signoff run signoff/fk_cells.toml` on the commit that adds
+fk::mirror, fk::resload and the ring check (SIGNOFF PASS: drc, lvs, pex, spec with 12 rows,
+faults 2 of 2; areas tail_gr 68.8 um2, rl_gr 152.8 um2), and from `signoff sim` runs of the
+same configuration for the 300-sample figures.
