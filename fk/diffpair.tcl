@@ -53,23 +53,43 @@ proc fk::_opts {proc defaults argv {flags {}}} {
     return $o
 }
 
+# Device type n or p
+proc fk::_type {v} {
+    if {$v ni {n p}} {
+        error "-type $v: unknown device type, use n or p"
+    }
+    return $v
+}
+
+# Channel length in um, "min" for the kit's least
+proc fk::_length {v} {
+    if {$v eq "min"} {return $fk::rule::Lmin}
+    set l [_num -l $v $fk::rule::Lmin]
+    if {abs([snap $l] - $l) > 1e-9} {error "-l $l: not on the 5 nm grid"}
+    return $l
+}
+
+# Finger width of a device of width w in nf fingers
+proc fk::_finger {w nf} {
+    set wf [expr {$w / double($nf)}]
+    if {abs([snap $wf] - $wf) > 1e-9} {
+        error "-w $w / -nf $nf: finger width $wf um is not on the 5 nm grid"
+    }
+    if {$wf < $fk::rule::wf_min - 1e-9} {
+        error "-w $w / -nf $nf: finger width $wf um is below [format %.2f $fk::rule::wf_min] um, the least that holds a contact"
+    }
+    return $wf
+}
+
 # Check the arguments and return what the pair needs to be drawn; draws nothing.
 proc fk::diffpair_plan {name argv} {
     _name fk::diffpair $name
     set o [_opts fk::diffpair {-w "\0required" -l min -nf 4 -pattern ABBA -dummies 1 -type n} $argv]
     dict with o {}
-    set type ${-type}
-    if {$type ni {n p}} {
-        error "-type $type: unknown device type, use n or p"
-    }
+    set type [_type ${-type}]
     set w [_num -w ${-w} 0]
     if {$w <= 0} {error "-w $w: must be above 0"}
-    if {${-l} eq "min"} {
-        set l $fk::rule::Lmin
-    } else {
-        set l [_num -l ${-l} $fk::rule::Lmin]
-    }
-    if {abs([snap $l] - $l) > 1e-9} {error "-l $l: not on the 5 nm grid"}
+    set l [_length ${-l}]
     set nf [_int -nf ${-nf} 1]
     set pattern ${-pattern}
     if {$pattern ni {ABBA ABAB AB}} {
@@ -84,13 +104,7 @@ proc fk::diffpair_plan {name argv} {
         error "-nf $nf: -pattern $pattern needs a multiple of $per fingers a device"
     }
     set dummies [_int -dummies ${-dummies} 1]
-    set wf [expr {$w / double($nf)}]
-    if {abs([snap $wf] - $wf) > 1e-9} {
-        error "-w $w / -nf $nf: finger width $wf um is not on the 5 nm grid"
-    }
-    if {$wf < $fk::rule::wf_min - 1e-9} {
-        error "-w $w / -nf $nf: finger width $wf um is below [format %.2f $fk::rule::wf_min] um, the least that holds a contact"
-    }
+    set wf [_finger $w $nf]
     set unit ""
     foreach ch [split $pattern ""] {append unit $ch$ch}
     set fingers [string repeat D $dummies][string repeat $unit [expr {$nf / $per}]][string repeat D $dummies]

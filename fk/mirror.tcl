@@ -63,30 +63,16 @@ proc fk::mirror_plan {name argv} {
     }
 
     # Device and finger sizes
-    set type ${-type}
-    if {$type ni {n p}} {
-        error "-type $type: unknown device type, use n or p"
-    }
+    set type [_type ${-type}]
     set w [_num -w ${-w} 0]
     if {$w <= 0} {error "-w $w: must be above 0"}
-    if {${-l} eq "min"} {
-        set l $fk::rule::Lmin
-    } else {
-        set l [_num -l ${-l} $fk::rule::Lmin]
-    }
-    if {abs([snap $l] - $l) > 1e-9} {error "-l $l: not on the 5 nm grid"}
+    set l [_length ${-l}]
     set nf [_int -nf ${-nf} 2]
     if {$nf % 2} {
         error "-nf $nf: a unit must have an even count of fingers, so that its drains are shared and its ends are the source"
     }
     set dummies [_int -dummies ${-dummies} 1]
-    set wf [expr {$w / double($nf)}]
-    if {abs([snap $wf] - $wf) > 1e-9} {
-        error "-w $w / -nf $nf: finger width $wf um is not on the 5 nm grid"
-    }
-    if {$wf < $fk::rule::wf_min - 1e-9} {
-        error "-w $w / -nf $nf: finger width $wf um is below [format %.2f $fk::rule::wf_min] um, the least that holds a contact"
-    }
+    set wf [_finger $w $nf]
 
     # Finger pattern of the row
     set units [mirror::order $counts ${-centroid}]
