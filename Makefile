@@ -20,12 +20,12 @@ FK_CELLS    := $(FK_PRIMS) $(FK_SAMPLES)
 FK_MAG      := $(foreach c,$(FK_CELLS),build/mag/$(c).mag build/mag/$(c).pins build/mag/$(c).spice)
 FK_GDS      := $(foreach c,$(FK_SAMPLES),build/gds/$(c).gds)
 
-.PHONY: all views mag gds drc lvs pex signoff test unit sim check-ring check-rings
+.PHONY: all views mag gds sch char drc lvs pex signoff test unit sim check-ring check-rings
 .DELETE_ON_ERROR:
 
 all: views
 
-views: mag gds
+views: mag gds sch
 
 mag: $(FK_MAG)
 
@@ -49,6 +49,28 @@ $(FK_GDS) &: $(FK_MAG) gen/gds.tcl gen/extblock.py
 	for c in $(FK_SAMPLES); do CELL=$$c $(MAGIC) gen/gds.tcl </dev/null >>build/gds/gds.log 2>&1 || { tail -n 20 build/gds/gds.log; exit 1; }; done
 	$${PYTHON_EXE:-python3} gen/extblock.py $(FK_GDS) >>build/gds/gds.log 2>&1 || { tail -n 20 build/gds/gds.log; exit 1; }
 	@for f in $(FK_GDS); do test -s $$f || { echo "make: $$f was not written by gen/gds.tcl" >&2; exit 1; }; done
+
+# xschem netlists the divider for signoff. It reads $(HOME)/.xschem, so the
+# folder is made first, and it runs in batch with the undo kept in memory.
+XSCHEMRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+XSCHEM      := xschem -n -s -q -x --rcfile $(XSCHEMRC)
+SCH_SRC     := $(wildcard xschem/*.sch xschem/*.sym)
+SCH_NET     := build/sch/cmldiv2.spice
+
+sch: $(SCH_NET)
+
+$(SCH_NET): $(SCH_SRC)
+	@rm -f $@
+	@mkdir -p build/sch $(HOME)/.xschem
+	$(XSCHEM) --tcl "set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem" \
+		-o build/sch -N $(notdir $@) xschem/$(basename $(notdir $@)).sch </dev/null >build/sch/xschem.log 2>&1 || { tail -n 20 build/sch/xschem.log; exit 1; }
+	@! grep -q "IS MISSING" $@ || { grep "IS MISSING" $@ >&2; rm -f $@; exit 1; }
+	@grep -q "^\.subckt cmldiv2 vdd vss clk_p clk_n ibias i_p i_n q_p q_n$$" $@ || { echo "make: $@ lacks the cmldiv2 subckt with its pins in order" >&2; rm -f $@; exit 1; }
+
+# make char: the sg13_lv_nmos table of the sizing scripts, nine ngspice runs
+# in build/char/. The table is committed with its generator.
+char:
+	PDK_ROOT=$(PDK_ROOT) tclsh benches/char/table.tcl
 
 drc lvs pex: views
 	@rc=0; for c in $(LAYOUT_CONFIGS); do $(SIGNOFF) run $$c --only $@ || rc=1; done; exit $$rc

@@ -1,9 +1,6 @@
-# The Makefile's views (design review R5, R6), in a copy of fk/, gen/ and the
-# Makefile under build/test/make:
-#  R6: a Tcl error in a generator, or an argument the generator refuses, makes
-#      `make views` exit non-zero and leaves no old layout behind;
-#  R5: on a fresh copy `make lvs` would first draw and write the views, and
-#      after a change to fk/*.tcl `make drc` draws them again.
+# Makefile views
+
+# Each case runs in a copy of fk/, gen/, xschem/ and the Makefile under build/test/make.
 package require tcltest
 namespace import ::tcltest::*
 
@@ -14,7 +11,7 @@ proc fresh {} {
     global root work
     file delete -force $work
     file mkdir $work
-    foreach d {fk gen Makefile} {file copy [file join $root $d] $work}
+    foreach d {fk gen xschem Makefile} {file copy [file join $root $d] $work}
 }
 proc mk {args} {
     global work
@@ -77,5 +74,34 @@ test r5-rebuild-on-change {after make views, a change in fk/*.tcl draws the view
         [regexp {gen/fk_cells.tcl.*gen/gds.tcl} $out] \
         [expr {[file mtime $work/build/gds/dp_clk_gr.gds] > $before}]
 } -result {0 0 0 1 0 1 1}
+
+
+test sch-netlist {make sch writes the divider netlist with its pins in order} -setup fresh -body {
+    lassign [mk sch] rc out
+    set f [open $work/build/sch/cmldiv2.spice]; set text [read $f]; close $f
+    list $rc [regexp -line {^\.subckt cmldiv2 vdd vss clk_p clk_n ibias i_p i_n q_p q_n$} $text] \
+        [regexp -line {^\.subckt cml_latch } $text]
+} -result {0 1 1}
+
+test sch-missing-symbol {a schematic naming a missing symbol fails make sch and leaves no netlist} -setup fresh -body {
+    edit $work/xschem/cmldiv2.sch "C {cml_latch.sym} 400" "C {cml_latch_missing.sym} 400"
+    lassign [mk sch] rc out
+    list [expr {$rc != 0}] [file exists $work/build/sch/cmldiv2.spice]
+} -result {1 0}
+
+test sch-pin-order {a divider symbol with its pins out of order fails make sch} -setup fresh -body {
+    set symbol $work/xschem/cmldiv2.sym
+    edit $symbol "{name=clk_p dir=in}" "{name=clk_x dir=in}"
+    edit $symbol "{name=clk_n dir=in}" "{name=clk_p dir=in}"
+    edit $symbol "{name=clk_x dir=in}" "{name=clk_n dir=in}"
+    lassign [mk sch] rc out
+    list [expr {$rc != 0}] [file exists $work/build/sch/cmldiv2.spice] [string match "*pins in order*" $out]
+} -result {1 0 1}
+
+test sch-label-mismatch {a schematic pin the symbol does not have fails make sch} -setup fresh -body {
+    edit $work/xschem/cmldiv2.sch "{name=p6 lab=i_p}" "{name=p6 lab=i_p_renamed}"
+    lassign [mk sch] rc out
+    list [expr {$rc != 0}] [file exists $work/build/sch/cmldiv2.spice]
+} -result {1 0}
 
 cleanupTests

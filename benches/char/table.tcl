@@ -1,0 +1,193 @@
+# sg13_lv_nmos table
+
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+set deck [file join $root benches char nmos.sp]
+set work [file join $root build char]
+set table [file join $root sizing nmos_table.txt]
+
+# Corners and temperatures to run
+set corners {tt ss ff}
+set temps {-40 27 85}
+
+# Points the deck sweeps, checked against its output
+set lengths {0.13 0.3}
+set vsbs {0 0.4 0.8}
+set vgss {0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80 0.85 0.90}
+set width_um 2
+set deck_columns {w_m l_m tk vsb vgs id_a gm_s gds_s vdsat95_v id50mv_a id100mv_a id200mv_a id400mv_a cgg_f cdd_f}
+set table_columns {corner temp l_um vsb vgs id_ua_per_um gm_id vdsat95 id50mv_ua_per_um id100mv_ua_per_um
+    id200mv_ua_per_um id400mv_ua_per_um cgg_ff_per_um cdd_ff_per_um}
+
+# Stop with a message, writing no table
+proc fail {message} {
+    puts stderr "benches/char/table.tcl: $message"
+    exit 1
+}
+
+proc slurp {path} {
+    set f [open $path]
+    set text [read $f]
+    close $f
+    return $text
+}
+
+proc spit {path text} {
+    set f [open $path w]
+    puts -nonewline $f $text
+    close $f
+}
+
+# Replace the one line matching pattern, or fail
+proc replace_line {text pattern line what} {
+    set n [regexp -all -line -- $pattern $text]
+    if {$n != 1} {fail "$what: $n lines match {$pattern} in benches/char/nmos.sp, expected 1"}
+    regsub -line -- $pattern $text $line text
+    return $text
+}
+
+# Run the deck at one corner and temperature, return its output
+proc run_corner {corner temp} {
+    global deck work env
+    set dir [file join $work ${corner}_$temp]
+    file delete -force $dir
+    file mkdir $dir
+
+    # Write the run copy and the kit's .spiceinit beside it
+    set text [slurp $deck]
+    set text [replace_line $text {^\.lib\s+cornerMOSlv\.lib\s+mos_\w+\s*$} ".lib cornerMOSlv.lib mos_$corner" "$corner $temp"]
+    set text [replace_line $text {^\.temp\s+\S+\s*$} ".temp $temp" "$corner $temp"]
+    spit [file join $dir nmos.sp] $text
+    file copy -force [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $dir
+
+    # Run ngspice there with PDK set
+    # The kit's .spiceinit finds cornerMOSlv.lib through PDK, so a shell naming
+    # another kit, or none, gets "library file not found".
+    set log [file join $dir nmos.log]
+    set old [pwd]
+    cd $dir
+    set env(PDK) ihp-sg13g2
+    set status [catch {exec timeout 300 ngspice -b nmos.sp </dev/null >& nmos.log} message]
+    cd $old
+    if {$status} {fail "ngspice failed at $corner $temp: [string trim $message] (see $log)"}
+    return [list $log [slurp $log]]
+}
+
+# Return the value of list that value stands for, or fail
+proc on_grid {list value what where} {
+    foreach v $list {
+        if {abs($v - $value) < 1e-6} {return $v}
+    }
+    fail "$where: $what $value not requested"
+}
+
+# Parse one run's output into table lines
+proc parse_run {corner temp log output} {
+    global deck_columns lengths vsbs vgss width_um
+
+    # Refuse any ngspice error, then find the header and the end mark
+    foreach line [split $output \n] {
+        if {[regexp {^\s*Error\M} $line]} {fail "$log: ngspice error: [string trim $line]"}
+    }
+    if {![regexp -line {^char columns (.*)$} $output -> names] || [string trim $names] ne $deck_columns} {
+        fail "$log: no column line naming $deck_columns"
+    }
+    if {![regexp -line {^char done\s*$} $output]} {fail "$log: no end line, the run stopped early"}
+
+    # Read the points
+    set rows {}
+    set seen [dict create]
+    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    set n 0
+    foreach line [split $output \n] {
+        incr n
+        if {![string match "char point *" $line]} continue
+        if {[catch {lrange $line 2 end} fields] || [llength $fields] != [llength $deck_columns]} {
+            fail "$log line $n: expected [llength $deck_columns] fields: $line"
+        }
+        foreach name $deck_columns value $fields {
+            if {![regexp $number $value]} {fail "$log line $n: $name is not a number: $value"}
+            set $name $value
+        }
+
+        # Check the point against the request
+        set where "$log line $n"
+        if {abs($w_m * 1e6 - $width_um) > 1e-6} {fail "$where: device [expr {$w_m * 1e6}] um wide, expected $width_um um"}
+        if {abs($tk - ($temp + 273.15)) > 0.01} {fail "$where: device at $tk K, expected [expr {$temp + 273.15}] K"}
+        set l_um [on_grid $lengths [expr {$l_m * 1e6}] length $where]
+        set vsb [on_grid $vsbs $vsb Vsb $where]
+        set vgs [on_grid $vgss $vgs Vgs $where]
+        set key [list $l_um $vsb $vgs]
+        if {[dict exists $seen $key]} {fail "$log line $n: point $key twice"}
+        dict set seen $key 1
+        if {$id_a <= 0 || $gm_s <= 0 || $cgg_f <= 0 || $cdd_f <= 0} {fail "$log line $n: a current, gm or capacitance not positive: $line"}
+        if {$vdsat95_v <= 0 || $vdsat95_v >= 0.6} {fail "$log line $n: vdsat95 outside 0 to 0.6 V: $line"}
+
+        # Require the current to rise with Vds up to the 0.6 V point
+        set previous 0
+        foreach name {id50mv_a id100mv_a id200mv_a id400mv_a id_a} {
+            if {[set $name] <= $previous} {fail "$log line $n: $name does not exceed the current at the Vds below: $line"}
+            set previous [set $name]
+        }
+
+        # Scale to the table's units, one um of width
+        set per_um [expr {1e6 / $width_um}]
+        lappend rows [format "%-2s %4d %4.2f %4.2f %5.3f %11.5g %7.3f %6.4f %11.5g %11.5g %11.5g %11.5g %6.4f %6.4f" \
+            $corner $temp $l_um $vsb $vgs [expr {$id_a * $per_um}] [expr {$gm_s / $id_a}] $vdsat95_v \
+            [expr {$id50mv_a * $per_um}] [expr {$id100mv_a * $per_um}] [expr {$id200mv_a * $per_um}] \
+            [expr {$id400mv_a * $per_um}] [expr {$cgg_f * 1e9 * $per_um}] [expr {$cdd_f * 1e9 * $per_um}]]
+    }
+
+    # Require every point
+    set expected [expr {[llength $lengths] * [llength $vsbs] * [llength $vgss]}]
+    if {[llength $rows] != $expected} {fail "$log: [llength $rows] points, expected $expected"}
+    return $rows
+}
+
+proc main {} {
+    global env corners temps table table_columns width_um
+
+    # Check the tools and the kit
+    if {[auto_execok ngspice] eq ""} {fail "ngspice is not on PATH"}
+    if {![info exists env(PDK_ROOT)]} {fail "PDK_ROOT is not set"}
+    set spiceinit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+    if {![file exists $spiceinit]} {fail "no kit .spiceinit at $spiceinit"}
+
+    # Run every corner and temperature
+    set rows {}
+    set start [clock milliseconds]
+    foreach corner $corners {
+        foreach temp $temps {
+            puts "table: $corner $temp C"
+            flush stdout
+            lassign [run_corner $corner $temp] log output
+            lappend rows {*}[parse_run $corner $temp $log $output]
+        }
+    }
+
+    # Write the table under a temporary name, then rename it
+    set head {}
+    lappend head "# sg13_lv_nmos, one finger 2 um wide (w=2u ng=1), figures per um of width, Vds 0.6 V unless named"
+    lappend head "# Per-um figures hold for 2 um fingers: draw every width as fingers of 2 um (narrow-width effect)."
+    lappend head "# Generated by benches/char/table.tcl from benches/char/nmos.sp (ngspice, one run a corner and"
+    lappend head "# temperature, an op point and a Vds sweep at each Vgs, two AC points for the capacitances). Do not edit."
+    lappend head "# Regenerate with: make char (tclsh benches/char/table.tcl)"
+    lappend head "# corner             model section of cornerMOSlv.lib (mos_tt, mos_ss, mos_ff)"
+    lappend head "# temp               device temperature, C"
+    lappend head "# l_um               drawn length, um"
+    lappend head "# vsb                source to bulk voltage, V"
+    lappend head "# vgs                gate to source voltage, V"
+    lappend head "# id_ua_per_um       drain current at Vds 0.6 V, uA per um"
+    lappend head "# gm_id              gm/Id at Vds 0.6 V, 1/V"
+    lappend head "# vdsat95            Vds where Id reaches 95 % of the tangent at 0.6 V, at least 3 kT/q, V"
+    lappend head "# id50mv_ua_per_um   drain current at Vds 50 mV, uA per um (likewise 100, 200 and 400 mV)"
+    lappend head "# cgg_ff_per_um      total gate capacitance at Vds 0.6 V, fF per um"
+    lappend head "# cdd_ff_per_um      total drain capacitance at Vds 0.6 V, fF per um"
+    set text "[join $head \n]\n[join $table_columns { }]\n[join $rows \n]\n"
+    set temporary $table.tmp
+    file mkdir [file dirname $table]
+    spit $temporary $text
+    file rename -force $temporary $table
+    puts "table: wrote [llength $rows] points to sizing/nmos_table.txt in [expr {([clock milliseconds] - $start) / 1000}] s"
+}
+
+main

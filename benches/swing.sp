@@ -1,0 +1,74 @@
+* Output swing of cmldiv2
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.include ../build/sch/cmldiv2.spice
+
+* Supply and clock common mode, set per corner by signoff
+.param vdd=1.08
+.param vicm=0.88
+
+* Bias reference, mirrored 1:4 into each latch's tail
+.param ibias=37.5u
+
+* Clock frequency and differential peak-to-peak amplitude
+.param fin=2.08e9
+.param amp=0.2
+
+* Run length: 8 output periods to settle, 24 measured, 2 slack for the output's delay
+.param in_periods=68
+.csparam periods={in_periods}
+
+Xdut vdd 0 clk_p clk_n ibias i_p i_n q_p q_n cmldiv2
+
+* Supply and bias reference
+Vdd vdd 0 {vdd}
+Ibias vdd ibias {ibias}
+
+* Differential sine clock around vicm
+Vcp clk_p 0 SIN({vicm} {amp/4} {fin})
+Vcn clk_n 0 SIN({vicm} {-amp/4} {fin})
+
+* Output loads
+Cip i_p 0 20f
+Cin i_n 0 20f
+Cqp q_p 0 20f
+Cqn q_n 0 20f
+
+* Wiring estimate for the schematic study only. Leave it 0 at sign-off,
+* where the extraction carries the wiring.
+.param cwire=0
+Cwip i_p 0 {cwire}
+Cwin i_n 0 {cwire}
+Cwqp q_p 0 {cwire}
+Cwqn q_n 0 {cwire}
+
+* Start the master off balance: a symmetric divider can sit at its balance point
+.ic v(i_p)={vdd} v(i_n)={vdd-0.3}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* Run the top of the band at both amplitudes
+foreach fm 2080
+  foreach am 200 800
+    let f = $fm * 1e6
+    let a = $am * 1e-3
+    alterparam fin = $&f
+    alterparam amp = $&a
+    reset
+    let tstop = periods / f
+    tran 5p $&tstop 0 5p
+
+    * Write the differential signals and the supply current
+    let clk = v(clk_p) - v(clk_n)
+    let iout = v(i_p) - v(i_n)
+    let qout = v(q_p) - v(q_n)
+    let isupply = -i(vdd)
+    wrdata swing_{$fm}_{$am}.dat clk iout qout isupply
+    destroy
+  end
+end
+.endc
+.end

@@ -1,0 +1,120 @@
+v {xschem version=3.4.7 file_version=1.2
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 -600 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -400 -560 0 0 {name=p2 lab=vss}
+C {ipin.sym} -400 -520 0 0 {name=p3 lab=ck}
+C {ipin.sym} -400 -480 0 0 {name=p4 lab=ckb}
+C {ipin.sym} -400 -440 0 0 {name=p5 lab=bias}
+C {ipin.sym} -400 -400 0 0 {name=p6 lab=d_p}
+C {ipin.sym} -400 -360 0 0 {name=p7 lab=d_n}
+C {opin.sym} -400 -320 0 0 {name=p8 lab=q_p}
+C {opin.sym} -400 -280 0 0 {name=p9 lab=q_n}
+C {sg13g2_pr/rppd.sym} 0 -700 0 0 {name=RP1 w=1u l=2.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+N 0 -730 0 -740 {lab=vdd}
+C {lab_pin.sym} 0 -740 3 0 {name=l1 sig_type=std_logic lab=vdd}
+N 0 -670 0 -660 {lab=rp1}
+C {lab_pin.sym} 0 -660 1 0 {name=l2 sig_type=std_logic lab=rp1}
+C {sg13g2_pr/rppd.sym} 0 -600 0 0 {name=RP2 w=1u l=2.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+N 0 -630 0 -640 {lab=rp1}
+C {lab_pin.sym} 0 -640 3 0 {name=l3 sig_type=std_logic lab=rp1}
+N 0 -570 0 -560 {lab=rp2}
+C {lab_pin.sym} 0 -560 1 0 {name=l4 sig_type=std_logic lab=rp2}
+C {sg13g2_pr/rppd.sym} 0 -500 0 0 {name=RP3 w=1u l=2.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+N 0 -530 0 -540 {lab=rp2}
+C {lab_pin.sym} 0 -540 3 0 {name=l5 sig_type=std_logic lab=rp2}
+N 0 -470 0 -460 {lab=rp3}
+C {lab_pin.sym} 0 -460 1 0 {name=l6 sig_type=std_logic lab=rp3}
+C {sg13g2_pr/rppd.sym} 0 -400 0 0 {name=RP4 w=1u l=2.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+N 0 -430 0 -440 {lab=rp3}
+C {lab_pin.sym} 0 -440 3 0 {name=l7 sig_type=std_logic lab=rp3}
+N 0 -370 0 -360 {lab=q_p}
+C {lab_pin.sym} 0 -360 1 0 {name=l8 sig_type=std_logic lab=q_p}
+C {sg13g2_pr/rppd.sym} 400 -700 0 0 {name=RN1 w=1u l=2.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+N 400 -730 400 -740 {lab=vdd}
+C {lab_pin.sym} 400 -740 3 0 {name=l9 sig_type=std_logic lab=vdd}
+N 400 -670 400 -660 {lab=rn1}
+C {lab_pin.sym} 400 -660 1 0 {name=l10 sig_type=std_logic lab=rn1}
+C {sg13g2_pr/rppd.sym} 400 -600 0 0 {name=RN2 w=1u l=2.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+N 400 -630 400 -640 {lab=rn1}
+C {lab_pin.sym} 400 -640 3 0 {name=l11 sig_type=std_logic lab=rn1}
+N 400 -570 400 -560 {lab=rn2}
+C {lab_pin.sym} 400 -560 1 0 {name=l12 sig_type=std_logic lab=rn2}
+C {sg13g2_pr/rppd.sym} 400 -500 0 0 {name=RN3 w=1u l=2.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+N 400 -530 400 -540 {lab=rn2}
+C {lab_pin.sym} 400 -540 3 0 {name=l13 sig_type=std_logic lab=rn2}
+N 400 -470 400 -460 {lab=rn3}
+C {lab_pin.sym} 400 -460 1 0 {name=l14 sig_type=std_logic lab=rn3}
+C {sg13g2_pr/rppd.sym} 400 -400 0 0 {name=RN4 w=1u l=2.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+N 400 -430 400 -440 {lab=rn3}
+C {lab_pin.sym} 400 -440 3 0 {name=l15 sig_type=std_logic lab=rn3}
+N 400 -370 400 -360 {lab=q_n}
+C {lab_pin.sym} 400 -360 1 0 {name=l16 sig_type=std_logic lab=q_n}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 -200 0 0 {name=MSP l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 0 -230 0 -250 {lab=q_n}
+C {lab_pin.sym} 0 -250 3 0 {name=l17 sig_type=std_logic lab=q_n}
+N 0 -170 0 -150 {lab=sense}
+C {lab_pin.sym} 0 -150 1 0 {name=l18 sig_type=std_logic lab=sense}
+N -40 -200 -70 -200 {lab=d_p}
+C {lab_pin.sym} -70 -200 0 0 {name=l19 sig_type=std_logic lab=d_p}
+N 0 -200 20 -200 {lab=vss}
+C {lab_pin.sym} 20 -200 2 0 {name=l20 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -200 0 1 {name=MSN l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 180 -230 180 -250 {lab=q_p}
+C {lab_pin.sym} 180 -250 3 0 {name=l21 sig_type=std_logic lab=q_p}
+N 180 -170 180 -150 {lab=sense}
+C {lab_pin.sym} 180 -150 1 0 {name=l22 sig_type=std_logic lab=sense}
+N 220 -200 250 -200 {lab=d_n}
+C {lab_pin.sym} 250 -200 0 1 {name=l23 sig_type=std_logic lab=d_n}
+N 180 -200 160 -200 {lab=vss}
+C {lab_pin.sym} 160 -200 0 0 {name=l24 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 -200 0 0 {name=MLP l=0.13u w=9u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 440 -230 440 -250 {lab=q_p}
+C {lab_pin.sym} 440 -250 3 0 {name=l25 sig_type=std_logic lab=q_p}
+N 440 -170 440 -150 {lab=hold}
+C {lab_pin.sym} 440 -150 1 0 {name=l26 sig_type=std_logic lab=hold}
+N 400 -200 370 -200 {lab=q_n}
+C {lab_pin.sym} 370 -200 0 0 {name=l27 sig_type=std_logic lab=q_n}
+N 440 -200 460 -200 {lab=vss}
+C {lab_pin.sym} 460 -200 2 0 {name=l28 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 -200 0 1 {name=MLN l=0.13u w=9u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 620 -230 620 -250 {lab=q_n}
+C {lab_pin.sym} 620 -250 3 0 {name=l29 sig_type=std_logic lab=q_n}
+N 620 -170 620 -150 {lab=hold}
+C {lab_pin.sym} 620 -150 1 0 {name=l30 sig_type=std_logic lab=hold}
+N 660 -200 690 -200 {lab=q_p}
+C {lab_pin.sym} 690 -200 0 1 {name=l31 sig_type=std_logic lab=q_p}
+N 620 -200 600 -200 {lab=vss}
+C {lab_pin.sym} 600 -200 0 0 {name=l32 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 0 0 0 {name=MCS l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 100 -30 100 -50 {lab=sense}
+C {lab_pin.sym} 100 -50 3 0 {name=l33 sig_type=std_logic lab=sense}
+N 100 30 100 50 {lab=tail}
+C {lab_pin.sym} 100 50 1 0 {name=l34 sig_type=std_logic lab=tail}
+N 60 0 30 0 {lab=ck}
+C {lab_pin.sym} 30 0 0 0 {name=l35 sig_type=std_logic lab=ck}
+N 100 0 120 0 {lab=vss}
+C {lab_pin.sym} 120 0 2 0 {name=l36 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 0 0 1 {name=MCH l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 520 -30 520 -50 {lab=hold}
+C {lab_pin.sym} 520 -50 3 0 {name=l37 sig_type=std_logic lab=hold}
+N 520 30 520 50 {lab=tail}
+C {lab_pin.sym} 520 50 1 0 {name=l38 sig_type=std_logic lab=tail}
+N 560 0 590 0 {lab=ckb}
+C {lab_pin.sym} 590 0 0 1 {name=l39 sig_type=std_logic lab=ckb}
+N 520 0 500 0 {lab=vss}
+C {lab_pin.sym} 500 0 0 0 {name=l40 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 200 0 0 {name=MT l=0.3u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 340 170 340 150 {lab=tail}
+C {lab_pin.sym} 340 150 3 0 {name=l41 sig_type=std_logic lab=tail}
+N 340 230 340 250 {lab=vss}
+C {lab_pin.sym} 340 250 1 0 {name=l42 sig_type=std_logic lab=vss}
+N 300 200 270 200 {lab=bias}
+C {lab_pin.sym} 270 200 0 0 {name=l43 sig_type=std_logic lab=bias}
+N 340 200 360 200 {lab=vss}
+C {lab_pin.sym} 360 200 2 0 {name=l44 sig_type=std_logic lab=vss}
+T {CML latch of cmldiv2} -400 -900 0 0 0.6 0.6 {}
