@@ -1,0 +1,227 @@
+# CML divide-by-2 (cmldiv2): datasheet draft
+
+cmldiv2 divides the synthesizer's VCO signal, 1.6 to 2.08 GHz, by two and gives
+the I and Q carriers of the reader, after "Design of a Frequency Synthesizer for
+UHF RFID Reader Application", section 2.1.2. This draft covers the schematic.
+The layout, the extracted figures, sensitivity, Monte Carlo and the I/Q phase
+come in later steps and are listed in signoff/pending until then.
+
+## Circuit
+
+The block is two CML latches and one bias mirror, all on 1.2 V devices
+(sg13_lv_nmos, rppd loads). The master latch senses on clk_p and holds on
+clk_n, the slave senses on clk_n and holds on clk_p, and the slave's output
+returns to the master inverted. I is the master's output, Q the slave's.
+
+Each latch stacks four levels in the 1.08 V supply: the rppd load, the sense
+pair beside the cross-coupled latch pair, the clock pair, and the tail device.
+The tail devices are the outputs of one mirror whose diode-connected reference
+takes the current at ibias.
+
+The schematic is xschem/cmldiv2.sch with the latch in xschem/cml_latch.sch,
+drawn with the kit's symbols. `make views` (or `make sch`) netlists it to
+build/sch/cmldiv2.spice.
+
+### Pins
+
+| pin | direction | function |
+|---|---|---|
+| vdd | supply | 1.2 V nominal, rows 1, 3 and 5 at 1.08 V |
+| vss | supply | ground, substrate |
+| clk_p, clk_n | in | differential clock, DC-coupled, common mode vicm |
+| ibias | in | bias reference current into the mirror's diode |
+| i_p, i_n | out | master output (I) |
+| q_p, q_n | out | slave output (Q) |
+
+### Devices
+
+Every transistor is sg13_lv_nmos. The pairs and the clock pair have four and
+eight fingers, so all fingers are 2 um wide except the latch pair's 2.25 um.
+
+| device | W | L | fingers | note |
+|---|---|---|---|---|
+| sense pair (MSP, MSN) | 8 um | 0.13 um | 4 | |
+| latch pair (MLP, MLN) | 9 um | 0.13 um | 4 | latch ratio 1.125 |
+| clock pair (MCS, MCH) | 16 um | 0.13 um | 8 | a switch in triode at the clock's common mode |
+| tail (MT) | 16 um | 0.3 um | 8 | four units of the reference |
+| reference (MREF) | 4 um | 0.3 um | 2 | one per block |
+| load (RP1 to RP4, RN1 to RN4) | 1 um | 2.5 um a bar | | four rppd bars in series, 2864 ohm at the typical sheet |
+
+### Bias
+
+Drive ibias with 37.5 uA from a source tied to vdd. The mirror gives each
+latch 150 uA nominal. At ss 85 C the tail gives about 132 uA, because the tail
+runs at a lower drain voltage than the diode. The benches set the reference
+with `.param ibias=37.5u`.
+
+## Sizing
+
+The sizing script prints the design from the tail current, the designed swing
+and the load, at one corner and temperature:
+
+    tclsh sizing/cmldiv2.tcl [-itail 150u] [-swing 0.86] [-corner ss] [-temp 85] ...
+
+It reads sizing/nmos_table.txt, a characterisation of one 2 um finger of
+sg13_lv_nmos at tt, ss and ff, -40, 27 and 85 C, L 0.13 and 0.3 um. `make char`
+runs benches/char/nmos.sp and writes that table again.
+
+| step | rule |
+|---|---|
+| load | R = swing / (2 itail), the swing being the full-steering differential swing |
+| sense pair | the least width whose gm R reaches 1.55 at balance (each pair device at itail/4) |
+| latch pair | the least width whose gm R reaches 1.63 at balance |
+| clock pair | the least width that holds the tail node at 0.27 V and still steers 0.65 of the tail at the clock's 100 mV peak |
+| tail | the least number of 4 um units whose saturation edge (vdsat95) sits 60 mV under the tail node |
+| headroom | a swing is refused when the on device of either pair, gate at vdd and drain at vdd - itail R, falls below its saturation edge |
+
+The gain targets come from simulation. Designs with sense gains of 0.75 and
+1.12 did not toggle at all at 200 mVpp. The latch sets where the lock range sits
+in the band: an 8 um latch locked 1.6 GHz at 100 mVpp in only 4 of the 15 row-1
+corners, a 10 um latch lost 2.08 GHz at 200 mVpp once 8 fF of wiring was added,
+and the 9 um latch held both. Those figures are from probe runs on a scratch
+netlist of the same devices with each load as one rppd bar, kept only as the
+reason for the targets. The latch-ratio sweep of the plan comes in a later step.
+
+At its default point (ss 85 C, 1.08 V, vicm 0.88 V, 150 uA, 860 mVpp) the script
+prints load 2866.7 ohm, sense 8 um, latch 9 um, clock 16 um, tail 16 um, tail
+node 0.272 V and a headroom limit of 872.4 mVpp, the widths of the schematic.
+
+The script sizes at that point only. Asked for 860 mVpp at any other corner and
+temperature at 1.08 V, it refuses. At tt 27 and 85 C and at ff it finds the
+latch's on device under its saturation edge at full steering, and at tt -40 C
+and ss -40 and 27 C no clock width holds the 0.27 V tail-node floor. Both rules
+are conservative there: a 200 mVpp clock steers only about two thirds of the
+tail, and the schematic divides at all those corners (Results). The script has
+no mode that checks fixed widths at a corner yet, which signoff/pending lists.
+
+### Comparison with the schematic
+
+`tclsh sizing/check.tcl` runs the script at its default point, checks that the
+netlist's widths are the script's, and simulates one cml_latch from
+build/sch/cmldiv2.spice at the same point (benches/char/latch_dc.sp, tail set to
+150 uA). Every figure must lie within 10 % of the script's, and tests/sizing.test
+runs it. Result at commit 502f639:
+
+| figure | script | simulation | ratio |
+|---|---|---|---|
+| load_ohm | 2866.7 | 2862.5 | 0.999 |
+| swing_mvpp | 860 | 858.2 | 0.998 |
+| sense gain gm R | 1.591 | 1.573 | 0.989 |
+| latch gain gm R | 1.650 | 1.706 | 1.034 |
+| clock steering at the clock peak | 0.668 | 0.667 | 0.999 |
+| tail node, V | 0.272 | 0.274 | 1.008 |
+| pair source, V | 0.325 | 0.326 | 1.005 |
+
+The gains stand for the pair widths: with the sense width doubled, the check
+fails on the widths and on the sense gain (ratio 1.34).
+
+## Benches
+
+benches/divide.sp, idd.sp and swing.sp drive the block with a differential
+sine around vicm, 20 fF on each output and 37.5 uA at ibias. Each transient runs
+68 input periods at a 5 ps step, one thread: 8 output periods to settle, 24
+measured and 2 spare. The deck writes the differential clock, I, Q and the
+supply current of each point to the run folder, and benches/meas/post.tcl
+prints the figures.
+
+| bench | points | figure |
+|---|---|---|
+| divide | 1.6, 1.84, 2.08 GHz at 200 and 800 mVpp | ratio, one a point |
+| swing | 2.08 GHz at 200 and 800 mVpp | swing_mvpp, one a point |
+| idd | 2.08 GHz at 200 mVpp | idd_ua |
+
+The ratio follows the locked rule of the specification. Output rising edge k
+is paired with input rising edge j0 + 2k, and each delay must stay within 1/8
+input period of the first. The figure is 0 if any delay drifts past that, if
+the run ends before input edge j0 + 48, or if fewer than 24 output edges
+follow the settling time. It is the worse of I and Q. The swing is the smaller
+of the I and Q peak-to-peak swings over the window. The supply current is the
+mean over the window. A point that cannot be measured prints ratio 0, swing 0
+or 9999 uA with its reason, and never stops the run.
+
+tests/divider_meas.test runs this code on synthetic waveforms built at test
+time from tests/cases/meas/divider/cases.txt. It covers a locked output at
+fin/2, a locked output 0.9 output period late in a run of exactly 68 input
+periods, one missed toggle at either alignment, a dropped pulse, 1.01 x fin/2,
+input and output swapped, flat outputs, a run cut at 70 % of the window,
+delay drift just inside and just past 1/8 period, swing of 299 and 301 mVpp on
+I and Q in both orders, supply current around 750 uA, and missing or garbled
+files.
+
+`.param cwire` adds a wiring estimate to each output in the decks. It stays 0
+at sign-off, where the extraction carries the wiring.
+
+## Results at schematic level
+
+Commands run at commit 502f639, on build/sch/cmldiv2.spice:
+
+    signoff sim signoff/cmldiv2.toml divide --schematic
+    signoff sim signoff/cmldiv2.toml swing --schematic
+    signoff sim signoff/cmldiv2.toml idd --schematic
+
+| row | condition | result | limit |
+|---|---|---|---|
+| 1 divides | 5 corners at 1.08 V, -40, 27 and 85 C, 1.6, 1.84 and 2.08 GHz, 200 and 800 mVpp | ratio 2.0000 in all 90 points, delay spread 0.0 ps | 1.99 to 2.01 |
+| 2 supply current | tt, 1.2 V, 27 C, 2.08 GHz, 200 mVpp | 333.1 uA, reference included | at most 750 uA |
+| 3 swing | ss, 1.08 V, rppd bcs and wcs, -40 and 85 C, 2.08 GHz | least 482.9 mVpp | at least 300 mVpp |
+
+Swing at each point, mVpp:
+
+| corner | temp | 200 mVpp in | 800 mVpp in |
+|---|---|---|---|
+| ss_1v08_rlo | -40 C | 490.8 | 612.6 |
+| ss_1v08_rlo | 85 C | 482.9 | 629.3 |
+| ss_1v08_rhi | -40 C | 557.3 | 686.0 |
+| ss_1v08_rhi | 85 C | 557.2 | 711.2 |
+
+The low-sheet rppd at 85 C gives the least swing, as the specification's row 5
+condition assumes.
+
+### With a wiring estimate
+
+The plan estimates 6 to 10 fF of wiring on each latch output from the
+extracted fk samples. With `--at cwire=8e-15` on the same commit, row 1 again reads 2.0000 in all 90
+points, and the least swing is 450.6 mVpp (ss_1v08_rlo, 85 C, 200 mVpp).
+
+### Margin at the bottom of the band
+
+A copy of benches/divide.sp with the amplitude loop set to 100 and 50 mVpp
+ran through `signoff sim --schematic` on the same commit (15 corners, the three
+frequencies). The block locks at 100 mVpp in 15 of 15 corners at 2.08 GHz, 14
+at 1.84 GHz and 9 at 1.6 GHz. At 1.6 GHz it needs between 100 and 200 mVpp at
+ss and ff with low-sheet rppd at 27 and 85 C, at ff with high-sheet rppd at
+85 C, and at tt 85 C. The weakest corner is ff_1v08_rlo at 85 C, which also
+misses 1.84 GHz at 100 mVpp. The bottom of the band, not the top, holds the
+least margin, so the mismatch run at 1.6 GHz of the plan belongs at that
+corner. signoff/pending carries this for the specification's owner.
+
+With no clock the block free-runs, as an injection-locked divider of this
+kind does. A copy of the divide deck with the clock amplitude at 0, run on the
+same netlist, gave these output frequencies, counted from 10 ns to the end of the 32.7 ns run:
+
+| corner | temp | free-running output |
+|---|---|---|
+| ss, wcs, 1.08 V | -40 C | 0.972 GHz |
+| tt, 1.08 V | 27 C | 1.062 GHz |
+| tt, 1.2 V | 27 C | 1.063 GHz |
+| ff, bcs, 1.08 V | -40 C | 1.120 GHz |
+| ff, bcs, 1.08 V | 85 C | 1.169 GHz |
+| ss, bcs, 1.08 V | 85 C | 1.176 GHz |
+
+The band's outputs run from 0.8 to 1.04 GHz, so the clock must pull the block
+down by up to a third at 1.6 GHz. That is why the bottom of the band needs the
+most amplitude. At 2.08 GHz a clock of 50 mVpp locked 14 of the 15 corners.
+
+### Simulation time
+
+One schematic transient at 1.6 GHz (42.5 ns at 5 ps, one thread, tt, 1.08 V,
+27 C, 200 mVpp) took 3.6 to 4.2 s wall in three runs of ngspice-45 here. The
+whole divide bench on the schematic, 90 transients on eight cores, took 48 s.
+
+## Not done yet
+
+- Layout, extraction and the post-layout table (plan step 4).
+- Sensitivity (row 4), Monte Carlo (row 5), I/Q phase, the latch-ratio sweep
+  and the circuit faults (plan steps 3 to 5).
+- The crossings study of the plan (tt at 1.08 V with each rppd extreme, ss
+  85 C and ff -40 C at 1.2 V).
