@@ -1,6 +1,7 @@
 # cmldiv2 sizing against the schematic
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches ngspice.tcl]
 set script [file join $root sizing cmldiv2.tcl]
 set deck [file join $root benches char latch_dc.sp]
 set work [file join $root build check]
@@ -39,19 +40,6 @@ proc fail {message} {
     exit 1
 }
 
-proc slurp {path} {
-    set f [open $path]
-    set text [read $f]
-    close $f
-    return $text
-}
-
-proc spit {path text} {
-    set f [open $path w]
-    puts -nonewline $f $text
-    close $f
-}
-
 # Return {ratio ok} of a simulated figure against the script's
 # The tolerance is relative to the script's value, so a script value of zero
 # never passes.
@@ -79,7 +67,7 @@ proc read_latch {netlist} {
 
     # Join continuation lines and find the subckt
     set lines {}
-    foreach line [split [slurp $netlist] \n] {
+    foreach line [split [read_text $netlist] \n] {
         if {[string index $line 0] eq "+" && [llength $lines]} {
             lset lines end "[lindex $lines end] [string range $line 1 end]"
         } else {
@@ -136,54 +124,30 @@ proc run_sizing {} {
     return [list $corner $temp $figures]
 }
 
-# Replace the one line matching pattern, or stop
-proc replace_line {text pattern line} {
-    set n [regexp -all -line -- $pattern $text]
-    if {$n != 1} {fail "$n lines match {$pattern} in benches/char/latch_dc.sp, expected 1"}
-    regsub -line -- $pattern $text $line text
-    return $text
-}
-
 # Run the deck on the netlist at the script's point, return {figures
 # failed_checks}
 proc run_deck {netlist corner temp figures} {
-    global deck work env compared deck_checks
+    global deck work compared deck_checks
 
-    # Check the tools and the kit
-    if {[auto_execok ngspice] eq ""} {fail "ngspice is not on PATH"}
-    if {![info exists env(PDK_ROOT)]} {fail "PDK_ROOT is not set"}
-    set spiceinit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
-    if {![file exists $spiceinit]} {fail "no kit .spiceinit at $spiceinit"}
-
-    # Write the run copy at the script's point, the kit's .spiceinit beside it
-    file delete -force $work
-    file mkdir $work
-    set text [slurp $deck]
-    set text [replace_line $text {^\.lib\s+cornerMOSlv\.lib\s+mos_\w+\s*$} ".lib cornerMOSlv.lib mos_$corner"]
-    set text [replace_line $text {^\.temp\s+\S+\s*$} ".temp $temp"]
-    set text [replace_line $text {^\.include\s+\S+\s*$} ".include $netlist"]
+    # Write the run copy at the script's point and run it
     set point [dict create vdd [dict get $figures vdd_v] vicm [dict get $figures vicm_v] \
         itail [expr {[dict get $figures itail_ua] * 1e-6}] load [dict get $figures load_ohm] \
         clock [expr {[dict get $figures clock_mvpp] / 1000.0}]]
-    dict for {name value} $point {
-        set text [replace_line $text "^\\.param\\s+$name=\\S+\\s*\$" ".param $name=$value"]
-    }
-    spit [file join $work latch_dc.sp] $text
-    file copy -force $spiceinit $work
-
-    # Run ngspice there with PDK set
-    # The kit's .spiceinit finds the models through PDK, and ngspice exits 0
-    # when a command inside .control fails, so the output decides.
     puts "check: ngspice benches/char/latch_dc.sp on [file tail $netlist] at $corner $temp C"
     flush stdout
-    set log [file join $work latch_dc.log]
-    set old [pwd]
-    cd $work
-    set env(PDK) ihp-sg13g2
-    set status [catch {exec timeout 300 ngspice -b latch_dc.sp </dev/null >& latch_dc.log} message]
-    cd $old
-    if {$status} {fail "ngspice failed: [string trim $message] (see $log)"}
-    set output [slurp $log]
+    if {[catch {
+        set text [read_text $deck]
+        set text [replace_line $text {^\.lib\s+cornerMOSlv\.lib\s+mos_\w+\s*$} ".lib cornerMOSlv.lib mos_$corner"]
+        set text [replace_line $text {^\.temp\s+\S+\s*$} ".temp $temp"]
+        set text [replace_line $text {^\.include\s+\S+\s*$} ".include $netlist"]
+        dict for {name value} $point {
+            set text [replace_line $text "^\\.param\\s+$name=\\S+\\s*\$" ".param $name=$value"]
+        }
+        set log [run_ngspice $work latch_dc.sp $text]
+    } message]} {
+        fail "benches/char/latch_dc.sp: $message"
+    }
+    set output [read_text $log]
 
     # Read the figures and the deck's own checks
     set simulated [dict create]

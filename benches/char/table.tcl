@@ -4,6 +4,7 @@ set root [file normalize [file join [file dirname [info script]] .. ..]]
 set deck [file join $root benches char nmos.sp]
 set work [file join $root build char]
 set table [file join $root sizing nmos_table.txt]
+source [file join $root benches ngspice.tcl]
 
 # Corners and temperatures to run
 set corners {tt ss ff}
@@ -24,52 +25,19 @@ proc fail {message} {
     exit 1
 }
 
-proc slurp {path} {
-    set f [open $path]
-    set text [read $f]
-    close $f
-    return $text
-}
-
-proc spit {path text} {
-    set f [open $path w]
-    puts -nonewline $f $text
-    close $f
-}
-
-# Replace the one line matching pattern, or fail
-proc replace_line {text pattern line what} {
-    set n [regexp -all -line -- $pattern $text]
-    if {$n != 1} {fail "$what: $n lines match {$pattern} in benches/char/nmos.sp, expected 1"}
-    regsub -line -- $pattern $text $line text
-    return $text
-}
-
-# Run the deck at one corner and temperature, return its output
+# Run the deck at one corner and temperature, return its log and output
 proc run_corner {corner temp} {
-    global deck work env
-    set dir [file join $work ${corner}_$temp]
-    file delete -force $dir
-    file mkdir $dir
-
-    # Write the run copy and the kit's .spiceinit beside it
-    set text [slurp $deck]
-    set text [replace_line $text {^\.lib\s+cornerMOSlv\.lib\s+mos_\w+\s*$} ".lib cornerMOSlv.lib mos_$corner" "$corner $temp"]
-    set text [replace_line $text {^\.temp\s+\S+\s*$} ".temp $temp" "$corner $temp"]
-    spit [file join $dir nmos.sp] $text
-    file copy -force [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $dir
-
-    # Run ngspice there with PDK set
-    # The kit's .spiceinit finds cornerMOSlv.lib through PDK, so a shell naming
-    # another kit, or none, gets "library file not found".
-    set log [file join $dir nmos.log]
-    set old [pwd]
-    cd $dir
-    set env(PDK) ihp-sg13g2
-    set status [catch {exec timeout 300 ngspice -b nmos.sp </dev/null >& nmos.log} message]
-    cd $old
-    if {$status} {fail "ngspice failed at $corner $temp: [string trim $message] (see $log)"}
-    return [list $log [slurp $log]]
+    global deck work
+    set where "$corner $temp"
+    if {[catch {
+        set text [read_text $deck]
+        set text [replace_line $text {^\.lib\s+cornerMOSlv\.lib\s+mos_\w+\s*$} ".lib cornerMOSlv.lib mos_$corner"]
+        set text [replace_line $text {^\.temp\s+\S+\s*$} ".temp $temp"]
+        set log [run_ngspice [file join $work ${corner}_$temp] nmos.sp $text]
+    } message]} {
+        fail "$where: $message"
+    }
+    return [list $log [read_text $log]]
 }
 
 # Return the value of list that value stands for, or fail
@@ -144,13 +112,7 @@ proc parse_run {corner temp log output} {
 }
 
 proc main {} {
-    global env corners temps table table_columns width_um
-
-    # Check the tools and the kit
-    if {[auto_execok ngspice] eq ""} {fail "ngspice is not on PATH"}
-    if {![info exists env(PDK_ROOT)]} {fail "PDK_ROOT is not set"}
-    set spiceinit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
-    if {![file exists $spiceinit]} {fail "no kit .spiceinit at $spiceinit"}
+    global corners temps table table_columns width_um
 
     # Run every corner and temperature
     set rows {}
@@ -185,7 +147,7 @@ proc main {} {
     set text "[join $head \n]\n[join $table_columns { }]\n[join $rows \n]\n"
     set temporary $table.tmp
     file mkdir [file dirname $table]
-    spit $temporary $text
+    write_text $temporary $text
     file rename -force $temporary $table
     puts "table: wrote [llength $rows] points to sizing/nmos_table.txt in [expr {([clock milliseconds] - $start) / 1000}] s"
 }
