@@ -60,6 +60,13 @@ dict set defaults grid 1
 dict set defaults tail_grid 4
 dict set defaults wmax 100
 
+# Fixed widths, um: 0 sizes the device. With all four given the script checks
+# the design at the corner and names each rule it breaks instead of refusing.
+dict set defaults sense_w 0
+dict set defaults latch_w 0
+dict set defaults clock_w 0
+dict set defaults tail_w 0
+
 set text_options {corner table}
 set required_columns {corner temp l_um vsb vgs id_ua_per_um gm_id vdsat95
     id50mv_ua_per_um id100mv_ua_per_um id200mv_ua_per_um id400mv_ua_per_um}
@@ -127,6 +134,13 @@ proc parse_options {argv} {
     if {$tail_margin < 0} {refuse "option -tail_margin must not be negative"}
     if {$vicm >= $vdd} {refuse "option -vicm must lie below -vdd"}
     if {$wmax < $grid} {refuse "option -wmax must be at least -grid"}
+    set fixed 0
+    foreach name {sense_w latch_w clock_w tail_w} {
+        if {[set $name] < 0} {refuse "option -$name must not be negative"}
+        if {[set $name] > 0} {incr fixed}
+    }
+    if {$fixed != 0 && $fixed != 4} {refuse "give all four of -sense_w -latch_w -clock_w -tail_w, or none"}
+    dict set options checking [expr {$fixed == 4}]
     return $options
 }
 
@@ -478,10 +492,23 @@ proc size {o} {
     dict set o itail_ua $itail_ua
 
     # Size the sense and latch pairs for their gains
-    set w_sense [gain_width $sense $vocm $itail_ua $load $sense_gain sense]
+    # In a check the widths are given, and each rule they break is noted.
+    set broken {}
+    if {$checking} {
+        set w_sense $sense_w
+        set w_latch $latch_w
+    } else {
+        set w_sense [gain_width $sense $vocm $itail_ua $load $sense_gain sense]
+        set w_latch [gain_width $latch $vocm $itail_ua $load $latch_gain latch]
+    }
     lassign [pair_gain $sense $vocm $itail_ua $load $w_sense sense] sense_gain_real
-    set w_latch [gain_width $latch $vocm $itail_ua $load $latch_gain latch]
     lassign [pair_gain $latch $vocm $itail_ua $load $w_latch latch] latch_gain_real latch_source latch_vgs
+    if {$sense_gain_real < $sense_gain} {
+        lappend broken [format "the %g um sense pair reaches gm R %.3f, below %g" $w_sense $sense_gain_real $sense_gain]
+    }
+    if {$latch_gain_real < $latch_gain} {
+        lappend broken [format "the %g um latch pair reaches gm R %.3f, below %g" $w_latch $latch_gain_real $latch_gain]
+    }
 
     # Check the swing against the on devices of both pairs
     # This is the headroom rule: refuse a swing that takes the on device of
@@ -493,29 +520,51 @@ proc size {o} {
     set limit [expr {min($sense_limit, $latch_limit)}]
     set which [expr {$sense_limit <= $latch_limit ? "sense" : "latch"}]
     if {$swing > $limit} {
-        refuse [format "swing %.1f mVpp exceeds the headroom limit %.1f mVpp at %s %g C, %g V, %g uA:\
+        set reason [format "swing %.1f mVpp exceeds the headroom limit %.1f mVpp at %s %g C, %g V, %g uA:\
             the on device of the %g um %s pair (gate at vdd, drain at vdd - itail R) falls below its saturation edge" \
             [expr {$swing * 1000}] [expr {$limit * 1000}] $corner $temp $vdd $itail_ua \
             [expr {$which eq "sense" ? $w_sense : $w_latch}] $which]
+        if {!$checking} {refuse $reason}
+        lappend broken $reason
     }
 
     # Size the clock pair for the tail node floor, then check its steering
     if {$sense ne $latch} {refuse "the stack needs the sense and latch pairs at one length"}
-    set w_clock [clock_width $o $sense $clk $w_sense $w_latch]
+    if {$checking} {
+        set w_clock $clock_w
+    } else {
+        set w_clock [clock_width $o $sense $clk $w_sense $w_latch]
+    }
     lassign [stack $o $sense $clk $w_sense $w_latch $w_clock $vicm $vicm] tail_node pair_source
+    if {$tail_node < $tail_node_min} {
+        lappend broken [format "the %g um clock pair holds the tail node at %.3f V, below %g V" $w_clock $tail_node $tail_node_min]
+    }
     set peak [expr {$clock / 4}]
     lassign [stack $o $sense $clk $w_sense $w_latch $w_clock [expr {$vicm + $peak}] [expr {$vicm - $peak}]] - - - sense_ua
     set clock_fraction [expr {$sense_ua / $itail_ua}]
     if {$clock_fraction < $clock_steer} {
-        refuse [format "the %g um clock pair that holds the tail node at %g V steers %.3f of the tail\
-            at the %.0f mV peak of the clock, below %g" $w_clock $tail_node_min $clock_fraction \
-            [expr {$clock * 500}] $clock_steer]
+        set reason [format "the %g um clock pair steers %.3f of the tail at the %.0f mV peak of the\
+            clock, below %g (tail node %.3f V)" $w_clock $clock_fraction [expr {$clock * 500}] $clock_steer $tail_node]
+        if {!$checking} {refuse $reason}
+        lappend broken $reason
     }
 
     # Size the tail for its saturation edge below the tail node
     set room [expr {$tail_node - $tail_margin}]
     set w_tail ""
-    for {set w $::tail_step} {$w <= $::width_max + 1e-9} {set w [expr {$w + $::tail_step}]} {
+    if {$checking} {
+        set tail_vgs [vgs_at $tail [expr {$itail_ua / $tail_w}] 0.0]
+        if {$tail_vgs > [lindex $::grids($tail) 1 end]} {
+            refuse [format "the %g um tail needs Vgs %.3f V, above the table" $tail_w $tail_vgs]
+        }
+        set tail_vdsat [value_at $tail vdsat95 $tail_vgs 0.0]
+        set w_tail $tail_w
+        if {$tail_vdsat > $room} {
+            lappend broken [format "the %g um tail's saturation edge %.3f V sits above %.3f V\
+                (tail node %.3f V less the %.0f mV margin)" $tail_w $tail_vdsat $room $tail_node [expr {$tail_margin * 1000}]]
+        }
+    }
+    for {set w $::tail_step} {!$checking && $w <= $::width_max + 1e-9} {set w [expr {$w + $::tail_step}]} {
         set tail_vgs [vgs_at $tail [expr {$itail_ua / $w}] 0.0]
         if {$tail_vgs > [lindex $::grids($tail) 1 end]} continue
         set tail_vdsat [value_at $tail vdsat95 $tail_vgs 0.0]
@@ -543,11 +592,16 @@ proc size {o} {
     }
 
     # Estimate the free-running frequency
-    # First-order estimate: the two latches form a ring of two stages, each a
-    # delay of ln 2 R C, so the output period is four such delays.
-    set f_free [expr {1 / (4 * log(2) * $load * $node_ff * 1e-15)}]
+    # In the half circuit at balance each output node holds C, 1/R and the
+    # latch pair's -gm, and the other latch drives it through the sense pair's
+    # gm with the feedback inverted, so the two nodes turn in quadrature at
+    # gm_sense / C. The real oscillation swings far past the small-signal
+    # range, which lowers the mean gm. Scale by 0.725, the ratio of the
+    # schematic's free-running frequency at ss 85 C, 150 uA, to this estimate.
+    set gm_sense [expr {$sense_gain_real / $load}]
+    set f_free [expr {0.725 * $gm_sense / (2 * acos(-1) * $node_ff * 1e-15)}]
 
-    return [list \
+    set figures [list \
         itail_ua [format %.4g $itail_ua] \
         vdd_v [format %.4g $vdd] \
         vicm_v [format %.4g $vicm] \
@@ -575,7 +629,9 @@ proc size {o} {
         tail_l_um [format %.4g $ltail] \
         tail_vdsat95_v [format %.4f $tail_vdsat] \
         node_cap_ff [format %.2f $node_ff] \
-        f_free_ghz [format %.3f [expr {$f_free / 1e9}]]]
+        f_free_ghz [format %.3f [expr {$f_free / 1e9}]] \
+        rules_broken [llength $broken]]
+    return [list $figures $broken]
 }
 
 # Size from the command line, or refuse with the reason
@@ -586,7 +642,7 @@ proc main {argv} {
         set ::tail_step [dict get $o tail_grid]
         set ::width_max [dict get $o wmax]
         load_table [dict get $o table]
-        set figures [size $o]
+        lassign [size $o] figures broken
     } message options]} {
         if {[dict get $options -errorcode] eq {CMLDIV2 REFUSE}} {
             puts stderr "cmldiv2: $message"
@@ -600,6 +656,9 @@ proc main {argv} {
     puts [format "# cmldiv2 sizing at %s %g C from %s" [dict get $o corner] [dict get $o temp] [dict get $o table]]
     foreach {name value} $figures {
         puts "$name = $value"
+    }
+    foreach reason $broken {
+        puts stderr "cmldiv2: check: $reason"
     }
 }
 

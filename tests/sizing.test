@@ -16,7 +16,7 @@ set figure_names {
     headroom_swing_mvpp sense_w_um sense_gain sense_on_vds_v sense_on_vdsat95_v
     latch_w_um latch_gain latch_ratio latch_on_vds_v latch_on_vdsat95_v
     pair_source_v clock_w_um clock_steered tail_node_v clock_vds_v
-    tail_w_um tail_l_um tail_vdsat95_v node_cap_ff f_free_ghz
+    tail_w_um tail_l_um tail_vdsat95_v node_cap_ff f_free_ghz rules_broken
 }
 
 proc slurp {path} {
@@ -131,9 +131,9 @@ test default-tail {the tail's saturation edge sits at least the margin below the
     expr {[dict get $default tail_vdsat95_v] <= [dict get $default tail_node_v] - 0.06}
 } -result 1
 
-test default-clock {the clock pair holds the tail node at 0.265 V and steers 0.65 at the clock's peak} -body {
+test default-clock {the clock pair holds the tail node at 0.27 V and steers 0.65 at the clock's peak} -body {
     dict with default {}
-    list [expr {$tail_node_v >= 0.265}] [expr {$clock_steered >= 0.65}] [expr {$clock_vds_v > 0}]
+    list [expr {$tail_node_v >= 0.27}] [expr {$clock_steered >= 0.65}] [expr {$clock_vds_v > 0}]
 } -result {1 1 1}
 
 test default-headroom {the on devices sit above their saturation edge at the designed swing} -body {
@@ -170,6 +170,41 @@ test evidence-latch {the latch target lies between the 8 um and the 9 um latch, 
 } -result {1 1 1 1}
 
 interp delete $sizing
+
+# Checks of fixed widths
+
+set widths {-sense_w 8 -latch_w 9 -clock_w 16 -tail_w 16}
+
+test check-default {the schematic's widths at the default point break no rule and print the sizing's figures} -body {
+    set checked [figures [run_sizing {*}$widths]]
+    list [dict get $checked rules_broken] [expr {$checked eq $default}]
+} -result {0 1}
+
+test check-tt {at tt 27 C the check names the headroom rule it breaks and still exits 0} -body {
+    lassign [run_sizing {*}$widths -corner tt -temp 27] code out err
+    set checked [figures [list $code $out $err]]
+    list $code [dict get $checked rules_broken] [string match "*check: swing 860.0 mVpp exceeds the headroom limit*9 um latch pair*" $err]
+} -result {0 1 1}
+
+test check-narrow-sense {a 6 um sense pair at the default point breaks its gain rule} -body {
+    lassign [run_sizing -sense_w 6 -latch_w 9 -clock_w 16 -tail_w 16] code out err
+    list $code [expr {[dict get [figures [list $code $out $err]] rules_broken] >= 1}] [string match "*the 6 um sense pair reaches gm R*below 1.55*" $err]
+} -result {0 1 1}
+
+test check-narrow-tail {an 8 um tail at ss -40 C breaks the tail margin} -body {
+    lassign [run_sizing -sense_w 8 -latch_w 9 -clock_w 16 -tail_w 8 -corner ss -temp -40] code out err
+    list $code [string match "*the 8 um tail's saturation edge*" $err]
+} -result {0 1}
+
+test check-partial {giving some widths but not all is refused} -body {
+    lassign [refusal [run_sizing -sense_w 8 -latch_w 9]] code message out
+    list $code [string match "*give all four of -sense_w -latch_w -clock_w -tail_w*" $message] $out
+} -result {1 1 {}}
+
+test check-negative {a negative width is refused} -body {
+    lassign [refusal [run_sizing -sense_w -8 -latch_w 9 -clock_w 16 -tail_w 16]] code message out
+    list $code [string match "*-sense_w must not be negative*" $message] $out
+} -result {1 1 {}}
 
 # Swing
 
@@ -212,7 +247,7 @@ test tail-node-floor {a tail node floor no clock width can hold is refused} -bod
 
 test clock-steer {a steering floor above the clock pair's is refused} -body {
     lassign [refusal [run_sizing -clock_steer 0.7]] code message out
-    list $code [string match "*16 um clock pair*steers 0.668*below 0.7" $message] $out
+    list $code [string match "*16 um clock pair*steers 0.668*below 0.7 (tail node*" $message] $out
 } -result {1 1 {}}
 
 # Options

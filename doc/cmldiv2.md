@@ -86,13 +86,38 @@ At its default point (ss 85 C, 1.08 V, vicm 0.88 V, 150 uA, 860 mVpp) the script
 prints load 2866.7 ohm, sense 8 um, latch 9 um, clock 16 um, tail 16 um, tail
 node 0.272 V and a headroom limit of 872.4 mVpp, the widths of the schematic.
 
-The script sizes at that point only. Asked for 860 mVpp at any other corner and
-temperature at 1.08 V, it refuses. At tt 27 and 85 C and at ff it finds the
-latch's on device under its saturation edge at full steering, and at tt -40 C
-and ss -40 and 27 C no clock width holds the 0.27 V tail-node floor. Both rules
-are conservative there: a 200 mVpp clock steers only about two thirds of the
-tail, and the schematic divides at all those corners (Results). The script has
-no mode that checks fixed widths at a corner yet, which signoff/pending lists.
+The script sizes at that point. To see the design at another corner, give
+all four widths, and the script checks them there instead of sizing:
+
+    tclsh sizing/cmldiv2.tcl -corner tt -temp 27 -sense_w 8 -latch_w 9 -clock_w 16 -tail_w 16
+
+It prints the same figures, `rules_broken` among them, and names each broken
+rule on stderr. With the schematic's widths at 1.08 V it breaks none at ss
+85 C. At tt 27 C, ff -40 C and ff 27 C it breaks the headroom rule, at tt 85 C
+and ff 85 C also both gain targets, at tt -40 C the tail-node floor, and at ss
+-40 C and ss 27 C the tail-node floor and the tail margin. These rules are
+conservative away from ss 85 C. The headroom rule assumes full steering, while
+a 200 mVpp clock steers only about two thirds of the tail, and the schematic
+divides at every one of those corners (Results).
+
+The script also estimates the free-running frequency, `f_free_ghz`. In the
+half circuit at balance the two latch outputs turn in quadrature at
+gm_sense / C. The large swing of the real oscillation lowers the mean gm, so
+the script scales that figure by 0.725, the ratio that matches the schematic
+at ss 85 C. Against free-running transients of the schematic with 150 uA tails
+(ibias 42.5 uA, typical rppd, clock amplitude 0, run here on the committed
+netlist with a copy of the divide deck):
+
+| corner | script | simulation | ratio |
+|---|---|---|---|
+| ss 85 C | 1.073 GHz | 1.073 GHz | 1.00, the fitted point |
+| ss -40 C | 1.236 GHz | 1.050 GHz | 1.18 |
+| tt 27 C | 1.103 GHz | 1.058 GHz | 1.04 |
+| ff 85 C | 1.000 GHz | 1.062 GHz | 0.94 |
+| ff -40 C | 1.136 GHz | 1.024 GHz | 1.11 |
+
+The estimate follows the simulation within 18 %, but it does not follow its
+trend over temperature, which is almost flat in simulation.
 
 ### Comparison with the schematic
 
