@@ -10,7 +10,7 @@ project's design review cases (doc/design_review.rst).
 | # | finding | test or run that shows the fix | status |
 |---|---|---|---|
 | R1 | the crossing count passes a divider free-running near fin/2 | tests/divider_meas.test: a synthetic output at 1.01 x fin/2 gives 0 while its counts read 2; a locked output at fin/2 gives 2.0000 at 1.6 and 2.08 GHz | done: division counter |
-| R2 | CI cannot finish on 2 cores | .ci/run timed once on two cores (taskset -c 0,1) in plan steps 4 and 5, the figure written here; one schematic transient of the divider at 1.6 GHz (42.5 ns at 5 ps, one thread) takes 3.6 to 4.2 s. With the fk samples only (five cells, 12 spec rows, 2 faults), .ci/run on a clean clone under taskset -c 0,1 took 2 min 19 s; with the divider's rows 1 to 3 simulated on its schematic (111 transients) it took 5 min 0 s, 181 s of it in the divider's spec rows | open: plan steps 4 and 5 |
+| R2 | CI cannot finish on 2 cores | .ci/run timed once on two cores (taskset -c 0,1) in plan steps 4 and 5, the figure written here; one schematic transient of the divider at 1.6 GHz (42.5 ns at 5 ps, one thread) takes 3.6 to 4.2 s. With the fk samples only (five cells, 12 spec rows, 2 faults), .ci/run on a clean clone under taskset -c 0,1 took 2 min 19 s; with the divider's rows 1 to 3 simulated on its schematic (99 transients) it took 5 min 0 s, 181 s of it in the divider's spec rows | open: plan steps 4 and 5 |
 | R3 | a lone primitive cannot pass the kit's DRC or LVS | `signoff run signoff/fk_cells.toml` ends SIGNOFF PASS on the sample cells each inside its guard ring, bulk on the ring's port (dp_clk_gr, dp_p_gr, dp_l05_gr) | done: issue 2 |
 | R4 | an either/or fault cannot be written | the strong-latch fault's run in signoff's faults check, its one entry on the row the schematic study shows it breaking | open: plan steps 4 and 5 |
 | R5 | `make gds drc lvs pex cace` on a clean clone judges missing or stale views | tests/make.test: r5-fresh-lvs (on a fresh copy `make lvs` alone draws the views, writes the GDS, then runs lvs) and r5-rebuild-on-change (a change in fk/*.tcl draws the views and the GDS again) | done: issue 2 (cace joins when it exists, plan step 5) |
