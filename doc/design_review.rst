@@ -53,8 +53,8 @@ Rule for the division counter (issue 4)
   with no reduction modulo the input period (a reduction modulo T hides the
   slip again).
 * The limit stays: each delay lies within 1/8 input period of the first one,
-  else ratio = 0. Too few crossings, or input edge j0 + 46 not inside the
-  data, also give 0 (as for a run that ends early).
+  else ratio = 0. Too few crossings, or input edge j0 + 48, the end of the
+  window, not inside the data, also give 0 (as for a run that ends early).
 * With this pairing the slip above shows at once: output edge 11 (at 23)
   is paired with input edge 22, a delay of T + d against d, one whole period
   off; the counter prints 0. At the other alignment edge 11 (at 24) is paired
@@ -67,9 +67,10 @@ Rule for the division counter (issue 4)
   alignment (count 23, must give 0), both through the same measurement code
   as the benches.
 
-Status: not built yet. The rule goes into the division counter's description
-(issue 4); the case stands on the pending list as
-``case:issue6-1-missed-toggle``.
+Status: built. The division counter of the divider benches follows this rule,
+and its tests give 0 for one missed toggle at either alignment. With the window
+opened at the first output edge after settling, both alignments count 48/24,
+so only the pairing fails them.
 
 Case 2: mismatch is tested only at 2.08 GHz, but lock was lost lower in the band
 ================================================================================
@@ -121,4 +122,4 @@ Rule for the Monte Carlo runner and the row-5 study (plan step 5)
 
 Status: not built yet. The rule goes into the Monte Carlo runner's
 description (plan step 5); the case stands on the pending list as
-``case:issue6-2-mc-low-band``.
+``case:mc-low-band``.

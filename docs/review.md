@@ -29,4 +29,4 @@ project's design review cases (doc/design_review.rst).
 | case | rule | test or run that shows it | status |
 |---|---|---|---|
 | 1: the counter passes a divider that misses one toggle | the division counter measures output rising edge k against input rising edge j0 + 2k (a fixed pairing over the window, no reduction modulo the input period) and keeps the 1/8 input period limit | tests/divider_meas.test: one missed toggle at the even and at the odd alignment of the window both give 0; their raw counts read 48/24, so only the pairing fails them | done: division counter |
-| 2: mismatch runs only at 2.08 GHz | make mc and the row-5 study also run every sample at 1.6 GHz and fail a sample that fails at either frequency, a project-own check beside the locked row 5; the corner with the least lock margin goes to the specification's owner through signoff/pending | the Monte Carlo runner's run at both frequencies | not built yet: plan step 5; pending row case:issue6-2-mc-low-band |
+| 2: mismatch runs only at 2.08 GHz | make mc and the row-5 study also run every sample at 1.6 GHz and fail a sample that fails at either frequency, a project-own check beside the locked row 5; the corner with the least lock margin goes to the specification's owner through signoff/pending | the Monte Carlo runner's run at both frequencies | not built yet: plan step 5; pending row case:mc-low-band |
