@@ -20,7 +20,7 @@ FK_CELLS    := $(FK_PRIMS) $(FK_SAMPLES)
 FK_MAG      := $(foreach c,$(FK_CELLS),build/mag/$(c).mag build/mag/$(c).pins build/mag/$(c).spice)
 FK_GDS      := $(foreach c,$(FK_SAMPLES),build/gds/$(c).gds)
 
-.PHONY: all views mag gds sch char drc lvs pex signoff test unit sim check-ring check-rings
+.PHONY: all views mag gds sch char crossings drc lvs pex signoff test unit sim check-ring check-rings
 .DELETE_ON_ERROR:
 
 all: views
@@ -94,6 +94,11 @@ check-rings: mag
 
 signoff: views
 	@rc=0; for c in $(CONFIGS); do $(SIGNOFF) run $$c || rc=1; done; exit $$rc
+
+# make crossings: the divider's crossings study on its schematic, outside CI
+crossings: views
+	$(SIGNOFF) sim signoff/cmldiv2_crossings.toml divide --schematic
+	$(SIGNOFF) sim signoff/cmldiv2_crossings.toml swing --schematic
 
 # make sim BENCH=x [CONFIG=signoff/cmldiv2.toml]: one bench while designing.
 CONFIG ?= signoff/cmldiv2.toml
