@@ -124,3 +124,4 @@ The generators run in Magic batch mode with the kit's rc file, for example:
     make signoff    the main job: builds the views, then runs signoff on signoff/fk_cells.toml and signoff/cmldiv2.toml
     make test       unit tests, the sample rings' check, make signoff, then prints signoff/pending
     make char       the sg13_lv_nmos table of the sizing script (committed with its generator)
+    make crossings  the divider's crossings study on its schematic, outside CI

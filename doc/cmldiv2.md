@@ -237,6 +237,24 @@ The band's outputs run from 0.8 to 1.04 GHz, so the clock must pull the block
 down by up to a third at 1.6 GHz. That is why the bottom of the band needs the
 most amplitude. At 2.08 GHz a clock of 50 mVpp locked 14 of the 15 corners.
 
+### Crossings study
+
+The specification's ranges allow corners that its locked rows do not hold.
+signoff/cmldiv2_crossings.toml names them, and `make crossings` runs the divide
+and swing benches there on the schematic, outside CI. Results at commit
+c5777cd:
+
+| corner | process | vdd | temp | rppd | divide, 6 points | least swing, 200 / 800 mVpp in |
+|---|---|---|---|---|---|---|
+| tt_1v20 | tt | 1.2 V | 27 C | typical | 2.0000 at all | 591.2 / 747.9 mVpp |
+| tt_1v08_rlo | tt | 1.08 V | 27 C | bcs | 2.0000 at all | 508.9 / 653.9 mVpp |
+| tt_1v08_rhi | tt | 1.08 V | 27 C | wcs | 2.0000 at all | 580.4 / 734.2 mVpp |
+| ss_1v20_hot | ss | 1.2 V | 85 C | typical | 2.0000 at all | 567.9 / 724.1 mVpp |
+| ff_1v20_cold | ff | 1.2 V | -40 C | typical | 2.0000 at all | 618.3 / 773.0 mVpp |
+
+The six points are those of the divide bench: 1.6, 1.84 and 2.08 GHz at 200
+and 800 mVpp. No crossing needs a row of its own.
+
 ### Simulation time
 
 One schematic transient at 1.6 GHz (42.5 ns at 5 ps, one thread, tt, 1.08 V,
@@ -248,5 +266,3 @@ whole divide bench on the schematic, 90 transients on eight cores, took 48 s.
 - Layout, extraction and the post-layout table (plan step 4).
 - Sensitivity (row 4), Monte Carlo (row 5), I/Q phase, the latch-ratio sweep
   and the circuit faults (plan steps 3 to 5).
-- The crossings study of the plan (tt at 1.08 V with each rppd extreme, ss
-  85 C and ff -40 C at 1.2 V).
