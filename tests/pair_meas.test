@@ -9,38 +9,23 @@ set root [pwd]
 set work [file join $root build test pair_meas]
 set cells [file join $root tests cases meas]
 set benches [file join $root benches fk]
-set spiceinit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
 set figure_names {ca_ff cb_ff cbal_pct vos_mv ratio ra_ohm rb_ohm rmis_pct}
+source [file join $root benches ngspice.tcl]
 
-proc slurp {path} {set f [open $path]; set t [read $f]; close $f; return $t}
-
-# Set PDK=ihp-sg13g2 for each run: ngspice finds the kit's libraries through
-# the .spiceinit beside the deck, which reads PDK, and a shell whose PDK names
-# another kit stops at "library file cornerMOSlv.lib not found".
-# Copies benches/fk/DECK into build/test/pair_meas/CASE/, with its one .include line replaced by
-# the given .param lines and an .include of CELL (a path, which may not exist), and the kit's
-# .spiceinit beside it; runs ngspice -b there. Returns {exit-code output}.
+# Run a copy of benches/fk/DECK in build/test/pair_meas/CASE/
+# Its one .include line gives way to the given .param lines and an .include of
+# CELL, a path that may not exist. Returns {exit-code output}.
 proc run_deck {case deck cell {params {}}} {
-    global root work benches spiceinit
-    set dir [file join $work $case]
-    file delete -force $dir
-    file mkdir $dir
-    set text [slurp [file join $benches $deck]]
-    set n [regexp -all -line {^\.include\s} $text]
-    if {$n != 1} {error "$deck: $n .include lines, expected exactly 1"}
+    global work benches
+    set text [read_text [file join $benches $deck]]
     set repl ""
     foreach {name value} $params {append repl ".param $name=$value\n"}
     append repl ".include $cell"
-    regsub -line {^\.include\s.*$} $text [string map {\\ \\\\ & \\&} $repl] text
-    set f [open [file join $dir $deck] w]; puts -nonewline $f $text; close $f
-    file copy $spiceinit [file join $dir .spiceinit]
-    cd $dir
-    try {
-        set rc [catch {exec env PDK=ihp-sg13g2 timeout 120 ngspice -b $deck </dev/null 2>@1} out]
-    } finally {
-        cd $root
-    }
-    set f [open [file join $dir ngspice.log] w]; puts $f $out; close $f
+    set text [replace_line $text {^\.include\s.*$} $repl]
+    set dir [file join $work $case]
+    set rc [catch {run_ngspice $dir $deck $text} message]
+    set log [file join $dir [file rootname $deck].log]
+    set out [expr {[file exists $log] ? [read_text $log] : $message}]
     return [list $rc $out]
 }
 
@@ -95,7 +80,7 @@ proc cap_for {c0 p} {expr {2.0 * $p * $c0 / (200.0 - $p)}}
 test control-blocks-same {the three decks' .control blocks are the same text} -body {
     set blocks {}
     foreach d {dp_clk_gr.sp dp_p_gr.sp dp_l05_gr.sp} {
-        if {![regexp {(?w)^\.control$.*^\.endc$} [slurp [file join $benches $d]] b]} {
+        if {![regexp {(?w)^\.control$.*^\.endc$} [read_text [file join $benches $d]] b]} {
             error "$d: no .control block"
         }
         lappend blocks $b
