@@ -1,19 +1,21 @@
 # fukuro-cells: views, sign-off and tests
 
+# Tools and configurations
 SHELL       := /bin/bash
 PDK_ROOT    ?= /opt/pdk
 MAGICRC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC       := magic -dnull -noconsole -rcfile $(MAGICRC)
 SIGNOFF     := signoff
 CONFIGS     := signoff/fk_cells.toml signoff/cmldiv2.toml
-# Configurations with a layout to judge: `signoff run --only drc` on one that
-# has none judges nothing and fails. cmldiv2 joins when gen/cmldiv2.tcl exists.
+
+# Configurations with a layout
+# Run drc, lvs and pex only on these, since signoff fails a configuration
+# without a layout. cmldiv2 joins when the divider's layout exists.
 LAYOUT_CONFIGS := signoff/fk_cells.toml
 
 FK_SRC      := $(wildcard fk/*.tcl)
 
-# The sample cells of signoff/fk_cells.toml (each a primitive inside its ring)
-# and the primitives that gen/fk_cells.tcl draws for them.
+# Sample cells and their primitives
 FK_SAMPLES  := dp_clk_gr dp_p_gr dp_l05_gr tail_gr rl_gr
 FK_PRIMS    := dp_clk dp_p dp_l05 tail rl
 FK_CELLS    := $(FK_PRIMS) $(FK_SAMPLES)
@@ -23,6 +25,7 @@ FK_GDS      := $(foreach c,$(FK_SAMPLES),build/gds/$(c).gds)
 .PHONY: all views mag gds sch char crossings drc lvs pex signoff test unit sim check-ring check-rings
 .DELETE_ON_ERROR:
 
+# Build the views
 all: views
 
 views: mag gds sch
@@ -31,17 +34,18 @@ mag: $(FK_MAG)
 
 gds: $(FK_GDS)
 
-# One Magic run draws every fk sample cell. Magic exits 0 when its script
-# fails, so each target is deleted first and must be written again.
+# Draw every sample cell in one Magic run
+# Delete each target first and require it written again, since Magic exits 0
+# when its script fails.
 $(FK_MAG) &: gen/fk_cells.tcl $(FK_SRC)
 	@rm -f $(FK_MAG) $(FK_GDS)
 	@mkdir -p build/mag
 	$(MAGIC) gen/fk_cells.tcl </dev/null >build/mag/fk_cells.log 2>&1 || { tail -n 20 build/mag/fk_cells.log; exit 1; }
 	@for f in $(FK_MAG); do test -s $$f || { echo "make: $$f was not written by gen/fk_cells.tcl" >&2; exit 1; }; done
 
-# Magic writes the GDS of each sample cell with its subcells, one run a cell
-# (a second write in one run loses the pSD over rppd). Magic writes no
-# EXTBlock over rppd: gen/extblock.py adds it.
+# Write each sample's GDS with its subcells
+# Run Magic once for each cell, since a second write in one run loses the pSD
+# over rppd. Magic writes no EXTBlock over rppd, so gen/extblock.py adds it.
 $(FK_GDS) &: $(FK_MAG) gen/gds.tcl gen/extblock.py
 	@rm -f $(FK_GDS)
 	@mkdir -p build/gds
@@ -50,8 +54,9 @@ $(FK_GDS) &: $(FK_MAG) gen/gds.tcl gen/extblock.py
 	$${PYTHON_EXE:-python3} gen/extblock.py $(FK_GDS) >>build/gds/gds.log 2>&1 || { tail -n 20 build/gds/gds.log; exit 1; }
 	@for f in $(FK_GDS); do test -s $$f || { echo "make: $$f was not written by gen/gds.tcl" >&2; exit 1; }; done
 
-# xschem netlists the divider for signoff. It reads $(HOME)/.xschem, so the
-# folder is made first, and it runs in batch with the undo kept in memory.
+# Netlist the divider with xschem
+# Make $(HOME)/.xschem first, since xschem reads it. Keep the undo in memory
+# in batch.
 XSCHEMRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM      := xschem -n -s -q -x --rcfile $(XSCHEMRC)
 SCH_SRC     := $(wildcard xschem/*.sch xschem/*.sym)
@@ -67,24 +72,24 @@ $(SCH_NET): $(SCH_SRC)
 	@! grep -q "IS MISSING" $@ || { grep "IS MISSING" $@ >&2; rm -f $@; exit 1; }
 	@grep -q "^\.subckt cmldiv2 vdd vss clk_p clk_n ibias i_p i_n q_p q_n$$" $@ || { echo "make: $@ lacks the cmldiv2 subckt with its pins in order" >&2; rm -f $@; exit 1; }
 
-# make char: the sg13_lv_nmos table of the sizing scripts, nine ngspice runs
-# in build/char/. The table is committed with its generator.
+# Build the sizing table of sg13_lv_nmos
+# The table is committed with its generator.
 char:
 	PDK_ROOT=$(PDK_ROOT) tclsh benches/char/table.tcl
 
+# Judge the layouts
 drc lvs pex: views
 	@rc=0; for c in $(LAYOUT_CONFIGS); do $(SIGNOFF) run $$c --only $@ || rc=1; done; exit $$rc
 
-# make check-ring CELL=x [PORT=vss] [TAP=ptap] [MAG=build/mag]: the ring check
-# of one cell. The views are drawn first when MAG is build/mag. Magic's own
-# messages go to build/ringcheck/CELL.log, the check's report to the terminal.
+# Check one cell's ring
+# Draw the views first only when MAG is build/mag.
 check-ring: $(if $(CELL),$(if $(filter build/mag,$(or $(MAG),build/mag)),mag))
 	@test -n "$(CELL)" || { echo "make check-ring: name the cell, CELL=..." >&2; exit 1; }
 	@mkdir -p build/ringcheck
 	@CELL="$(CELL)" PORT="$(or $(PORT),vss)" TAP="$(or $(TAP),ptap)" MAG="$(or $(MAG),build/mag)" \
 		$(MAGIC) gen/ringcheck.tcl </dev/null >build/ringcheck/$(CELL).log
 
-# The sample rings that enclose transistors, as CELL:TAP (the port is b)
+# Rings around transistors, as CELL:TAP on port b
 RING_SAMPLES := dp_clk_gr:ptap dp_p_gr:ntap dp_l05_gr:ptap tail_gr:ptap
 
 check-rings: mag
@@ -92,23 +97,26 @@ check-rings: mag
 		$(MAKE) --no-print-directory check-ring CELL=$${s%%:*} TAP=$${s##*:} PORT=b || rc=1; \
 	done; exit $$rc
 
+# Sign off every configuration
 signoff: views
 	@rc=0; for c in $(CONFIGS); do $(SIGNOFF) run $$c || rc=1; done; exit $$rc
 
-# make crossings: the divider's crossings study on its schematic, outside CI
+# Run the crossings study, outside CI
 crossings: views
 	$(SIGNOFF) sim signoff/cmldiv2_crossings.toml divide --schematic
 	$(SIGNOFF) sim signoff/cmldiv2_crossings.toml swing --schematic
 
-# make sim BENCH=x [CONFIG=signoff/cmldiv2.toml]: one bench while designing.
+# Run one bench while designing
 CONFIG ?= signoff/cmldiv2.toml
 sim: views
 	$(SIGNOFF) sim $(CONFIG) $(BENCH)
 
+# Run the unit tests
 unit:
 	@mkdir -p build/test
 	tclsh tests/run.tcl
 
+# Run every test, then print the pending list
 test:
 	@rc=0; $(MAKE) --no-print-directory unit || rc=1; \
 	$(MAKE) --no-print-directory check-rings || rc=1; \

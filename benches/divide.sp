@@ -14,7 +14,7 @@
 .param fin=2.08e9
 .param amp=0.2
 
-* Run length: 8 output periods to settle, 24 measured, 2 slack for the output's delay
+* Run 34 output periods, 8 to settle, 24 measured, 2 for the output's delay
 .param in_periods=68
 .csparam periods={in_periods}
 
@@ -34,15 +34,17 @@ Cin i_n 0 20f
 Cqp q_p 0 20f
 Cqn q_n 0 20f
 
-* Wiring estimate for the schematic study only. Leave it 0 at sign-off,
-* where the extraction carries the wiring.
+* Wiring estimate
+* Leave it 0 at sign-off, where the extraction carries the wiring. It serves
+* the schematic study only.
 .param cwire=0
 Cwip i_p 0 {cwire}
 Cwin i_n 0 {cwire}
 Cwqp q_p 0 {cwire}
 Cwqn q_n 0 {cwire}
 
-* Start the master off balance: a symmetric divider can sit at its balance point
+* Start the master off balance, since a symmetric divider can sit at its
+* balance point.
 .ic v(i_p)={vdd} v(i_n)={vdd-0.3}
 
 .control

@@ -1,4 +1,4 @@
-# fk/fk.tcl: package fukuro
+# Package fukuro
 package provide fukuro 0.1
 
 namespace eval fk {
@@ -7,8 +7,7 @@ namespace eval fk {
     array set cfg {-out build/mag}
 }
 
-# fk::config -out DIR   sets where cells are written (default build/mag);
-# fk::config -out       returns it.
+# Set or read the output folder
 proc fk::config {args} {
     variable cfg
     if {[llength $args] == 1} {
@@ -25,7 +24,8 @@ proc fk::config {args} {
     return
 }
 
-foreach f {rules draw views mos diffpair guardring mirror resload ringcheck} {
+# Load the parts, option checks before the primitives
+foreach f {rules draw views args mos diffpair guardring mirror resload ringcheck} {
     source [file join $fk::here $f.tcl]
 }
 unset f

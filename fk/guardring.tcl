@@ -1,29 +1,21 @@
-# fk/guardring.tcl: a closed ring of tap diffusion around cells already drawn.
-#
-#   fk::guardring NAME -tap ptap|ntap -around {CELLS} -space UM [-port b] [-bulk b]
-#
-# The cells of -around (written before by fk, found in fk::config -out) are
-# placed in a row, 1 um apart, and the ring is drawn -space um outside their
-# bounding box: tap diffusion fk::rule::tap_w wide, one contact strip along its
-# whole length, metal1 over it. ntap lies in an NWell that covers the ring and
-# all it encloses. The ring's metal1 is the port -port. Each enclosed cell's
-# pin -bulk is joined to the ring by a metal2 stub and a via1 on the nearer
-# side of the ring (the first cell to the left, the last to the right); its
-# other pins are labelled in the ring's cell, prefixed with the cell's name
-# when there is more than one cell.
-#
-# The ring does not refuse a small -space: a spacing below the rules is for
-# the kit's DRC to find (a planted fault does so).
+# Guard ring around drawn cells
 
+# Check the arguments, draw nothing
 proc fk::guardring_plan {name argv} {
     _name fk::guardring $name
     set o [_opts fk::guardring {-tap "\0required" -around "\0required" -space 0.5 -port b -bulk b} $argv]
     dict with o {}
+
+    # Tap and space
     if {${-tap} ni {ptap ntap}} {
         error "-tap ${-tap}: unknown tap, use ptap or ntap"
     }
+    # Refuse only a negative space, since a space below the rules is for the
+    # kit's DRC to find.
     set space [_num -space ${-space}]
     if {$space < 0} {error "-space $space: must not be negative"}
+
+    # Cells to enclose
     if {[llength ${-around}] == 0} {error "-around: no cell to enclose"}
     set n [llength ${-around}]
     set i 0
@@ -41,6 +33,8 @@ proc fk::guardring_plan {name argv} {
         }
         incr i
     }
+
+    # Port name
     if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} ${-port}]} {
         error "-port ${-port}: not a pin name"
     }
@@ -48,7 +42,7 @@ proc fk::guardring_plan {name argv} {
         port ${-port} bulk ${-bulk}]
 }
 
-# Ports of a subckt in a cell's .spice view.
+# Ports of a cell's subckt
 proc fk::_subckt_ports {cell} {
     foreach line [split [read_subckt $cell] \n] {
         if {[regexp -nocase "^\\.subckt\\s+$cell\\s+(.*)$" $line -> ports]} {
@@ -63,7 +57,8 @@ proc fk::guardring {name args} {
     dict with p {}
     namespace upvar ::fk::rule tap_w tw Cnt_a ca NW_e NW_e
     set dir [config -out]
-    # Load each enclosed cell from its written view before starting the ring.
+
+    # Load the enclosed cells
     set boxes {}
     catch {mg addpath $dir}
     foreach c $around {
@@ -71,6 +66,8 @@ proc fk::guardring {name args} {
         lappend boxes [bbox $c]
     }
     begin $name
+
+    # Place the cells in a row
     set x 0.0
     set placed {}
     set ymax 0.0
@@ -84,7 +81,7 @@ proc fk::guardring {name args} {
     }
     set xmax [expr {$x - 1.0}]
 
-    # The ring: inner edge -space outside the cells, tw wide.
+    # Ring outline
     set ix1 [expr {-$space}]
     set iy1 [expr {-$space}]
     set ix2 [expr {$xmax + $space}]
@@ -93,27 +90,34 @@ proc fk::guardring {name args} {
     set oy1 [expr {$iy1 - $tw}]
     set ox2 [expr {$ix2 + $tw}]
     set oy2 [expr {$iy2 + $tw}]
+
+    # Tap layers, NWell for ntap
     if {$tap eq "ptap"} {
         set diff psd; set cont psc
     } else {
         set diff nsd; set cont nsc
         paint nwell [expr {$ox1 - $NW_e}] [expr {$oy1 - $NW_e}] [expr {$ox2 + $NW_e}] [expr {$oy2 + $NW_e}]
     }
+
+    # Centre lines and half widths
     set h [expr {$tw / 2.0}]
     set hc [expr {$ca / 2.0}]
     set hm [expr {$hc + $fk::rule::M1_c1}]
-    # Centre lines of the four sides.
     set cx1 [expr {$ox1 + $h}]; set cx2 [expr {$ox2 - $h}]
     set cy1 [expr {$oy1 + $h}]; set cy2 [expr {$oy2 - $h}]
+
+    # Paint the four sides
     foreach {layer d} [list $diff $h m1 $hm $cont $hc] {
         paint $layer [expr {$cx1 - $d}] [expr {$cy1 - $d}] [expr {$cx2 + $d}] [expr {$cy1 + $d}]
         paint $layer [expr {$cx1 - $d}] [expr {$cy2 - $d}] [expr {$cx2 + $d}] [expr {$cy2 + $d}]
         paint $layer [expr {$cx1 - $d}] [expr {$cy1 - $d}] [expr {$cx1 + $d}] [expr {$cy2 + $d}]
         paint $layer [expr {$cx2 - $d}] [expr {$cy1 - $d}] [expr {$cx2 + $d}] [expr {$cy2 + $d}]
     }
+
+    # Port on the bottom side
     pin $port m1 [expr {$cx1 - $hm}] [expr {$cy1 - $hm}] [expr {$cx2 + $hm}] [expr {$cy1 + $hm}]
 
-    # Enclosed cells: bulk to the ring, other pins labelled here.
+    # Join the enclosed cells
     set ports {}
     set xlines {}
     set subckts {}
@@ -125,6 +129,8 @@ proc fk::guardring {name args} {
             lassign $pn pname layer x1 y1 x2 y2
             set x1 [expr {$x1 + $dx}]; set x2 [expr {$x2 + $dx}]
             set y1 [expr {$y1 + $dy}]; set y2 [expr {$y2 + $dy}]
+
+            # Take the bulk to the nearer side
             if {$pname eq $bulk} {
                 set yc [expr {($y1 + $y2) / 2.0}]
                 if {$i == 0} {
@@ -137,11 +143,15 @@ proc fk::guardring {name args} {
                 dict set map $pname $port
                 continue
             }
+
+            # Label the other pins here
             set top [expr {[llength $placed] > 1 ? "${c}_$pname" : $pname}]
             paint $layer $x1 $y1 $x2 $y2
             pin $top $layer $x1 $y1 $x2 $y2
             dict set map $pname $top
         }
+
+        # Instance in the ring's names
         set conn {}
         foreach pt [_subckt_ports $c] {
             if {![dict exists $map $pt]} {
@@ -155,6 +165,8 @@ proc fk::guardring {name args} {
         lappend subckts [read_subckt $c]
         incr i
     }
+
+    # View lines
     lappend ports $port
     set lines [concat [list "* -tap $tap -around {$around} -space $space -port $port -bulk $bulk"] $xlines]
     return [write_views $ports $lines $subckts]

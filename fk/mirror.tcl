@@ -1,11 +1,11 @@
-# fk/mirror.tcl: current mirror in unit devices
+# Current mirror in unit devices
 
-# Device letters in the row: R the reference, then one letter an output
+# Device letters, reference first
 namespace eval fk::mirror {
     variable letters {R A B C E F G H J K}
 }
 
-# Unit order along the row, as a list of device indexes
+# Unit order along the row
 proc fk::mirror::order {counts centroid} {
     set n [llength $counts]
     if {!$centroid} {
@@ -16,7 +16,7 @@ proc fk::mirror::order {counts centroid} {
         return $units
     }
 
-    # Find the one device that may sit at the centre
+    # Find the centre device
     set odd {}
     for {set i 0} {$i < $n} {incr i} {
         if {[lindex $counts $i] % 2} {lappend odd $i}
@@ -25,7 +25,7 @@ proc fk::mirror::order {counts centroid} {
         error "-ratio [join $counts :]: cannot be placed common-centroid in one row, [llength $odd] devices have an odd count of units and only one can take the centre"
     }
 
-    # Spread each device's half over the slots from the centre outward
+    # Spread halves from the centre
     set keyed {}
     for {set i 0} {$i < $n} {incr i} {
         set h [expr {[lindex $counts $i] / 2}]
@@ -35,14 +35,14 @@ proc fk::mirror::order {counts centroid} {
     }
     set half [lmap x [lsort -real -index 0 $keyed] {lindex $x 1}]
 
-    # Mirror the half about the centre
+    # Mirror the half
     set units [lreverse $half]
     if {[llength $odd]} {lappend units [lindex $odd 0]}
     lappend units {*}$half
     return $units
 }
 
-# Check the arguments and return what the mirror needs; draws nothing
+# Check the arguments, draw nothing
 proc fk::mirror_plan {name argv} {
     _name fk::mirror $name
     set o [_opts fk::mirror {-ratio "\0required" -w "\0required" -l min -nf 2 -dummies 1 -type n} $argv {-centroid}]
@@ -82,7 +82,7 @@ proc fk::mirror_plan {name argv} {
     }
     append fingers [string repeat D $dummies]
 
-    # Drain nets: dr for the reference, do or do1 do2 for the outputs
+    # Name the drains
     set drains [list dr]
     set nout [expr {[llength $counts] - 1}]
     for {set i 1} {$i <= $nout} {incr i} {
@@ -99,7 +99,7 @@ proc fk::mirror {name args} {
     namespace upvar ::fk::rule m1_col m1_col M1_b M1_b
     begin $name
 
-    # Row of fingers, region nets renamed to the drain pins
+    # Row with drain nets renamed
     set row [mos::row $type $wf $l $fingers 0 0]
     set rename [dict create s s]
     set netof [dict create D b]
@@ -114,11 +114,11 @@ proc fk::mirror {name args} {
     }
     dict set row regions $regions
 
-    # Straps: source and drains above, gates and dummy gates below
+    # Straps above and below
     set top [mos::straps $row top [concat s $drains] {} $drains]
     set bot [mos::straps $row bottom {g b} $netof {g}]
 
-    # Tie the reference's gate to its drain at the row's left end
+    # Tie reference gate to drain
     set xc [expr {[dict get $row xl] - $M1_b - $m1_col / 2.0 - 0.20}]
     lassign [dict get $top dr] -> ry1 -> ry2
     lassign [dict get $bot g] gx1 gy1 -> gy2

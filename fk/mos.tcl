@@ -1,29 +1,16 @@
-# fk/mos.tcl: one row of MOS fingers sharing diffusion, from a pattern string.
-#
-# The pattern has one letter a finger, left to right: D is a dummy, any other
-# capital letter a device (D A A B B B B A A D). Source and drain regions
-# alternate along a run of one device's fingers, starting and ending on the
-# source, so a run has an even length and each drain is shared by two fingers
-# of the same device. Regions at a dummy belong to the source: a dummy's two
-# diffusion terminals are both on the source net (a shorted dummy), its gate
-# goes to the bulk.
-#
-# Net names: source s, drain of device X dx, gate of device X gx, dummy gate b.
-#
-# Geometry (rules in fk/rules.tcl): gates at pitch L + sd_in; each region holds
-# a contact column; gates are contacted below the diffusion (poly head, Cnt.e
-# clear of Activ); terminals are taken to metal2 straps above (regions) and
-# below (gates) by fk::mos::straps.
+# Row of MOS fingers
 
 namespace eval fk::mos {}
 
-# The region nets of a finger pattern, n + 1 of them for n fingers.
+# Region nets of a pattern
 proc fk::mos::regions {fingers} {
     if {![regexp {^[A-Z]+$} $fingers]} {
         error "fk::mos: pattern '$fingers' must be capital letters, one a finger"
     }
     set n [string length $fingers]
     set r [lrepeat [expr {$n + 1}] s]
+
+    # Name the drains of each run
     set i 0
     while {$i < $n} {
         set c [string index $fingers $i]
@@ -43,16 +30,15 @@ proc fk::mos::regions {fingers} {
     return $r
 }
 
-# Draw the row with its lower-left diffusion corner at (x0, y0).
-#   type n|p, wf finger width, l gate length, fingers the pattern.
-# Returns a dict: regions {{x net} ...}, gates {{x letter} ...}, xl xr (diffusion),
-# ytop (diffusion top), ypad (bottom of the gate contact pads), ycap (top of poly).
+# Draw one row
 proc fk::mos::row {type wf l fingers x0 y0} {
     namespace upvar ::fk::rule sd_in sd_in sd_end sd_end Cnt_c Cnt_c Cnt_a Cnt_a \
         Cnt_f Cnt_f Cnt_e Cnt_e Cnt_d Cnt_d Gat_c Gat_c poly_head poly_head \
         m1_col m1_col M1_c1 M1_c1 NW_c NW_c
     set nets [regions $fingers]
     set n [string length $fingers]
+
+    # Diffusion, NWell for p
     if {$type eq "n"} {
         set diff ndiff; set dc ndc
     } else {
@@ -68,10 +54,10 @@ proc fk::mos::row {type wf l fingers x0 y0} {
             [expr {$xr + $NW_c}] [expr {$ytop + $NW_c}]
     }
 
-    # Gate contact, inside a poly head below the Activ. Cnt.e alone would allow
-    # its top at y0 - 0.14; it sits 0.16 lower, so that the metal1 pad over it
-    # ends 0.27 below the contact columns' metal1 (M1.b asks 0.18): the pads
-    # and the columns alternate at half the gate pitch.
+    # Gate contact below the Activ
+    # Set the contact 0.16 um below where Cnt.e alone puts it, so that its
+    # metal1 pad ends 0.27 um below the columns' metal1 (M1.b asks 0.18 um)
+    # and pads and columns alternate at half the gate pitch.
     set pc_top [expr {$y0 - $Cnt_e - 0.16}]
     set pc_bot [expr {$pc_top - $Cnt_a}]
     set head_top [expr {$pc_top + $Cnt_d}]
@@ -81,10 +67,11 @@ proc fk::mos::row {type wf l fingers x0 y0} {
     set ypad [expr {$pc_bot - $M1_c1}]
     set c [expr {$m1_col / 2.0}]
 
+    # Regions and gates, left to right
     set gates {}
     set regs {}
     for {set i 0} {$i <= $n} {incr i} {
-        # Region i: its contact centre.
+        # Contact column of a region
         if {$i == 0} {
             set xc [expr {$xl + $Cnt_c + $Cnt_a / 2.0}]
         } else {
@@ -96,7 +83,7 @@ proc fk::mos::row {type wf l fingers x0 y0} {
             [expr {$xc + $c}] [expr {$ytop - $Cnt_c + $M1_c1}]
         lappend regs [list [::fk::snap $xc] [lindex $nets $i]]
         if {$i == $n} break
-        # Gate i.
+        # Gate with its contact
         set xg [expr {$xl + $sd_end + $i * ($l + $sd_in)}]
         set gc [expr {$xg + $l / 2.0}]
         ::fk::paint poly $xg $head_top [expr {$xg + $l}] $ycap
@@ -109,20 +96,14 @@ proc fk::mos::row {type wf l fingers x0 y0} {
         ytop $ytop ypad $ypad ycap $ycap]
 }
 
-# Metal2 straps on one side of a row, and the metal1 columns up (top, from the
-# regions) or down (bottom, from the gate pads) to them, with a via1 on each
-# column's own strap.
-#   side   top | bottom
-#   order  strap nets from the row outward, e.g. {da s db}
-#   netof  for bottom: a dict letter -> gate net; for top the region nets are used
-#   full   nets whose columns run out to the outermost strap, so that the
-#          columns of matched nets cross the same straps
-# Returns a dict net -> {x1 y1 x2 y2} of each strap.
+# Straps and columns on one side
 proc fk::mos::straps {row side order netof full} {
     namespace upvar ::fk::rule m2_strap h m2_gap g m1_col m1_col
     set c [expr {$m1_col / 2.0}]
     set xl [expr {[dict get $row xl] - 0.10}]
     set xr [expr {[dict get $row xr] + 0.10}]
+
+    # Straps from the row outward
     set straps [dict create]
     set k 0
     foreach net $order {
@@ -137,6 +118,8 @@ proc fk::mos::straps {row side order netof full} {
         dict set straps $net [list [::fk::snap $xl] [::fk::snap $y1] [::fk::snap $xr] [::fk::snap $y2]]
         incr k
     }
+
+    # Columns from regions or gates
     set outer [dict get $straps [lindex $order end]]
     if {$side eq "top"} {
         set cols [dict get $row regions]
@@ -157,6 +140,8 @@ proc fk::mos::straps {row side order netof full} {
         if {![dict exists $straps $net]} {
             error "fk::mos: no $side strap for net $net"
         }
+        # Run the columns of nets in full out to the outermost strap, so that
+        # matched nets cross the same straps.
         set own [dict get $straps $net]
         set reach [expr {[lsearch $full $net] >= 0 ? $outer : $own}]
         if {$side eq "top"} {

@@ -1,11 +1,13 @@
-# fk/resload.tcl: matched rppd load pair
+# Matched rppd load pair
 
-# Check the arguments and return what the pair needs to be drawn; draws nothing.
+# Check the arguments, draw nothing
 proc fk::resload_plan {name argv} {
     _name fk::resload $name
     set o [_opts fk::resload {-dev rppd -w "\0required" -l "\0required" -segments "\0required"} \
         $argv {-matched}]
     dict with o {}
+
+    # Device and bar size
     if {${-dev} ne "rppd"} {
         error "-dev ${-dev}: unknown device, only rppd"
     }
@@ -20,6 +22,8 @@ proc fk::resload_plan {name argv} {
     if {$l < $fk::rule::Rppd_e - 1e-9} {
         error "-l $l: below [format %.2f $fk::rule::Rppd_e] um, the kit's minimum rppd length (Rppd.e)"
     }
+
+    # Spell out the bars
     set n [_int -segments ${-segments} 1]
     set bars [string repeat AB $n]
     if {${-matched}} {set bars D${bars}D}
@@ -27,9 +31,8 @@ proc fk::resload_plan {name argv} {
         matched ${-matched} bars $bars]
 }
 
-# The nets at the two ends of segment k of n of resistor x (a or b), from its
-# p end to its n end: {prev next}. Segment k joins segment k+1 above the row
-# for odd k and below it for even k, so next lies on top for odd k.
+# Nets at the ends of a segment. Segment k joins segment k+1 above the row
+# for odd k and below it for even k.
 proc fk::resload_ends {x k n} {
     set prev [expr {$k == 1 ? "p$x" : "m$x[expr {$k - 1}]"}]
     set next [expr {$k == $n ? "n$x" : "m$x$k"}]
@@ -46,7 +49,7 @@ proc fk::resload {name args} {
     set pitch [expr {$w + $space}]
     set c [expr {$m1_col / 2.0}]
 
-    # Bars: body, heads, contact rows
+    # Bars with heads and contacts
     set heads {}
     set count [dict create A 0 B 0]
     set i 0
@@ -75,7 +78,7 @@ proc fk::resload {name args} {
     set xl [expr {-$edge}]
     set xr [expr {($i - 1) * $pitch + $w + $edge}]
 
-    # Tracks of each side, from the row outward
+    # Tracks from the row outward
     set jumps {top {} bottom {}}
     foreach hd $heads {
         lassign $hd x ch bottom top
@@ -97,7 +100,7 @@ proc fk::resload {name args} {
     dict lappend tracks $nside na nb
     dict lappend tracks bottom b
 
-    # Place the tracks; each net gets its track's box
+    # Place the tracks
     set box [dict create]
     set outer [dict create]
     foreach side {top bottom} {
@@ -114,14 +117,14 @@ proc fk::resload {name args} {
         }
     }
 
-    # Columns from the heads, a via1 on each column's own track. Every signal
-    # column runs out to the outermost signal track of its side, so that the
-    # columns of A and B cross the same tracks.
+    # Columns from the heads
+    # Run every signal column out to the outermost signal track of its side,
+    # so that the columns of A and B cross the same tracks.
     set xs [dict create]
     foreach hd $heads {
         lassign $hd x ch bottom top
         if {$ch eq "D"} {
-            # Tie the dummy's heads over its body
+            # Tie the dummy's heads
             paint m1 [expr {$x - $c}] [expr {-$Rppd_c - $Cnt_a}] [expr {$x + $c}] [expr {$l + $Rppd_c + $Cnt_a}]
         }
         foreach side {bottom top} net [list $bottom $top] {
@@ -138,7 +141,7 @@ proc fk::resload {name args} {
         }
     }
 
-    # Jumpers between the heads of a series node, straps for the ports
+    # Jumpers and port straps
     set e [expr {$v1_area / 2.0 + $V1_c1}]
     dict for {net where} $box {
         lassign $where side y1 y2
@@ -151,7 +154,7 @@ proc fk::resload {name args} {
         }
     }
 
-    # Views from the arguments
+    # View lines
     set u "w=[snap $w]u l=[snap $l]u"
     set flag [expr {$matched ? " -matched" : ""}]
     set lines [list "* -dev $dev -w $w -l $l -segments $segments$flag; bars $bars"]

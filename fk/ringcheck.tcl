@@ -1,4 +1,4 @@
-# fk/ringcheck.tcl: guard-ring check
+# Guard-ring check
 
 namespace eval fk::ring {
     # Technology tables, by file path
@@ -14,9 +14,7 @@ namespace eval fk::ring {
     variable builtin {space error_p error_s error_ps magnet fence rotate comment}
 }
 
-# fk::ringcheck CELL ?-port NAME? ?-tap ptap|ntap? ?-mag DIR? ?-work DIR?
-# Returns one line saying what passed. A failure is an error whose lines
-# name each fault, "ring open" first; a check that cannot run is an error too.
+# Check the ring round a cell
 proc fk::ringcheck {cell args} {
     _name fk::ringcheck $cell
     set o [_opts fk::ringcheck [list -port vss -tap ptap -mag [config -out] -work build/ringcheck] $args]
@@ -66,8 +64,9 @@ proc fk::ringcheck {cell args} {
     set contacts [ring::rects_of $rects $ctype]
     set taprects [concat [ring::rects_of $rects $dtype] $contacts]
 
-    # Join the tap into strips and groups. Magic cuts the diffusion round
-    # every contact, so the union is far smaller than its tiles.
+    # Join the tap into strips and groups
+    # Merge the tiles first, since Magic cuts the diffusion round every
+    # contact and the union is far smaller than its tiles.
     set strips [ring::merge $taprects]
     set groups [ring::groups $strips]
     set k 0
@@ -245,7 +244,7 @@ proc fk::ring::metal_fault {cont rects tech top port unit lambda} {
         return "metal does not reach port $port: the port lies on no metal ([join [lsort -unique $layers] {, }])"
     }
 
-    # Every ring contact must share a net with the port
+    # Check each contact's net
     set base [dict get $first 1]
     foreach c [lsort -command by_place $cont] {
         set id [expr {$base + [locate [dict get $index 1] [centre $c]]}]
@@ -519,17 +518,20 @@ proc fk::ring::read_label {line canon builtin} {
     return [list 1 [list $type $x1 $y1 $x2 $y2 $text 0]]
 }
 
+# Rects of one type
 proc fk::ring::rects_of {rects type} {
     if {[dict exists $rects $type]} {return [dict get $rects $type]}
     return {}
 }
 
+# Pick list items
 proc fk::ring::pick {list indices} {
     set out {}
     foreach i $indices {lappend out [lindex $list $i]}
     return $out
 }
 
+# Bounding box of rects
 proc fk::ring::bbox {rects} {
     lassign [lindex $rects 0] a b c d
     foreach r $rects {
@@ -542,6 +544,7 @@ proc fk::ring::bbox {rects} {
     return [list $a $b $c $d]
 }
 
+# Area of a box
 proc fk::ring::area {box} {
     lassign $box x1 y1 x2 y2
     return [expr {($x2 - $x1) * ($y2 - $y1)}]
@@ -556,6 +559,7 @@ proc fk::ring::by_place {a b} {
     return 0
 }
 
+# Count a noun
 proc fk::ring::count {n noun} {
     return "$n $noun[expr {$n == 1 ? "" : "s"}]"
 }
@@ -567,6 +571,7 @@ proc fk::ring::um {v} {
     return [expr {$s eq "-0" ? "0" : $s}]
 }
 
+# Format a box in um
 proc fk::ring::where {box unit} {
     lassign $box x1 y1 x2 y2
     return "([um [expr {$x1 * $unit}]], [um [expr {$y1 * $unit}]])-([um [expr {$x2 * $unit}]], [um [expr {$y2 * $unit}]]) um"
@@ -588,6 +593,7 @@ proc fk::ring::touch {a b} {
     return [expr {$ox >= 0 && $oy >= 0 && ($ox > 0 || $oy > 0)}]
 }
 
+# Find a union-find root
 proc fk::ring::find {upname i} {
     upvar 1 $upname up
     set r $i
@@ -718,8 +724,9 @@ proc fk::ring::cell_of {edges v} {
     return [lsearch -sorted -integer -bisect $edges $v]
 }
 
-# Find the devices inside the walls. The fill from outside also steps
-# diagonally, so walls that meet only at a corner leave the hole open.
+# Find the devices inside the walls
+# Fill from outside diagonally too, so that walls that meet only at a corner
+# leave the hole open.
 proc fk::ring::enclosed {walls devices} {
     set xs {}
     set ys {}
@@ -787,14 +794,12 @@ proc fk::ring::enclosed {walls devices} {
     return $out
 }
 
-# Distance along the diffusion to the nearest contact, as the kit's Magic and
-# KLayout decks measure LU.d and LU.d1: the contacts grow by squares in small
-# steps, each step clipped to the diffusion, so a reach never cuts across the
-# ring's inside. Coordinates are doubled so that half units stay whole. Along a
-# straight run the result is exact; round a corner a step may cut it by less
-# than one step (0.05 um here, finer than the decks' 0.21 um).
-# Returns {} when every point of DIFF lies within MAX (units of the rects) of
-# CONT, else {distance x y} of the farthest point, in units of the rects.
+# Farthest diffusion from a contact
+# Grow the contacts by squares in small steps, each clipped to the diffusion,
+# as the kit's decks measure LU.d and LU.d1, so that a reach never cuts across
+# the ring's inside. Round a corner a step may cut the reach by less than one
+# step (0.05 um here, finer than the decks' 0.21 um). Coordinates are doubled
+# so that half units stay whole.
 proc fk::ring::reach {diff cont max step} {
     set diff [merge [double $diff]]
     set index [index $diff]
@@ -826,10 +831,12 @@ proc fk::ring::reach {diff cont max step} {
     return [list [expr {($grown + 1) / 2.0}] [expr {($x1 + $x2) / 4.0}] [expr {($y1 + $y2) / 4.0}]]
 }
 
+# Double the coordinates
 proc fk::ring::double {rects} {
     return [lmap r $rects {lmap v $r {expr {2 * $v}}}]
 }
 
+# Grow rects by a margin
 proc fk::ring::grow {rects s} {
     return [lmap r $rects {
         lassign $r x1 y1 x2 y2
@@ -837,6 +844,7 @@ proc fk::ring::grow {rects s} {
     }]
 }
 
+# Total area of rects
 proc fk::ring::area_of {rects} {
     set a 0
     foreach r $rects {
@@ -846,7 +854,7 @@ proc fk::ring::area_of {rects} {
     return $a
 }
 
-# Bin a fixed rect set
+# Bin fixed rects
 proc fk::ring::index {rects} {
     if {![llength $rects]} {return [dict create rects {} side 1 bins {}]}
     lassign [bbox $rects] bx1 by1 bx2 by2
@@ -908,6 +916,7 @@ proc fk::ring::locate {index p} {
     error "fk::ringcheck: no strip holds the point ($x, $y)"
 }
 
+# Centre of a rect
 proc fk::ring::centre {r} {
     lassign $r x1 y1 x2 y2
     return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]

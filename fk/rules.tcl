@@ -1,4 +1,4 @@
-# fk/rules.tcl: SG13G2 rule values, in um
+# SG13G2 rule values in um
 
 namespace eval fk::rule {
     # 5.1 NWell
@@ -47,31 +47,32 @@ namespace eval fk::rule {
     variable LU_b  20.0    ;# LU.b  max space from N+Activ in PWell to a substrate tie
     variable LU_d1  6.0    ;# LU.d1 max extension of a substrate tie's Activ beyond Cont
 
-    # The kit's minimum channel length for sg13_lv_nmos/pmos (Gat.a1, Gat.a2).
+    # Least channel length (Gat.a1, Gat.a2)
     variable Lmin   0.13
+
+    # Drawing grid
     variable grid   0.005
 
-    # Derived pitches (sums of the rules above).
-    # Source/drain region between two gates: Cont plus Cnt.f on both sides.
+    # Region between gates (Cnt.f, Cont, Cnt.f)
     variable sd_in  [expr {$Cnt_f + $Cnt_a + $Cnt_f}]          ;# 0.38
-    # End region of a row: Cnt.c + Cont + Cnt.f (Act.c 0.23 is met by it).
+    # Row end region, meets Act.c
     variable sd_end [expr {$Cnt_c + $Cnt_a + $Cnt_f}]          ;# 0.34
-    # Smallest contactable finger: Cont plus Activ enclosure on both sides.
+    # Least contacted finger (Cnt.c, Cont, Cnt.c)
     variable wf_min [expr {$Cnt_c + $Cnt_a + $Cnt_c}]          ;# 0.30
-    # Poly head around a gate contact: Cont plus GatPoly enclosure.
+    # Poly head round a contact (Cnt.d)
     variable poly_head [expr {$Cnt_d + $Cnt_a + $Cnt_d}]       ;# 0.30
-    # Magic's via1 contact area is the cut plus Mn.c on both sides (0.20).
+    # Magic's via1 area, cut plus Mn.c
     variable v1_area 0.20
-    # Metal1 column wide enough to hold Magic's via1 area with V1.c on both sides.
+    # Metal1 column round via1 (V1.c)
     variable m1_col  [expr {$v1_area + 2*$V1_c}]                ;# 0.22
-    # Metal2 strap height and gap (Mn.a, Mn.b with margin to Mn.e's width).
+    # Metal2 strap and gap (Mn.a, Mn.b), under Mn.e's width
     variable m2_strap 0.30
     variable m2_gap   0.26
-    # Tap diffusion of a ring: Cont plus Cnt.c on both sides, rounded up.
+    # Ring tap width (Cnt.c, Cont, Cnt.c), rounded up
     variable tap_w   0.36
 }
 
-# fk::resload (rppd bars): SG13G2 Layout Rules, sections 5.13 and 6.3
+# Rppd bars (sections 5.13 and 6.3)
 namespace eval fk::rule {
     # 5.13 SalBlock
     variable Sal_c  0.20   ;# Sal.c min SalBlock extension over Activ or GatPoly
@@ -82,22 +83,21 @@ namespace eval fk::rule {
     variable Rppd_d 0.18   ;# Rppd.d min EXTBlock enclosure of GatPoly
     variable Rppd_e 0.50   ;# Rppd.e min SalBlock length (the body length)
 
-    # Head of a bar past its body: Rppd.c to the contact row, Cont, Cnt.d.
+    # Bar head (Rppd.c, Cont, Cnt.d)
     variable rppd_head  [expr {$Rppd_c + $Cnt_a + $Cnt_d}]    ;# 0.43
-    # Space between bars: their SalBlocks, Sal.c past each body, meet.
+    # Bar space, SalBlocks meeting (Sal.c)
     variable rppd_space [expr {2 * $Sal_c}]                   ;# 0.40
-    # Straps reach past the outer bars by the SalBlock, pSD and EXTBlock grown around them.
+    # Strap reach past the outer bars (Sal.c, Rppd.b, Rppd.d)
     variable rppd_edge  [expr {max($Sal_c, $Rppd_b, $Rppd_d)}] ;# 0.20
 }
 
-# fk::ringcheck (contact reach of a ring): SG13G2 Layout Rules, section 7.2.2
+# Ring contact reach (section 7.2.2)
 namespace eval fk::rule {
     variable LU_d   6.0    ;# LU.d  max extension of an NWell tie's Activ beyond Cont
 
-    # LU.d (ntap) and LU.d1 (ptap) bound how far a tie's Activ runs beyond a
-    # Cont. The kit's Magic and KLayout decks measure them by growing every
-    # Cont by squares inside the tie's Activ, so the bound is a distance along
-    # the diffusion: no point of a ring's diffusion farther from a contact than
-    # this. Two contacts along a straight side may then stand twice as far apart.
+    # Reach along the diffusion (LU.d, LU.d1)
+    # The kit's Magic and KLayout decks grow every Cont by squares inside the
+    # tie's Activ, so the bound is a distance along the diffusion, and two
+    # contacts on a straight side may stand twice as far apart.
     variable ring_contact_reach [expr {min($LU_d, $LU_d1)}]   ;# 6.0
 }

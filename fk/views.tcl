@@ -1,30 +1,31 @@
-# fk/views.tcl: writes the cell being drawn as NAME.mag, NAME.pins and NAME.spice.
-# NAME.pins: one line a pin: name layer x1 y1 x2 y2 (um).
-# NAME.spice: a netgen-style subckt written from the proc's arguments, which says
-# what the proc meant to draw. It is not the LVS reference: sign-off compares each
-# layout with a netlist written apart from the generator (tests/cases/).
+# Cell views
 
-# ports: the subckt's ports in order; lines: its device and instance lines;
-# subckts: subckt texts of enclosed cells, written before it.
+# Write the three views
 proc fk::write_views {ports lines {subckts {}}} {
     variable cur
     set name $cur(name)
     set dir [config -out]
     file mkdir $dir
+
+    # Check every port has a pin
     foreach p $ports {
         if {[lsearch -index 0 $cur(pins) $p] < 0} {
             error "fk: cell $name has no pin $p on its layout"
         }
     }
+
+    # Save the layout
     mg select top cell
     mg select clear
     mg cellname filepath $name $dir
     mg save
 
+    # Write the pins
     set f [open [file join $dir $name.pins] w]
     foreach p $cur(pins) {puts $f [join $p " "]}
     close $f
 
+    # Write the subckt
     set f [open [file join $dir $name.spice] w]
     puts $f "* $name: written by fukuro (fk) from the generator's arguments"
     foreach s $subckts {puts $f $s}
@@ -35,7 +36,7 @@ proc fk::write_views {ports lines {subckts {}}} {
     return $name
 }
 
-# The pins of a cell already written: list of {name layer x1 y1 x2 y2}.
+# Read a written cell's pins
 proc fk::read_pins {name} {
     set path [file join [config -out] $name.pins]
     set f [open $path r]
@@ -52,7 +53,7 @@ proc fk::read_pins {name} {
     return $pins
 }
 
-# The subckt text of a cell already written (for a cell that encloses it).
+# Read a written cell's subckt
 proc fk::read_subckt {name} {
     set f [open [file join [config -out] $name.spice] r]
     set text [read $f]

@@ -1,4 +1,4 @@
-# gen/extblock.py: EXTBlock over rppd in Magic's GDS
+# EXTBlock over rppd
 
 import sys
 
@@ -25,12 +25,11 @@ def region(layout, cell, key):
     return db.Region(cell.shapes(index))
 
 
-# Magic's GDS of this kit has no EXTBlock over rppd, although its cifout rules
-# name one. Without it the kit's DRC deck sees no resistor, and Magic, reading
-# the GDS back for LVS, extracts none. So draw it where the kit's PCell
-# (rppd_code.py) does: over the body as wide as its SalBlock, over each head
-# as wide as its pSD. It goes into the cell that holds the bodies, because
-# Magic recognises rppd cell by cell when it reads a GDS.
+# Draw EXTBlock over rppd as the kit's PCell does, since Magic's GDS of this
+# kit has none although its cifout rules name one, and without it neither the
+# kit's DRC deck nor Magic reading the GDS back for LVS sees a resistor. Put it
+# in the cell that holds the bodies, since Magic recognises rppd cell by cell
+# when it reads a GDS.
 def extblock(layout, cell):
     """EXTBlock that the cell's own rppd need; empty when it has none."""
     dbu = layout.dbu
@@ -41,7 +40,8 @@ def extblock(layout, cell):
     if bodies.is_empty():
         return bodies
 
-    # Refuse bodies without pSD. Magic drops it on a second gds write in one run.
+    # Refuse bodies without pSD
+    # Magic drops the pSD on a second gds write in one run.
     bare = bodies.not_interacting(region(layout, cell, PSD))
     if not bare.is_empty():
         raise ValueError(f"cell {cell.name}: {bare.count()} rppd body(ies) without pSD "
@@ -57,6 +57,7 @@ def extblock(layout, cell):
     return block.merged().sized(half).sized(-half)
 
 
+# Add EXTBlock to each file
 def main(paths):
     if not paths:
         print("usage: extblock.py FILE.gds [FILE.gds ...]", file=sys.stderr)

@@ -1,4 +1,4 @@
-# gen/fk_cells.tcl: sample cells
+# Sample cells
 
 # Magic exits 0 when a script fails, so all of it runs inside catch.
 if {[catch {

@@ -1,17 +1,20 @@
-# gen/gds.tcl: GDS of one cell
+# GDS of one cell
 
-# Magic exits 0 when a script fails, so all of it runs inside catch (R6).
+# Magic exits 0 when a script fails, so all of it runs inside catch.
 if {[catch {
+    # Read the folders
     set mag [expr {[info exists env(FK_OUT)] ? $env(FK_OUT) : "build/mag"}]
     set gds [expr {[info exists env(FK_GDS)] ? $env(FK_GDS) : "build/gds"}]
 
-    # Refuse a second cell in the same run. Magic's second gds write in one
-    # session drops the pSD over an rppd drawn in a subcell already written.
+    # Refuse a second cell
+    # Write one cell a run, since Magic's second gds write in one session
+    # drops the pSD over an rppd drawn in a subcell already written.
     if {![info exists env(CELL)] || [llength $env(CELL)] != 1} {
         error "name one cell in CELL (one Magic run a cell)"
     }
     set c $env(CELL)
 
+    # Load and write the cell
     file mkdir $gds
     addpath $mag
     if {![file exists [file join $mag $c.mag]]} {

@@ -1,7 +1,8 @@
-# gen/ringcheck.tcl: ring check of one cell
+# Ring check of one cell
 
-# Magic exits 0 when a script fails, so all of it runs inside catch (R6).
+# Magic exits 0 when a script fails, so all of it runs inside catch.
 if {[catch {
+    # Load the library
     lappend auto_path [file join [pwd] fk]
     package require fukuro
 
@@ -12,7 +13,7 @@ if {[catch {
     }
     if {[dict get $arg CELL] eq ""} {error "gen/ringcheck.tcl: no cell named in CELL"}
 
-    # Report on stderr, since Magic's own messages fill stdout
+    # Report on stderr, since Magic's own messages fill stdout.
     puts stderr [fk::ringcheck [dict get $arg CELL] -port [dict get $arg PORT] \
         -tap [dict get $arg TAP] -mag [dict get $arg MAG] -work build/ringcheck]
 } e]} {

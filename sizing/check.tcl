@@ -124,8 +124,8 @@ proc run_sizing {} {
     return [list $corner $temp $figures]
 }
 
-# Run the deck on the netlist at the script's point, return {figures
-# failed_checks}
+# Run the deck on the netlist at the script's point
+# Returns {figures failed_checks}.
 proc run_deck {netlist corner temp figures} {
     global deck work compared deck_checks
 

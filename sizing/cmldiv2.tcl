@@ -6,10 +6,13 @@ set script_dir [file dirname [info script]]
 set defaults [dict create]
 dict set defaults itail 150u
 
+# Swing 0.86 V
 # The swing is the full-steering differential swing, 2 itail R. 0.86 V gives
 # the schematic's load, four rppd bars of 716 ohm, and keeps the 9 um latch
 # inside its headroom limit of 872 mVpp.
 dict set defaults swing 0.86
+
+# Load, point, corner, table and lengths
 dict set defaults cload 20f
 dict set defaults vdd 1.08
 dict set defaults vicm 0.88
@@ -22,51 +25,60 @@ dict set defaults llatch 0.13
 dict set defaults lclock 0.13
 dict set defaults ltail 0.3
 
-# Sense target 1.55: the probes that did not toggle had sense gains of 0.75
-# (4 um, 1.67 kohm) and 1.12 (6 um, 2.2 kohm), an 8 um pair with 2917 ohm has
-# 1.62 and divides in all 90 row-1 transients. No probe varied the sense pair
-# alone.
+# Sense gain target 1.55
+# The probes that did not toggle had sense gains of 0.75 (4 um, 1.67 kohm) and
+# 1.12 (6 um, 2.2 kohm). An 8 um pair with 2917 ohm has 1.62 and divides in
+# all 90 transients of row 1. No probe varied the sense pair alone.
 dict set defaults sense_gain 1.55
 
-# Latch target 1.63: the latch sets where the lock range sits in the band. At
-# 100 mVpp over the 15 row-1 corners, an 8 um latch (gain 1.59 at 2867 ohm)
-# locked 1.6 GHz in only 4 of 15, a 10 um latch (1.70) lost 2.08 GHz at 200 mVpp
-# with 8 fF of wiring, and the 9 um latch (1.65) locked the whole row-1 set at
-# 200 and 800 mVpp with and without that wiring. A 6.4 um latch (1.50) missed
-# ff 85 C at 1.6 GHz. Gains are taken at the default point.
+# Latch gain target 1.63
+# The latch sets where the lock range sits in the band. At 100 mVpp over the
+# 15 corners of row 1, an 8 um latch (gain 1.59 at 2867 ohm) locked 1.6 GHz in
+# only 4 of 15, a 10 um latch (1.70) lost 2.08 GHz at 200 mVpp with 8 fF of
+# wiring, and the 9 um latch (1.65) locked the whole set of row 1 at 200 and
+# 800 mVpp with and without that wiring. A 6.4 um latch (1.50) missed ff 85 C
+# at 1.6 GHz. Gains are taken at the default point.
 dict set defaults latch_gain 1.63
 
-# Clock steering floor 0.65: the schematic's 16 um clock pair steers 0.67 of
-# the tail at the 100 mV peak of a 200 mVpp clock. The pair is a switch in
-# triode and steers less as it widens, so the floor caps its width.
+# Clock steering floor 0.65
+# The schematic's 16 um clock pair steers 0.67 of the tail at the 100 mV peak
+# of a 200 mVpp clock. The pair is a switch in triode and steers less as it
+# widens, so the floor caps its width.
 dict set defaults clock_steer 0.65
 
-# Tail node floor 0.27 V: the schematic's 16 um clock pair holds the tail node
-# at 0.274 V in simulation at the default point (0.272 V in this model). A
-# 14 um pair leaves 0.265 V and has not been simulated.
+# Tail node floor 0.27 V
+# The schematic's 16 um clock pair holds the tail node at 0.274 V in
+# simulation at the default point (0.272 V in this model). A 14 um pair leaves
+# 0.265 V and has not been simulated.
 dict set defaults tail_node_min 0.27
 
-# Tail margin 60 mV: what the schematic's 16 um tail keeps under that node
-# (edge 0.206 V, a 14 um tail's is 0.210 V). It also covers the rppd wcs
-# sheet, 10 % above typical, which lowers the tail node by 11 mV.
+# Tail margin 60 mV
+# The schematic's 16 um tail keeps this under that node (edge 0.206 V, a 14 um
+# tail's is 0.210 V). It also covers the rppd wcs sheet, 10 % above typical,
+# which lowers the tail node by 11 mV.
 dict set defaults tail_margin 60m
 
-# Widths step by 1 um. The pairs keep four fingers, so the 9 um latch has
-# 2.25 um fingers against the table's 2 um, a few percent more current per um
-# from the narrow-width effect.
+# Width step 1 um
+# The pairs keep four fingers, so the 9 um latch has 2.25 um fingers against
+# the table's 2 um, a few percent more current per um from the narrow-width
+# effect.
 dict set defaults grid 1
 
-# The tail steps by whole mirror units of 4 um, the reference device's width.
+# Tail step 4 um, one mirror unit of the reference device's width
 dict set defaults tail_grid 4
+
+# Widest device, um
 dict set defaults wmax 100
 
-# Fixed widths, um: 0 sizes the device. With all four given the script checks
-# the design at the corner and names each rule it breaks instead of refusing.
+# Fixed widths in um, 0 to size the device
+# With all four given the script checks the design at the corner and names
+# each rule it breaks instead of refusing.
 dict set defaults sense_w 0
 dict set defaults latch_w 0
 dict set defaults clock_w 0
 dict set defaults tail_w 0
 
+# Text options and table columns
 set text_options {corner table}
 set required_columns {corner temp l_um vsb vgs id_ua_per_um gm_id vdsat95
     id50mv_ua_per_um id100mv_ua_per_um id200mv_ua_per_um id400mv_ua_per_um}
@@ -81,8 +93,8 @@ proc refuse {message} {
     return -code error -errorcode {CMLDIV2 REFUSE} $message
 }
 
-# Run command in the caller, return 1 when it refuses, the reason in the
-# result variable; any other error goes on up
+# Run command in the caller, return 1 when it refuses
+# The reason goes in the result variable. Any other error goes on up.
 proc refused {command result_name} {
     upvar 1 $result_name result
     try {

@@ -17,18 +17,18 @@ source [file join $case_dir waves.tcl]
 set cases [read_wave_cases [file join $case_dir cases.txt]]
 file mkdir $work
 
+# Read and write a whole file
 proc slurp {path} {set f [open $path]; set t [read $f]; close $f; return $t}
 proc spit {path text} {set f [open $path w]; puts -nonewline $f $text; close $f}
 
 # Read the bench length
-# Run 68 input periods, and say so, while benches/divide.sp does not exist. A
-# deck without a readable in_periods leaves the length empty, so that every case
-# fails rather than running a length the deck does not use.
+# A missing deck or one without a readable in_periods leaves the length empty,
+# so that every case fails rather than run a length the deck does not use.
 set in_periods ""
 set in_periods_error ""
 if {![file exists $deck]} {
-    set in_periods 68
-    puts "note: benches/divide.sp does not exist yet, the cases run 68 input periods (the planned in_periods)"
+    set in_periods_error "benches/divide.sp does not exist"
+    puts "error: $in_periods_error"
 } elseif {[regexp -line {^\s*\.param\s.*\min_periods\s*=\s*(\d+)\M} [slurp $deck] -> n]} {
     set in_periods $n
     puts "bench length: in_periods = $in_periods, read from benches/divide.sp"
@@ -125,9 +125,9 @@ proc within {v want tol} {
 
 set p2080 {divide 2080 MHz 200 mVpp}
 
-# The bench length
+# Bench length
 
-test bench-length {in_periods comes from benches/divide.sp, or is 68 while the deck does not exist} -body {
+test bench-length {in_periods comes from benches/divide.sp} -body {
     if {$in_periods eq ""} {error $in_periods_error}
     expr {$in_periods >= 66}
 } -result 1
@@ -196,9 +196,9 @@ test crossings-start-high {a signal that starts above -10 mV needs to go below i
     rising_crossings {0 1 2 3 4 5} {0.0 0.05 -0.05 -0.02 0.0 0.05}
 } -result {4.0}
 
-# The division rule on hand edge lists
+# Division rule on synthetic edge lists
 
-# Make hand edge lists
+# Make synthetic edge lists
 proc hand_edges {count start delay {step 2.0}} {
     set tin {}
     for {set i 0} {$i < 67} {incr i} {lappend tin [expr {($i + 1) * 1e-9}]}
@@ -241,7 +241,7 @@ test rule-worse {the figure is 0 when either fails, else the ratio further from 
     list [worse_ratio 2.0 0] [worse_ratio 0 2.0] [worse_ratio 2.0 1.92] [worse_ratio 2.087 2.0]
 } -result {0 0 1.92 2.087}
 
-# 1. Exact fin/2
+# Exact fin/2
 
 test exact-2080 {an output at exactly fin/2, 2.08 GHz: ratio 2.0000} -body {
     value exact_2080 divide $p2080
@@ -264,14 +264,14 @@ test exact-jitter {an output at exactly fin/2 on a time grid of uneven 3 to 5 ps
         [value exact_1840_jitter divide {divide 1840 MHz 200 mVpp}]
 } -result {1 1 2.0000}
 
-# 2. Late output in a run of the bench's length
+# Late output in a run of the bench's length
 
 test late-0p9 {an output 0.9 output period late, in_periods input periods long: window from input edge 17, ratio 2.0000} -body {
     set note [note late_0p9 divide $p2080]
     list [value late_0p9 divide $p2080] [output_window $note I]
 } -result {2.0000 {ok 17 48 24}}
 
-# 3 and 4. Missed toggle, dropped pulse
+# Missed toggle and dropped pulse
 
 # The count alone reads 48 / 24 = 2 for a missed toggle, so the fixed pairing must fail it.
 test missed-toggle-even {one missed toggle, window from input edge 16: the count reads 48/24, ratio 0} -body {
@@ -289,7 +289,7 @@ test dropped-pulse {a dropped output pulse: 23 output edges in the window, ratio
     list [value dropped_pulse divide $p2080] [output_window $note I]
 } -result {0 {fails 16 48 23}}
 
-# 5 to 7. Wrong frequencies and flat outputs
+# Wrong frequencies and flat outputs
 
 test fast-1p01 {an output at 1.01 x fin/2: I counts 48/24 in its window, which reads 2, yet the ratio is 0} -body {
     set note [note fast_1p01 divide $p2080]
@@ -308,7 +308,7 @@ test flat-high {a flat output at +0.25 V: ratio 0} -body {
     list [value flat_high divide $p2080] [string match "*I fails, no output edge*" [note flat_high divide $p2080]]
 } -result {0 1}
 
-# 8. Run cut short
+# Run cut short
 
 test cut-70-ratio {a record cut 70 % into the window: ratio 0, the run named as ending early} -body {
     list [value cut_70 divide $p2080] [string match "*I fails, the run ends after 50 input edges*" [note cut_70 divide $p2080]]
@@ -322,7 +322,7 @@ test cut-70-idd {the same cut record: idd_ua 9999} -body {
     list [value cut_70 idd {idd 2080 MHz 200 mVpp}] [string match "no figure, the run ends*" [note cut_70 idd {idd 2080 MHz 200 mVpp}]]
 } -result {9999 1}
 
-# 9. One output failing
+# One output failing
 
 test q-fails {I locked, Q misses a toggle: ratio 0} -body {
     set note [note q_missed divide $p2080]
@@ -334,7 +334,7 @@ test i-fails {Q locked, I misses a toggle: ratio 0} -body {
     list [value i_missed divide $p2080] [lindex [output_window $note I] 0] [lindex [output_window $note Q] 0]
 } -result {0 fails ok}
 
-# 10. Delay drift at the bound
+# Delay drift at the bound
 
 test drift-inside {delays drifting to Tin/8 minus 0.002 Tin: ratio 2.0000} -body {
     value drift_inside divide $p2080
@@ -344,9 +344,10 @@ test drift-outside {delays drifting to Tin/8 plus 0.002 Tin: ratio 0 at output e
     list [value drift_outside divide $p2080] [string match "*I fails, output edge 23 lies*" [note drift_outside divide $p2080]]
 } -result {0 1}
 
-# 11. Swing
+# Swing
 
-# The 300 mVpp limit itself is judged by signoff, these tests show which side the figure falls.
+# Signoff judges the 300 mVpp limit itself. These tests show on which side
+# the figure falls.
 test swing-i299-q301 {I at 299 and Q at 301 mVpp: 299.0 at both points, under the limit} -body {
     set points [measure swing_i299_q301 swing]
     set v [lindex [point $points {swing 2080 MHz 200 mVpp}] 1]
@@ -368,7 +369,7 @@ test swing-both-299 {both at 299 mVpp: 299.0, which fails the 300 mVpp limit} -b
     list $v [expr {$v >= 300}]
 } -result {299.0 0}
 
-# 12. Supply current
+# Supply current
 
 test idd-749 {a constant 749 uA: idd_ua within 0.01 of 749, under the 750 uA limit} -body {
     set v [value idd_749 idd {idd 2080 MHz 200 mVpp}]
@@ -388,7 +389,7 @@ test idd-751-ripple {751 uA with a +-200 uA square ripple at fin: idd_ua within 
     within [value idd_751_ripple idd {idd 2080 MHz 200 mVpp}] 751 0.01
 } -result 1
 
-# 13. Missing and garbled files, usage
+# Missing and garbled files, usage
 
 test missing-one-point {one of the six divide files missing: that point 0 with the reason, the others 2.0000} -body {
     set result {}
@@ -443,7 +444,7 @@ test usage-signoff-dir {the folder from SIGNOFF_DIR, as signoff runs it: exit 0 
     list $code [lrange [point [post_points $out] $p2080] 0 1]
 } -result {0 {ratio 2.0000}}
 
-# 14. Lines and their order
+# Lines and their order
 
 test order-divide {the divide bench prints six ratio lines in the fixed order} -body {
     set result {}

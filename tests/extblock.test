@@ -1,4 +1,4 @@
-# tests/extblock.test: EXTBlock over rppd in Magic's GDS
+# EXTBlock over rppd
 package require tcltest
 namespace import ::tcltest::*
 
@@ -9,19 +9,18 @@ set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python
 file delete -force $work
 file mkdir $work
 
+# Write and read files
 proc put {path text} {set f [open $path w]; puts -nonewline $f $text; close $f}
 proc slurp {path} {set f [open $path]; fconfigure $f -translation binary; set t [read $f]; close $f; return $t}
 
-# Run a Magic script in batch mode; returns {rc output}.
+# Run a Magic script
 proc magic {script args} {
     global magicrc
     set rc [catch {exec env {*}$args magic -dnull -noconsole -rcfile $magicrc $script </dev/null 2>@1} out]
     return [list $rc $out]
 }
 
-# Figures of a GDS, flat under its top cell: rppd bodies (PolyRes), EXTBlock
-# polygons, and the area of bodies and heads not enclosed as the kit's PCell
-# encloses them (body sides by Sal.c, heads by Rppd.b), in um2.
+# Bodies, blocks and uncovered area
 put [file join $work figures.py] {import sys
 import klayout.db as db
 ly = db.Layout()
@@ -44,7 +43,7 @@ proc figures {gds} {
     exec $python [file join $work figures.py] $gds
 }
 
-# Rppd devices that Magic extracts after reading the GDS back, as LVS does.
+# Count rppd read back
 proc extracted {gds top} {
     global work
     set dir [file join $work read_[file rootname [file tail $gds]]]
@@ -67,7 +66,7 @@ quit -noprompt
     return [regexp -all -line {^X\S+ .* rppd } [slurp [file join $dir read.spice]]]
 }
 
-# Draw a load pair in its ring and a diff pair, then write the GDS, one run a cell
+# Draw cells, one GDS run each
 puts "extblock.test: drawing"
 set draw [file join $work draw.tcl]
 put $draw [string map [list @ROOT@ $root @OUT@ [file join $work mag]] {

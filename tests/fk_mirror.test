@@ -10,9 +10,10 @@ set tmp [file join [pwd] build test mirror]
 file delete -force $tmp
 file mkdir $tmp
 
+# Read a file
 proc slurp {path} {set f [open $path]; set t [read $f]; close $f; return $t}
 
-# Run one call in an empty folder, return its message and the files written
+# Run one call in an empty folder
 proc refused {args} {
     global tmp
     set dir [file join $tmp [incr ::n]]
@@ -86,7 +87,7 @@ test mirror-order-plain {without -centroid the units follow the ratio's order} -
     fk::mirror::order {1 3} 0
 } -result {0 1 1 1}
 
-# Views of the sample and of a three-output mirror
+# Sample and three-output views
 set dir [file join $tmp views]
 file mkdir $dir
 fk::config -out $dir

@@ -10,7 +10,7 @@ set tmp [file join [pwd] build test refuse]
 file delete -force $tmp
 file mkdir $tmp
 
-# Runs one call in an empty folder; returns {error-message files-written}.
+# Run one call in an empty folder
 proc refused {args} {
     global tmp
     set dir [file join $tmp [incr ::n]]
@@ -88,6 +88,28 @@ test refuse-tap {unknown -tap names -tap} -body {
     list $rc [string match "-tap xtap*" $msg] [expr {[lsort [glob -tails -directory $dir *]] eq $before}]
 } -result {1 1 1}
 
+test refuse-bulk-in-middle {a middle cell of -around with a bulk pin names -around} -body {
+    set dir [file join $tmp middle]
+    file mkdir $dir
+    fk::config -out $dir
+    foreach c {m1 m2 m3} {fk::diffpair $c -w 4 -nf 4}
+    set before [lsort [glob -tails -directory $dir *]]
+    set rc [catch {fk::guardring r1 -tap ptap -around {m1 m2 m3}} msg]
+    list $rc [string match "-around: cell m2 has a pin b but lies between others*" $msg] \
+        [expr {[lsort [glob -tails -directory $dir *]] eq $before}]
+} -result {1 1 1}
+
+test refuse-bulk-no-value {-bulk given last without a value names -bulk} -body {
+    set dir [file join $tmp novalue]
+    file mkdir $dir
+    fk::config -out $dir
+    fk::diffpair v1 -w 4 -nf 4
+    set before [lsort [glob -tails -directory $dir *]]
+    set rc [catch {fk::guardring r1 -tap ptap -around {v1} -bulk} msg]
+    list $rc [string match "*option -bulk has no value" $msg] \
+        [expr {[lsort [glob -tails -directory $dir *]] eq $before}]
+} -result {1 1 1}
+
 test refuse-keeps-old-cell {a refused call leaves a cell of the same name as it was} -body {
     set dir [file join $tmp keep]
     file mkdir $dir
@@ -106,11 +128,20 @@ test refuse-odd-run {fk::mos refuses a pattern with an odd run of one device} -b
     list $rc [string match "*run of 1 fingers of A*" $msg]
 } -result {1 1}
 
+test refuse-odd-run-last {fk::mos refuses a lone last finger, as in DAAB and AAB} -body {
+    set out {}
+    foreach pattern {DAAB AAB} {
+        set rc [catch {fk::mos::regions $pattern} msg]
+        lappend out $rc [string match "*run of 1 fingers of B*" $msg]
+    }
+    set out
+} -result {1 1 1 1}
+
 test mos-regions {regions of D AA BB BB AA D: source at every A/B junction, drains shared} -body {
     fk::mos::regions DAABBBBAAD
 } -result {s s da s db s db s da s s}
 
-# fk::resload: each refusal names its argument and writes nothing.
+# Load pair refusals
 test refuse-resload-dev {an unknown -dev names -dev} -body {
     lassign [refused fk::resload r1 -dev rhigh -w 1 -l 2 -segments 2] msg files
     list [string match "-dev rhigh*only rppd*" $msg] $files

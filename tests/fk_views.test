@@ -11,9 +11,10 @@ file delete -force $dir
 file mkdir $dir
 fk::config -out $dir
 
+# Read a file
 proc slurp {path} {set f [open $path]; set t [read $f]; close $f; return $t}
 
-# Device lines of a .spice view: {name d g s b model w l ng}.
+# Device lines of a view
 proc devices {cell} {
     global dir
     set devs {}
@@ -26,6 +27,7 @@ proc devices {cell} {
     return $devs
 }
 
+# Pairs and a ring
 fk::diffpair dp_clk -w 4 -l min -nf 4 -pattern ABBA -dummies 1
 fk::diffpair dpx -w 6 -l 0.5 -nf 6 -pattern AB -dummies 2 -type p
 fk::guardring dp_clk_gr -tap ptap -around {dp_clk} -space 0.5
@@ -76,13 +78,12 @@ test ring-from-disk {a ring around a cell that is only on disk (not in Magic's m
     list $gone [cellname list exists dq] [expr {[lindex $ring 5] <= [lindex $gb 3] - 0.5}]
 } -result {0 dq 1}
 
-# fk::resload: the load pair of the sample cell, an odd count without dummies,
-# and the pair inside its ring.
+# Load pairs and their ring
 fk::resload rl -dev rppd -w 1 -l 2 -segments 4 -matched
 fk::resload rl3 -dev rppd -w 0.5 -l 1.5 -segments 3
 fk::guardring rl_gr -tap ptap -around {rl} -space 0.5
 
-# rppd lines of a .spice view: {name 1 2 bn w l}.
+# Rppd lines of a view
 proc rppds {cell} {
     global dir
     set devs {}
@@ -95,7 +96,7 @@ proc rppds {cell} {
     return $devs
 }
 
-# Bars of a .mag view (Magic's type ppolyres, 10 nm units): {x1 y1 x2 y2} in um.
+# Bars of a layout in um
 proc bars {cell} {
     global dir
     set in 0

@@ -1,29 +1,34 @@
 # Makefile views
 
-# Each case runs in a copy of fk/, gen/, xschem/ and the Makefile under build/test/make.
 package require tcltest
 namespace import ::tcltest::*
 
 set root [pwd]
 set work [file join $root build test make]
 
+# Copy fk, gen, xschem and the Makefile to a fresh folder
 proc fresh {} {
     global root work
     file delete -force $work
     file mkdir $work
     foreach d {fk gen xschem Makefile} {file copy [file join $root $d] $work}
 }
+
+# Run make in the copy
 proc mk {args} {
     global work
     set rc [catch {exec make -C $work {*}$args 2>@1} out]
     return [list $rc $out]
 }
+
+# Replace text in a file, which must change
 proc edit {path from to} {
     set f [open $path]; set t [read $f]; close $f
     set n [string map [list $from $to] $t]
     if {$n eq $t} {error "edit: '$from' not found in $path"}
     set f [open $path w]; puts -nonewline $f $n; close $f
 }
+
 set gen [file join $work gen fk_cells.tcl]
 
 test views-build {make views draws the sample cells and writes their GDS} -setup fresh -body {
@@ -32,7 +37,7 @@ test views-build {make views draws the sample cells and writes their GDS} -setup
 } -result {0 1 1}
 
 test r6-tcl-error {a Tcl error in the generator fails make views and leaves no old view} -body {
-    # The copy from the previous test has its views; break its generator.
+    # Break the generator of the previous test's copy, which has its views
     edit $gen "package require fukuro" "package require fukuro\n    error \"deliberate test error\""
     lassign [mk views] rc out
     list [expr {$rc != 0}] [file exists $work/build/mag/dp_clk.mag] \
@@ -74,7 +79,6 @@ test r5-rebuild-on-change {after make views, a change in fk/*.tcl draws the view
         [regexp {gen/fk_cells.tcl.*gen/gds.tcl} $out] \
         [expr {[file mtime $work/build/gds/dp_clk_gr.gds] > $before}]
 } -result {0 0 0 1 0 1 1}
-
 
 test sch-netlist {make sch writes the divider netlist with its pins in order} -setup fresh -body {
     lassign [mk sch] rc out

@@ -1,7 +1,5 @@
 # fk sample bench measurements
 
-# Each case runs one deck of benches/fk as it is, with its cell replaced by a
-# synthetic one from tests/cases/meas that plants a known effect.
 package require tcltest
 namespace import ::tcltest::*
 
@@ -12,9 +10,10 @@ set benches [file join $root benches fk]
 set figure_names {ca_ff cb_ff cbal_pct vos_mv ratio ra_ohm rb_ohm rmis_pct}
 source [file join $root benches ngspice.tcl]
 
-# Run a copy of benches/fk/DECK in build/test/pair_meas/CASE/
-# Its one .include line gives way to the given .param lines and an .include of
-# CELL, a path that may not exist. Returns {exit-code output}.
+# Run a deck on a synthetic cell, return {exit-code output}
+# The deck runs as it is in build/test/pair_meas/CASE, its one .include line
+# replaced by the given .param lines and an .include of cell, a path that may
+# not exist. The cells in tests/cases/meas each plant a known effect.
 proc run_deck {case deck cell {params {}}} {
     global work benches
     set text [read_text [file join $benches $deck]]
@@ -23,14 +22,18 @@ proc run_deck {case deck cell {params {}}} {
     append repl ".include $cell"
     set text [replace_line $text {^\.include\s.*$} $repl]
     set dir [file join $work $case]
+
+    # Run it and print the outcome
     set rc [catch {run_ngspice $dir $deck $text} message]
+    puts "  $case: $deck on [file tail $cell], exit $rc"
     set log [file join $dir [file rootname $deck].log]
     set out [expr {[file exists $log] ? [read_text $log] : $message}]
     return [list $rc $out]
 }
 
-# The figures a run printed, as a dict name -> number. A figure line whose value is not a plain
-# number (e.g. "vos_mv = abc", "vos_mv = ", "vos_mv = nan") is an error, as is a figure printed twice.
+# Read the printed figures into a dict
+# A figure line whose value is not a plain number, such as "vos_mv = nan", is
+# an error, and so is a figure printed twice.
 proc figures {out} {
     global figure_names
     set figs [dict create]
@@ -47,7 +50,7 @@ proc figures {out} {
     return $figs
 }
 
-# One figure of a run that must have succeeded.
+# Pick one figure of a run that must have succeeded
 proc fig {run name} {
     lassign $run rc out
     if {$rc} {error "ngspice failed: [join [lrange [split $out \n] end-5 end] { | }]"}
@@ -56,13 +59,15 @@ proc fig {run name} {
     return [dict get $figs $name]
 }
 
-# 1 when |v - want| <= tol, else a message with the value (so a failure shows it).
+# Compare within a tolerance
+# A miss returns the value in place of 0, so the failed test shows it.
 proc within {v want tol} {
     if {abs($v - $want) <= $tol} {return 1}
     return "$v (want $want +- $tol)"
 }
 
-# C0: Ca of the balanced pair (clk_bal), measured once by this file and used by the capacitance cases.
+# Measure C0 once
+# C0 is Ca of the balanced pair clk_bal, the base of the capacitance cases.
 proc c0 {} {
     global cells C0
     if {![info exists C0]} {
@@ -70,12 +75,16 @@ proc c0 {} {
     }
     return $C0
 }
-# Hand figure of cbal_pct for a pair of C0 and C0 + dc.
+
+# Expected cbal_pct of C0 against C0 + dc
 proc hand_cbal {c0 dc} {expr {100.0 * $dc / ((2 * $c0 + $dc) / 2)}}
-# The capacitor (fF) that gives cbal_pct = p on a pair of C0: p = 200 dc / (2 C0 + dc).
+
+# Choose the capacitor in fF for cbal_pct p, from p = 200 dc / (2 C0 + dc)
 proc cap_for {c0 p} {expr {2.0 * $p * $c0 / (200.0 - $p)}}
 
-# ---- the three decks share one measurement block, so the n-type deck's cases cover it ----
+# Shared measurement block
+# The three decks share one .control block, so the n-type deck's cases cover
+# all three.
 
 test control-blocks-same {the three decks' .control blocks are the same text} -body {
     set blocks {}
@@ -88,7 +97,7 @@ test control-blocks-same {the three decks' .control blocks are the same text} -b
     llength [lsort -unique $blocks]
 } -result 1
 
-# ---- 1. planted offset ----
+# Planted offset
 
 # vos_mv is the input vid = v(ga) - v(gb) at which the drains are equal, so a
 # gate A shifted by +X inside the cell reads -X. The p-type bench is mirrored
@@ -119,7 +128,7 @@ test offset-l05-plus5 {n-type, L 0.5 deck: +5 mV on gate A gives vos_mv = -5 mV}
     within [fig [run_deck offset_l05_p5 dp_l05_gr.sp [file join $cells l05_vos_p5.spice]] vos_mv] -5.0 0.5
 } -result 1
 
-# ---- 2. capacitance balance, both orders ----
+# Capacitance balance, both orders
 
 test cbal-balanced {a balanced pair: Ca = Cb > 0 and cbal_pct below 0.01} -body {
     set run [run_deck cap_bal dp_clk_gr.sp [file join $cells clk_bal.spice]]
@@ -149,7 +158,8 @@ test cbal-both-orders {the capacitor on da or on db gives the same cbal_pct, wit
         [within [fig $a ca_ff] [fig $b cb_ff] 1e-6] [within [fig $a cb_ff] [fig $b ca_ff] 1e-6]
 } -result {1 1 1}
 
-# ---- 3. either side of the 5 % limit (the limit itself is judged by signoff) ----
+# Either side of the 5 % limit
+# Signoff judges the limit itself.
 
 test cbal-just-past-limit {a capacitor on da chosen from C0 for 5.2 % prints cbal_pct within 0.1 of 5.2} -body {
     set dc [cap_for [c0] 5.2]
@@ -165,10 +175,9 @@ test cbal-just-under-limit {a capacitor on da chosen from C0 for 4.8 % prints cb
     within [fig $run cbal_pct] 4.8 0.1
 } -result 1
 
-# ---- 4. a missing cell ----
-
-# ngspice must have run and named the missing file: a missing ngspice also prints no figure, and
-# that is a failure here, not a pass.
+# Missing cell
+# Require ngspice to have run and named the missing file, since a missing
+# ngspice prints no figure either.
 test missing-cell {an .include of a file that does not exist: no vos_mv line, and no other figure} -body {
     set cell [file join $cells no_such_cell.spice]
     if {[file exists $cell]} {error "$cell exists; the case needs a missing file"}
@@ -181,7 +190,7 @@ test missing-cell {an .include of a file that does not exist: no vos_mv line, an
     list $printed [string match "*no_such_cell.spice*" $out]
 } -result {{} 1}
 
-# ---- 5. the mirror and load benches ----
+# Mirror and load benches
 
 test tail-ratio-past-high {an output of 4.09 times the reference reads ratio 4.09, past the 4.08 limit} -body {
     within [fig [run_deck tail_409 tail_gr.sp [file join $cells tail_ratio_4p09.spice]] ratio] 4.09 1e-4
@@ -218,7 +227,7 @@ test rl-missing-cell {the load deck with a missing cell prints no value} -body {
     list [regexp -line {^\s*(ra_ohm|rb_ohm|rmis_pct)\s*=} $out] [string match "*no_such_cell.spice*" $out]
 } -result {0 1}
 
-# ---- 6. the parser ----
+# Figure parser
 
 test parser-reads-figures {the parser reads ngspice's printed figures} -body {
     figures "v(da) = 1.000000e+00\nca_ff = 2.562459e+00\nvos_mv = -5.00000e+00\nNo. of Data Rows : 201"

@@ -1,5 +1,5 @@
 # run: magic
-# tests/ring.test: the ring check
+# Ring check
 if {[catch {
 package require tcltest
 namespace import ::tcltest::*
@@ -12,15 +12,16 @@ set tmp [file join [pwd] build test ring]
 file delete -force $tmp
 file mkdir $tmp
 
-# Runs the check in this Magic; returns {rc message}.
+# Run the check in this Magic
 proc check {cell dir args} {
     global tmp
     set rc [catch {fk::ringcheck $cell -mag $dir -work [file join $tmp work] {*}$args} msg]
     return [list $rc $msg]
 }
+# First line of a text
 proc first {text} {return [lindex [split $text \n] 0]}
 
-# Runs make in the project's root; returns {rc output}.
+# Run make in the root
 proc mk {args} {
     set rc [catch {exec make --no-print-directory {*}$args 2>@1} out]
     return [list $rc $out]
@@ -115,7 +116,7 @@ test ring-messages-differ {each failure has its own message} -body {
     llength [lsort -unique $heads]
 } -result 8
 
-# Cells drawn by fk, in this test's own folder
+# Cells drawn by fk
 
 set cells [file join $tmp cells]
 file mkdir $cells
@@ -140,7 +141,7 @@ test ring-fk-bare-pair {the pair without its ring: ring open (devices come from 
     list $rc [string match "ring open:*the 10 transistors of dp_clk*" [first $msg]]
 } -result {1 1}
 
-# The batch entry through make
+# Batch entry through make
 
 test ring-make-open {make check-ring on a bad case exits non-zero, ring open first} -body {
     lassign [mk check-ring CELL=segment MAG=tests/cases/ring] rc out

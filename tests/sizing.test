@@ -1,4 +1,5 @@
 # cmldiv2 sizing script
+
 package require tcltest
 namespace import ::tcltest::*
 
@@ -19,6 +20,7 @@ set figure_names {
     tail_w_um tail_l_um tail_vdsat95_v node_cap_ff f_free_ghz rules_broken
 }
 
+# Read and write a whole file
 proc slurp {path} {
     set f [open $path]
     set text [read $f]
@@ -46,6 +48,7 @@ proc run_tcl {what path args} {
     return [list $code [slurp $out] [slurp $err]]
 }
 
+# Run the sizing script or its check
 proc run_sizing {args} {
     return [run_tcl cmldiv2.tcl $::script {*}$args]
 }
@@ -322,6 +325,7 @@ test table-missing {a missing table is refused and named} -body {
     list $code [string match "*$path: no such table*" $message] $out
 } -result {1 1 {}}
 
+# Put a word in place of a number
 proc garble {lines} {
     set n [line_of $lines {^ss\s+85\s+0\.13\s}]
     set fields [lindex $lines [expr {$n - 1}]]
@@ -337,6 +341,7 @@ test table-garbled {a text field in the table is refused, naming the file and li
     list $code [string match "cmldiv2: $path line $n: id_ua_per_um 'text' is not a number" $message] $out
 } -result {1 1 {}}
 
+# Drop a field from one line
 proc shorten {lines} {
     set n [line_of $lines {^tt\s+27\s+0\.30\s}]
     lset lines [expr {$n - 1}] [lrange [lindex $lines [expr {$n - 1}]] 0 end-1]
@@ -350,6 +355,7 @@ test table-short-line {a short line is refused, naming the file and line} -body 
     list $code [string match "*$path line $n: expected 14 fields*" $message] $out
 } -result {1 1 {}}
 
+# Drop the column line
 proc drop_header {lines} {
     set n [line_of $lines {^corner\s}]
     return [lreplace $lines [expr {$n - 1}] [expr {$n - 1}]]
@@ -362,6 +368,7 @@ test table-no-header {a table without its column line is refused, naming the lin
     list $code [string match "*$path line $n: the column line lacks corner*" $message] $out
 } -result {1 1 {}}
 
+# Drop the ss corner
 proc drop_ss {lines} {
     return [lsearch -all -inline -not -regexp $lines {^ss\s}]
 }
@@ -372,6 +379,7 @@ test table-no-corner {a table lacking the requested corner is refused} -body {
     list $code [string match "*$path: no points for corner ss, 85 C*holds corners ff tt*" $message] $out
 } -result {1 1 {}}
 
+# Drop one point
 proc drop_point {lines} {
     set n [line_of $lines {^ss\s+85\s+0\.13\s+0\.40\s+0\.600\s}]
     return [lreplace $lines [expr {$n - 1}] [expr {$n - 1}]]

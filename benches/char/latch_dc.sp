@@ -7,8 +7,7 @@
 .temp 85
 .include ../../sch/cmldiv2.spice
 
-* Point of the sizing script: supply, clock common mode, tail current,
-* its load and its differential clock amplitude
+* Point of the sizing script
 .param vdd=1.08
 .param vicm=0.88
 .param itail=150u

@@ -25,6 +25,7 @@ set omega = 6.283185307e8
 * Print the column names
 echo "char columns w_m l_m tk vsb vgs id_a gm_s gds_s vdsat95_v id50mv_a id100mv_a id200mv_a id400mv_a cgg_f cdd_f"
 
+* Sweep length, Vsb and Vgs
 foreach lch 0.13u 0.3u
   alterparam lch = $lch
   reset

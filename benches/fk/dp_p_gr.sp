@@ -1,10 +1,7 @@
-* Bench of the sample cell dp_p_gr: p-type diff pair (sg13_lv_pmos, W 8 um, L 0.13 um, 4 fingers) in its nwell, tied by an ntap ring.
-* Prints cbal_pct, ca_ff, cb_ff (drain-capacitance balance) and vos_mv (input offset).
-* Bias as in use, the n-type benches mirrored: tail 100 uA from vdd by a bench current source, 4 kohm bench
-* loads to ground, gates at 0.2 V, so each drain sits at 0.2 V (|vdg| = 0) and each device is saturated.
-* The bulk b (the nwell, the ring's port) is tied to vdd.
-* Run outside signoff: PDK=ihp-sg13g2 ngspice -b dp_p_gr.sp with the kit's .spiceinit beside it; signoff drops
-* the .lib and the cell's .include below and supplies its own models, corner and cell netlist.
+* Bench of dp_p_gr
+
+* Signoff drops the .lib and .include lines and supplies its own models and
+* cell. Run the deck alone beside the kit's .spiceinit with PDK=ihp-sg13g2.
 .lib cornerMOSlv.lib mos_tt
 .include ../../tests/cases/fk_cells/dp_p_gr.spice
 .param vdd=1.2
@@ -12,22 +9,33 @@
 
 Xdut da db ga gb s b dp_p_gr
 
+* Bias as in use, the n-type bench mirrored
+* The bulk b is the nwell, the ring's port, tied to vdd.
 Vdd vdd 0 {vdd}
 Vb b 0 {vdd}
 Rla da 0 {rl}
 Rlb db 0 {rl}
 Itail vdd s {itail}
-* Gates: common mode 0.2 V, differential input vid split evenly (vid = v(ga) - v(gb)).
+
+* Gates at 0.2 V
+* Each drain sits at 0.2 V as well, so each device is saturated.
 Vcm cm 0 0.2
+
+* Split vid = v(ga) - v(gb) evenly
 Vid vi 0 dc 0
 Ega ga cm vi 0 0.5
 Egb gb cm vi 0 -0.5
-* AC: the tail node is AC-grounded by 1 F (its residual AC voltage, times gm, would read as drain capacitance);
-* each drain is driven through a 1 mF coupling capacitor (open at DC, 0.16 mohm at 1 MHz), so the bias is the
-* loads' and the tail's. The admittance is taken as current over the AC voltage that reaches the drain, so the
-* coupling capacitor's own reactance drops out. (A 1 F coupling capacitor loses the drain current in rounding:
-* its admittance is 1e14 times the node's.)
+
+* Ground the tail node in AC
+* Use 1 F here, since the node's residual AC voltage times gm would read as
+* drain capacitance.
 Cs s 0 1
+
+* Drive each drain through 1 mF
+* The capacitor is open at DC, so the loads and the tail set the bias. The
+* figure divides by the AC voltage that reaches the drain, so its reactance
+* drops out. Keep it at 1 mF, since 1 F has 1e14 times the node's admittance
+* and loses the drain current in rounding.
 Vaca na 0 dc 0 ac 0
 Cca na da 1m
 Vacb nb 0 dc 0 ac 0
@@ -35,10 +43,13 @@ Ccb nb db 1m
 
 .control
 set num_threads=1
-* operating point, for the log (not figures)
+
+* Print the operating point for the log
 op
 print v(da) v(db) v(s)
-* --- drain-capacitance balance: one drain at a time, AC 1 V on it, all else AC-grounded ---
+
+* Measure the drain-capacitance balance
+* Drive one drain at a time with AC 1 V, everything else AC-grounded.
 alter vaca acmag = 1
 alter vacb acmag = 0
 ac lin 1 1meg 1meg
@@ -56,8 +67,10 @@ end
 print ca_ff
 print cb_ff
 print cbal_pct
-* --- input offset: DC sweep of vid, crossing of v(da) and v(db) by linear interpolation ---
-* A pair without a crossing inside +-100 mV prints vos_mv = 999 (failing), never an error.
+
+* Sweep the input for the offset
+* A pair without a crossing inside +-100 mV prints vos_mv = 999, which fails,
+* and never an error.
 dc vid -0.1 0.1 0.001
 let dd = v(da) - v(db)
 let vx = v(vi)
@@ -65,6 +78,8 @@ let n = length(dd)
 let k = 0
 let vos_mv = 999
 let found = 0
+
+* Interpolate the first crossing of v(da) and v(db)
 while k < n - 1
   if found = 0
     if dd[k] * dd[k+1] <= 0

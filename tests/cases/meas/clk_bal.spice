@@ -1,5 +1,4 @@
-* Synthetic cell for tests/pair_meas.test (not a layout reference): a plain pair of kit devices,
-* sg13_lv_nmos W 4 um L 0.13 um, 4 fingers, no dummies, nothing planted: A and B are the same device.
+* Balanced pair, nothing planted
 .subckt dp_clk_gr da db ga gb s b
 XA da ga s b sg13_lv_nmos w=4u l=0.13u ng=4
 XB db gb s b sg13_lv_nmos w=4u l=0.13u ng=4

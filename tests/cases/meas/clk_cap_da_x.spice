@@ -1,9 +1,7 @@
-* Synthetic cell for tests/pair_meas.test (not a layout reference): a plain pair of kit devices,
-* sg13_lv_nmos W 4 um L 0.13 um, 4 fingers, no dummies, with a planted capacitor from da to b of
-* value meas_cx, a global parameter the test sets (.param meas_cx=...) in the deck's copy beside the
-* .include of this file, chosen from the balanced pair's drain capacitance.
+* Pair with meas_cx on da
 .subckt dp_clk_gr da db ga gb s b
 XA da ga s b sg13_lv_nmos w=4u l=0.13u ng=4
 XB db gb s b sg13_lv_nmos w=4u l=0.13u ng=4
+* The test sets meas_cx in the deck's copy, from the balanced pair's Ca.
 Cx da b {meas_cx}
 .ends dp_clk_gr

@@ -1,7 +1,6 @@
-* Synthetic cell for tests/pair_meas.test (not a layout reference): a plain pair of kit devices,
-* sg13_lv_nmos W 4 um L 0.13 um, 4 fingers, no dummies, with a planted gate-A offset of 150 mV:
-* Vpl, in series with A's gate, sets A's own gate gai at v(ga) + (150 mV).
+* Pair with 150 mV offset on A
 .subckt dp_clk_gr da db ga gb s b
+* Offset in series with gate A
 Vpl gai ga dc 150m
 XA da gai s b sg13_lv_nmos w=4u l=0.13u ng=4
 XB db gb s b sg13_lv_nmos w=4u l=0.13u ng=4

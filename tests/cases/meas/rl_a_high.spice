@@ -1,5 +1,6 @@
-* Synthetic rl_gr for tests/pair_meas.test: ideal resistors, A 1 ohm above the high limit, B 1 ohm below the low one
+* Ideal loads, A above and B below the limits
 .subckt rl_gr pa na pb nb b
+* Each 1 ohm outside its limit
 Ra pa na 2541.9
 Rb pb nb 2128.8
 .ends rl_gr

@@ -1,5 +1,6 @@
-* Synthetic rl_gr for tests/pair_meas.test: ideal resistors, B 1 ohm above the high limit, A 1 ohm below the low one
+* Ideal loads, B above and A below the limits
 .subckt rl_gr pa na pb nb b
+* Each 1 ohm outside its limit
 Ra pa na 2128.8
 Rb pb nb 2541.9
 .ends rl_gr

@@ -1,6 +1,8 @@
-* Synthetic tail_gr for tests/pair_meas.test: a kit diode as the reference, an ideal output of 3.91 times its current
+* Mirror of ratio 3.91
 .subckt tail_gr dr do s b
+* Kit diode as the reference
 Vsense dr dri 0
 XR dri dr s b sg13_lv_nmos w=2u l=0.3u ng=2
+* Ideal output current
 Fo do s Vsense 3.91
 .ends tail_gr

@@ -123,7 +123,7 @@ proc supply_values {settings times period} {
 }
 
 # Write one data file
-# fmhz and amv name the point; periods is the run length in input periods.
+# fmhz and amv name the point, and periods is the run length in input periods.
 proc write_wave {path settings fmhz amv periods} {
     global wave_defaults wave_step
     foreach key [dict keys $settings] {
