@@ -1,125 +1,248 @@
-======================================================
-fukuro-cells: cases from the second review of the plan
-======================================================
+=============
+Design review
+=============
 
-The second review of the plan (issue 6) read the plan (fukuro-cells
-architecture) and the divider's locked specification; it simulated nothing.
-Both of its cases hold for the plan as written. Neither part they touch, the
-division counter and the Monte Carlo runner, is built yet, so neither case
-could be run: each was checked by reasoning, as below. Each rule goes into
-the description of the part it binds, and each case stands on the pending
-list (signoff/pending) until the part exists and a test or run shows it.
+This table keeps every finding of the design reviews of fukuro-cells: R1 to
+R13 from the first round on the plan, R14 from schematic probes after it, S1
+and S2 from the second review, and R15 to R19 from the review of the changed
+plan. Severity is high for a wrong sign-off verdict or a row missed in
+silicon, medium for a budget or a flow broken, and low for cost or clarity.
+A row closes only when the test or run named beside it exists and passes.
+What is still open also stands on the pending list (signoff/pending).
 
-Case 1: the division counter passes a divider that misses a toggle
-==================================================================
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 26 27 10
 
-Where: the plan (fukuro-cells architecture), section 2, division judged by
-counting and by phase; section 7, the division counter's tests.
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+     - Status
+   * - R1
+     - The crossing count passes a divider that free-runs near fin/2
+       without locking: 64 input and 32 output crossings read 2.00.
+     - high
+     - Each output edge's delay after its input edge stays within 1/8 input
+       period over the window, else the ratio is 0. The sensitivity search
+       uses the same counter.
+     - tests/divider_meas.test: fast-1p01 (1.01 x fin/2 counts 48/24 and
+       gives 0), rule-hand-fast, exact-1600, exact-2080 (2.0000)
+     - done
+   * - R2
+     - CI cannot finish on two cores: the first table implied about 850
+       transients of up to 30 s.
+     - medium
+     - Row 5 at 50 samples, search by count, 5 ps step, 8 + 24 output
+       periods. The budget is stated as transients times seconds.
+     - .ci/run timed on two cores (taskset -c 0,1), see the timing
+       paragraph below
+     - open until the layout and Monte Carlo rows run in CI
+   * - R3
+     - A lone primitive cannot pass the kit's DRC or LVS: N+ diffusion past
+       the LU.b distance from a tap, and a floating bulk pin.
+     - medium
+     - Each sample cell is its primitive inside an fk::guardring, with the
+       bulk on the ring's port.
+     - ``signoff run signoff/fk_cells.toml`` ends SIGNOFF PASS on
+       dp_clk_gr, dp_p_gr, dp_l05_gr, tail_gr and rl_gr
+     - done
+   * - R4
+     - An either/or fault cannot be written: the strong latch may break
+       row 1 at 1.6 GHz while row 4 passes.
+     - medium
+     - One [[fault]] entry, on the row the schematic study shows the fault
+       breaking, with that evidence in the divider's datasheet.
+     - the strong-latch fault's run in signoff's faults check
+     - open until the latch-ratio study
+   * - R5
+     - ``make gds drc lvs pex cace`` on a clean clone judges missing or
+       stale views.
+     - high
+     - drc, lvs, pex and the simulations depend on the views, with file
+       prerequisites on fk/\*.tcl, gen/\*.tcl and xschem/\*.sch.
+     - tests/make.test: r5-fresh-lvs, r5-rebuild-on-change
+     - done, cace joins when it exists
+   * - R6
+     - Magic exits 0 when its script fails, so a refused argument leaves
+       the old views for signoff to judge.
+     - high
+     - Every Magic script runs inside catch with exit 1, stdin from
+       /dev/null. The Makefile deletes each target first and fails if it is
+       not written again.
+     - tests/make.test: r6-tcl-error, r6-refused-argument,
+       r6-view-not-written. tests/fk_refuse.test and tests/fk_mirror.test:
+       each refusal errors and writes nothing. tests/ring.test: a missing or
+       garbled file fails ``make check-ring``
+     - done
+   * - R7
+     - A transient that stops early still reads ratio 2 and a passing swing
+       (38/19 = 2.00 at 35 of 46 ns).
+     - high
+     - The window must end inside the data with the full count of periods,
+       else ratio 0. The Monte Carlo summary counts an aborted run as a
+       fail.
+     - tests/divider_meas.test: cut-70-ratio, cut-70-swing, cut-70-idd
+       (0, 0 and 9999 uA). The Monte Carlo summary test comes with its
+       runner
+     - done for the counter, open for the Monte Carlo summary
+   * - R8
+     - A measurement that errors voids signoff's run, so a search step where
+       the latch does not toggle fails a good design.
+     - high
+     - Measurements never error. They print failing values (ratio 0,
+       swing 0, vmin 999) with the reason.
+     - tests/divider_meas.test: flat-zero, flat-high, missing-one-point,
+       garbled-text, order-empty-folder. The search test with flat-output
+       steps comes with the sensitivity bench
+     - done for divide, idd and swing, open for sensitivity
+   * - R9
+     - The ring check tests the generator's own list and the wrong metal,
+       so a latch device outside the ring passes.
+     - high
+     - The devices to enclose come from the flattened layout. The check
+       follows metal1, via1 and metal2 to the top cell's port, and reports
+       "ring open" first.
+     - tests/ring.test (inputs in tests/cases/ring/): a device outside the
+       ring fails, the ring's metal cut from the port fails. Fault
+       ring_segment_deleted of the sample cells is caught with "ring open"
+     - done on the sample cells, the divider's run comes with its layout
+   * - R10
+     - The Monte Carlo fault runs serially on one core, 100 minutes with a
+       200-sample row 5.
+     - medium
+     - Row 5 has 50 samples, as the specification says, and the budget
+       counts this serial term.
+     - the timed CI run of R2
+     - open until the Monte Carlo rows run in CI
+   * - R11
+     - The extracted netlist is far slower than the schematic: 25 s a
+       transient at 5 ps with each finger its own device.
+     - medium
+     - Budget of 10 s a transient. If over, fewer and wider fingers, then a
+       merged-finger extraction given with ``extracted =``. No row, corner
+       or fault is dropped.
+     - one extracted transient at 1.6 GHz timed on one core
+     - open until the divider's layout
+   * - R12
+     - The sensitivity search costs a third of the run: 162 bisection
+       transients, again in its fault.
+     - medium
+     - Search by count: 200 mVpp first, four halvings below if it divides,
+       else 400 and 800 mVpp.
+     - the search test of R8 counts 5 to 7 transients a point
+     - open until the sensitivity bench
+   * - R13
+     - A step cannot close inside an issue if every iteration is a full
+       make test of 2 to 4 hours.
+     - low
+     - Iterate with ``signoff sim`` and ``signoff run --only spec`` on the
+       rows touched. The full run ends the step.
+     - the divider's schematic study: divide 48 s, swing 8 s, idd 4 s on
+       eight cores, ``--only spec`` 54 s, then one full run
+     - done
+   * - R14
+     - The strong-latch fault may have nothing to break: a latch as wide as
+       the sense pair moves the design toward its better point.
+     - medium
+     - Sweep the latch ratio with sensitivity curves (1.6 to 2.08 GHz) for
+       the design and for the fault. The entry targets the row that breaks,
+       or the fault stays listed with the sweep as its reason.
+     - the latch-ratio sweep in the divider's datasheet. Its free-running
+       frequency, 0.97 to 1.18 GHz on the schematic, is there already
+     - open until the latch-ratio study
+   * - S1
+     - The division counter passes a divider that misses one toggle: the
+       count still reads 48/24 and a delay taken modulo the input period
+       stays constant.
+     - high
+     - Fixed pairing: output edge k against input edge j0 + 2k, no modulo,
+       the 1/8 period bound kept.
+     - tests/divider_meas.test: missed-toggle-even and missed-toggle-odd
+       both count 48/24 and give 0
+     - done
+   * - S2
+     - Mismatch runs only at 2.08 GHz, but lock was lost lower in the band.
+     - high
+     - A project-own row runs the same 50 samples at 1.6 GHz, and a sample
+       that fails at either frequency fails. The corner with the least lock
+       margin goes to the specification's owner.
+     - the Monte Carlo row at 1.6 GHz in signoff/cmldiv2.toml
+     - open, pending rows case:mc-low-band and owner:lock-margin-corner
+   * - R15
+     - The transient ends before the counting window does: 40 ns at
+       1.6 GHz is exactly 32 output periods, so a late output reads 0.
+     - high
+     - 34 output periods (68 input periods), pairing up to input edge
+       j0 + 48.
+     - tests/divider_meas.test: late-0p9 (0.9 output period late, in a run
+       of exactly the bench's length, reads 2.0000) and bench-length
+     - done
+   * - R16
+     - The project's 1.6 GHz Monte Carlo row ran at the corner needing the
+       least pull.
+     - high
+     - The row runs at the corner the sensitivity curves show with the
+       least margin at 1.6 GHz, and at row 5's condition if a weak latch
+       loses state there.
+     - the row's corner named with its evidence in the divider's datasheet
+     - open until the Monte Carlo bench
+   * - R17
+     - CI was budgeted against the platform's 120 minutes, but the
+       specification says 60.
+     - medium
+     - The budget is 60 minutes on two cores. Extraction remedies come
+       first if over. Nothing is dropped.
+     - .ci/run timed on two cores, see the timing paragraph below
+     - open until the layout and Monte Carlo rows run in CI
+   * - R18
+     - The crossings study re-ran points that row 1 already holds.
+     - low
+     - The study keeps tt at 1.08 V with each rppd extreme, and ss 85 C and
+       ff -40 C at 1.2 V.
+     - the crossings table in the divider's datasheet
+       (signoff/cmldiv2_crossings.toml, ``make crossings``)
+     - done on the schematic
+   * - R19
+     - The review table was not where or in the form the specification
+       names.
+     - low
+     - One table in this file, with failing case, severity, fix or reason,
+       test or run, and status.
+     - this table
+     - done
 
-The missed toggle, counted
---------------------------
+Arithmetic behind S1
+====================
 
-The plan counts input and output rising crossings over a window and then
-takes each output edge's delay *from the latest input edge, modulo the input
-period*. Take a window of 48 input rising edges, numbered 0 to 47 (the window
-implied by the plan's slip figure, 2.09 = 48/23), input period T.
+Take 48 input rising edges, 0 to 47. The output rises at 0, 2, ..., 20,
+misses one toggle, and rises again at 23, 25, ..., 47: 11 + 13 = 24 edges, so
+the count reads 48/24 = 2.00, and each delay taken modulo the input period is
+still the same. With the fixed pairing, output edge 11 at input edge 23 is
+measured against input edge 22, one whole period off, and the counter prints
+0. At the other alignment (1, 3, ..., 21, then 24, ..., 46) the count gives
+48/23, and the pairing again finds edge 11 one period off.
 
-* The output rises at input edges 0, 2, ..., 20: 11 edges.
-* The divider misses one toggle. The output stays high one input period too
-  long, so every later rising edge comes one period late: 23, 25, ..., 47:
-  13 edges.
+Arithmetic behind S2
+====================
 
-That is 24 output edges, so the ratio reads 48/24 = 2.00. Every output edge
-still sits the same delay d after *some* input edge, so the delay modulo T is
-d throughout and the phase test passes too. The counter reports 2.00 for a
-divider that slipped. Rows 1, 4 and 5 all rest on this counter.
+A divider is pulled from its free-running frequency to fin/2. One that
+free-runs at 1.25 GHz needs a pull of (1.25 - 1.04) / 1.25 = 17 % at 2.08 GHz
+in and (1.25 - 0.80) / 1.25 = 36 % at 1.6 GHz, about twice as much at the
+bottom of the band. Mismatch moves the free-running frequency sample by
+sample, so samples can lose lock at 1.6 GHz while all 50 lock at 2.08 GHz.
+The row at 1.6 GHz adds 50 transients, about 4 minutes on two cores at the
+10 s budget. On the schematic the least lock margin is indeed at 1.6 GHz,
+lowest at ff 1.08 V with low-sheet rppd at 85 C.
 
-With the other window alignment the count itself catches the slip: output
-rising at 1, 3, ..., 21 (11 edges), then 24, 26, ..., 46 (12 edges) gives
-48/23 = 2.09. So a slip is hidden only when it falls on the alignment where
-the count still reads 24, and only the phase test can catch it there. The
-plan's dropped-edge test removes a whole output pulse (23 edges, 2.09), which
-the count alone catches; it never exercises the phase test on a slip.
+Timing behind R2, R11 and R17
+=============================
 
-The case holds: the arithmetic above is exactly what the counter as planned
-computes.
-
-Rule for the division counter (issue 4)
----------------------------------------
-
-* Fixed edge pairing. Let j0 be the input rising edge at or before the first
-  output rising edge of the window. Output rising edge k is measured against
-  input rising edge j0 + 2k, for k = 0 to 23. The delay is taken as it is,
-  with no reduction modulo the input period (a reduction modulo T hides the
-  slip again).
-* The limit stays: each delay lies within 1/8 input period of the first one,
-  else ratio = 0. Too few crossings, or input edge j0 + 48, the end of the
-  window, not inside the data, also give 0 (as for a run that ends early).
-* With this pairing the slip above shows at once: output edge 11 (at 23)
-  is paired with input edge 22, a delay of T + d against d, one whole period
-  off; the counter prints 0. At the other alignment edge 11 (at 24) is paired
-  with input edge 23, again one period off.
-* The cases the plan already lists keep their results: an output locked at
-  fin/2 keeps a constant delay (2.00); an output at 1.01 x fin/2 drifts by
-  about 0.02 T an output period, past T/8 by about its seventh edge (0).
-* Tests to add to those of the plan's section 7: a waveform with one missed
-  toggle at the even alignment (count 24, must give 0) and at the odd
-  alignment (count 23, must give 0), both through the same measurement code
-  as the benches.
-
-Status: built. The division counter of the divider benches follows this rule,
-and its tests give 0 for one missed toggle at either alignment. With the window
-opened at the first output edge after settling, both alignments count 48/24,
-so only the pairing fails them.
-
-Case 2: mismatch is tested only at 2.08 GHz, but lock was lost lower in the band
-================================================================================
-
-Where: the plan, section 2, row 5 and its interface condition; section 3,
-design facts.
-
-The pull, computed
-------------------
-
-Row 5 (Monte Carlo) runs 50 samples at 2.08 GHz only, at the condition with
-the least swing. The plan's own schematic probes found a divider with latch
-ratio 0.6 that lost lock at 1.6 and 1.84 GHz in some corners, and every
-divider that locked also free-ran at 1 to 30% above 1.04 GHz.
-
-A divider locks by being pulled from its free-running frequency to fin/2.
-Take one that free-runs at 1.25 GHz (20% above 1.04 GHz, inside the range
-seen):
-
-* at 2.08 GHz input, fin/2 = 1.04 GHz: a pull of (1.25 - 1.04) / 1.25 = 17%;
-* at 1.6 GHz input, fin/2 = 0.80 GHz: a pull of (1.25 - 0.80) / 1.25 = 36%.
-
-The bottom of the band needs about twice the pull of the top. If such a
-design just locks at 1.6 GHz and 200 mVpp without mismatch, row 1 passes;
-mismatch moves the free-running frequency and weakens the effective
-injection sample by sample, so some samples can lose lock at 1.6 GHz while
-all 50 lock at 2.08 GHz, and row 5 passes. Parts would then fail at the
-bottom of the required band with every row met.
-
-The case holds: no row and no planned check runs mismatch below 2.08 GHz.
-Whether the chosen design has this weakness is not known until its
-schematic study; the plan as written would not find out.
-
-Rule for the Monte Carlo runner and the row-5 study (plan step 5)
------------------------------------------------------------------
-
-* Row 5 is locked and does not change: 50 fixed-seed samples at 2.08 GHz.
-* The project's own check, alongside it: the Monte Carlo runner (make mc) and
-  the row-5 study also run every sample at 1.6 GHz, same condition, same
-  seed, 200 mVpp, and count a sample failed if it fails at either frequency.
-  Once benches/mc.sp exists this becomes a project-own row of the project's
-  configuration beside the locked row (50 more transients of 40 ns, about
-  4 minutes more on two cores at the 10 s budget).
-* The corner with the least lock margin (from the sensitivity against
-  frequency, 1.6 to 2.08 GHz, of the schematic study), not only the one with
-  the least swing, goes with its evidence to the specification's owner
-  through a row in signoff/pending, as the plan's section 2 already does for
-  a worse ss condition.
-
-Status: not built yet. The rule goes into the Monte Carlo runner's
-description (plan step 5); the case stands on the pending list as
-``case:mc-low-band``.
+One schematic transient of the divider at 1.6 GHz (42.5 ns at 5 ps, one
+thread) takes 3.6 to 4.2 s. On a clean clone under taskset -c 0,1, .ci/run
+took 2 min 19 s with the sample cells only (five cells, 12 rows, 2 faults),
+and 5 min 0 s with the divider's rows 1 to 3 simulated on its schematic
+(99 transients), 181 s of it in the divider's rows. The extracted transient
+and the full run against 60 minutes wait for the divider's layout and its
+Monte Carlo rows.

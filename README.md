@@ -15,7 +15,7 @@ signoff/cmldiv2.limits.toml: it divides by 2 over 1.6 to 2.08 GHz at 200 and
 
 | step | what |
 |---|---|
-| 1 | fk core: fk::diffpair and fk::guardring; sample cells, each primitive inside its ring, DRC and LVS clean (signoff/fk_cells.toml) |
+| 1 | fk core: fk::diffpair and fk::guardring, and sample cells, each primitive inside its ring, DRC and LVS clean (signoff/fk_cells.toml) |
 | 2 | fk::mirror, fk::resload (rppd), the guard-ring check with its tests |
 | 3 | sizing script, xschem schematics, benches, schematic-level table (divide, idd and swing built, rows 1 to 3 met on the schematic) |
 | 4 | cmldiv2 layout from the primitives, post-layout table, planted faults (signoff/cmldiv2.toml) |
@@ -29,17 +29,16 @@ signoff/pending.
 ## Folders
 
     fk/             the library (Tcl package fukuro, namespace fk)
-    gen/            layout generators: fk_cells.tcl, cmldiv2.tcl
+    gen/            layout generators and the Magic scripts for GDS and the ring check
     sizing/         sizing scripts (tclsh)
     xschem/         schematics and symbols
     benches/        ngspice decks and their measurement scripts
     signoff/        sign-off configurations, the locked limits copy, pending
-    cace/           CACE datasheet and templates
     tests/cases/    inputs the project writes (reference netlists, ring cases, waveforms)
-    tests/fixtures/ files taken from elsewhere
+    tests/fixtures/ files taken from elsewhere (none yet)
     tests/faults/   planted patches (each says it is a deliberate test bug)
-    doc/, docs/     design review cases; datasheets, review table, short reports
-    build/          everything generated; never committed (GDS, extraction, waveforms)
+    doc/            user guides and datasheets (the sample cells, the divider), the design review table
+    build/          everything generated, never committed (GDS, extraction, waveforms)
 
 ## The library
 
@@ -52,23 +51,99 @@ Inside Magic started with the kit's rc file:
     fk::resload rl -dev rppd -w 1 -l 2 -segments 4 -matched
     fk::guardring dp_clk_gr -tap ptap -around {dp_clk} -space 0.5
 
-Each proc writes one cell: NAME.mag, NAME.pins (one line a pin: name, layer,
-box in um) and NAME.spice (a subckt written from its arguments, which is not
-the LVS reference). A proc refuses what it cannot draw with an error naming
-the argument, and then writes nothing. The rule values it draws to are in
-fk/rules.tcl, each citing "SG13G2 Layout Rules" by section and rule name.
-No primitive ties its own bulk: its pin b goes to the port of the
+Each proc writes one cell into the output folder: NAME.mag, NAME.pins and
+NAME.spice. `fk::config -out DIR` sets that folder, build/mag unless you set
+it, and `fk::config -out` returns it. A proc refuses what it cannot draw with
+an error naming the argument, and then writes nothing. The rule values it
+draws to are in fk/rules.tcl, each citing "SG13G2 Layout Rules" by section and
+rule name. No primitive ties its own bulk: its pin b goes to the port of the
 fk::guardring around it.
 
 | proc | draws | ports |
 |---|---|---|
-| fk::diffpair | two devices A and B in one row sharing their source; -w is one device's total width, -nf its fingers; each letter of -pattern is two fingers around a shared drain; -dummies fingers at each end with the gate on b | da db ga gb s b |
-| fk::mirror | a diode-connected reference and one or more outputs in unit devices of -w and -nf fingers each; -ratio counts units (1:4, 1:2:2); -centroid mirrors every device about the row's middle and refuses a ratio with two odd counts | dr do s b, or dr do1 do2 ... s b |
-| fk::resload | two rppd resistors A and B of -segments bars each, -w by -l a bar, interleaved A B A B, series jumpers on metal2; -matched adds a dummy bar at each end, tied to b | pa na pb nb b |
-| fk::guardring | a closed, contacted ring of ptap or ntap around the cells of -around, -space um outside them; each enclosed cell's pin b joins the ring | the cells' pins and the ring's port b |
+| fk::diffpair | two devices A and B in one row sharing their source. -w is one device's total width and -nf its fingers. Each letter of -pattern is two fingers around a shared drain. -dummies sets the dummy fingers at each end, gate on b | da db ga gb s b |
+| fk::mirror | a diode-connected reference and one or more outputs in unit devices of -w and -nf fingers each. -ratio counts units (1:4, 1:2:2). -centroid mirrors every device about the row's middle and refuses a ratio with two odd counts | dr do s b, or dr do1 do2 ... s b |
+| fk::resload | two rppd resistors A and B of -segments bars each, -w by -l a bar, interleaved A B A B, series jumpers on metal2. -matched adds a dummy bar at each end, tied to b | pa na pb nb b |
+| fk::guardring | a closed, contacted ring of ptap or ntap around the cells of -around, -space um outside them. Each enclosed cell's pin b joins the ring | the cells' pins and the ring's port b |
 
 All terminals come out on metal2 straps with port labels, so the level above
 can route without knowing the finger order.
+
+### Options
+
+Give options as `-name value` pairs in any order. A proc refuses an option it
+does not know, an option given last without its value and a required option
+left out. The flags -centroid and -matched take no value.
+
+| proc | required | defaults |
+|---|---|---|
+| fk::diffpair | -w | -l min, -nf 4, -pattern ABBA, -dummies 1, -type n |
+| fk::mirror | -ratio, -w | -l min, -nf 2, -dummies 1, -type n |
+| fk::resload | -w, -l, -segments | -dev rppd |
+| fk::guardring | -tap, -around | -space 0.5, -port b, -bulk b |
+
+Lengths are in um on the 5 nm grid, and `-l min` is the kit's least channel
+length, 0.13 um. The finger width, -w over -nf, must lie on the grid and be at
+least 0.30 um, the least that holds a contact.
+
+### The row of fingers
+
+fk::diffpair and fk::mirror draw one row from a pattern of one capital letter a
+finger, left to right, for example D A A B B B B A A D. D is a dummy, any other
+letter a device.
+
+- Source and drain regions alternate along a run of one device's fingers,
+  starting and ending on the source. A run must be even, so that each drain is
+  shared by two fingers of the same device, and an odd run is refused.
+- A dummy has both diffusion terminals on the source and its gate on the bulk.
+- The nets are s for the source, dX for the drain of device X, gX for its gate
+  and b for the dummy gates.
+- Gates stand at a pitch of L + 0.38 um and are contacted below the diffusion.
+  Regions go to metal2 straps above the row, gates to straps below it.
+
+### The guard ring
+
+The cells of -around must have been written by fk before, all three views of
+each in the output folder. fk::guardring places them in a row, 1 um apart, and
+draws the ring -space um outside their bounding box.
+
+- The ring is tap diffusion 0.36 um wide with one contact strip along its whole
+  length and metal1 over it. An ntap ring lies in an NWell covering the ring and
+  all it encloses.
+- The ring's metal1 is the port named by -port, labelled on its bottom side.
+- The -bulk pin of the first cell joins the ring's left side and that of the
+  last cell its right side, each by a metal2 stub and a via1. A cell between
+  others that has such a pin is refused, since it cannot reach the ring.
+- The other pins of the enclosed cells are labelled in the ring's cell. With
+  more than one cell inside, each is prefixed with its cell's name, as in
+  dp_clk_da.
+- Only a negative -space is refused. A space below the layout rules is left
+  for the kit's DRC to find.
+
+In fk::resload, segment k of each resistor joins segment k + 1 above the row
+for odd k and below it for even k. The straps pa and pb lie below the row, and
+na and nb above it for an odd -segments and below it for an even one.
+
+### The views
+
+Each line of NAME.pins reads `name layer x1 y1 x2 y2`, in um. NAME.spice is a
+Netgen-style subckt written from the proc's arguments. It says what the proc
+meant to draw and is not the LVS reference: sign-off compares each layout with
+a netlist written apart from the generator, in tests/cases/fk_cells/.
+
+### Extending the library
+
+These procs draw into the cell that `fk::begin NAME` has started, in um.
+
+| proc | does | returns |
+|---|---|---|
+| fk::mos::row TYPE WF L FINGERS X0 Y0 | draws a row of the pattern FINGERS, type n or p, finger width WF, gate length L, lower left diffusion corner at X0 Y0 | a dict of regions `{{x net} ...}`, gates `{{x letter} ...}`, xl and xr (diffusion ends), y0, ytop (diffusion top), ypad (bottom of the gate contact pads), ycap (top of the poly) |
+| fk::mos::straps ROW SIDE ORDER NETOF FULL | draws metal2 straps on SIDE (top or bottom) of ROW for the nets of ORDER from the row outward, and metal1 columns to them with a via1 on each column's own strap. NETOF maps a gate letter to its net (bottom only). The columns of the nets in FULL run out to the outermost strap, so that matched nets cross the same straps | a dict of net and strap box `{x1 y1 x2 y2}` |
+| fk::write_views PORTS LINES ?SUBCKTS? | saves the cell and writes its .pins and .spice views. PORTS are the subckt's ports in order, LINES its device and instance lines, SUBCKTS the subckt texts of enclosed cells, written before it | the cell's name |
+| fk::read_pins NAME | reads a written cell's pins | a list of `{name layer x1 y1 x2 y2}` |
+
+Magic's own commands fail silently when called from inside a Tcl namespace, so
+fk calls each of them at the global level through fk::mg.
 
 ### The ring check
 
@@ -80,6 +155,15 @@ diffusion, no point of that loop lies more than 6 um from a contact (LU.d1,
 LU.d), and the loop's metal reaches the top cell's port PORT. A ring that is
 not closed is reported as "ring open" before anything else. `make
 check-rings` runs it on every sample cell that holds transistors.
+
+From Tcl inside Magic the same check reads:
+
+    fk::ringcheck CELL ?-port NAME? ?-tap ptap|ntap? ?-mag DIR? ?-work DIR?
+
+The defaults are -port vss, -tap ptap, -mag the output folder and -work
+build/ringcheck, where the flattened copy is written. It returns one line saying
+what passed. A fault is an error with one line a fault, "ring open" first, and a
+check that cannot run is an error too.
 
 ## The divider
 
@@ -98,8 +182,8 @@ every corner its row names:
 The sizing script prints the design from the tail current, swing and load
 (`tclsh sizing/cmldiv2.tcl`), and `tclsh sizing/check.tcl` compares it with a
 simulation of the schematic's latch. The device table it reads is generated by
-`make char`. The divider's datasheet draft (doc/cmldiv2.md) gives its sizes,
-its schematic-level results and the commands that made them.
+`make char`. The divider's datasheet draft in doc/ gives its sizes, its
+schematic-level results and the commands that made them.
 
 ## Tools
 
@@ -111,7 +195,7 @@ its schematic-level results and the commands that made them.
 - tclsh 8.6 with tcltest
 - GNU make
 - `signoff`, the project's sign-off. Only a run whose last line is
-  `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything failing
+  `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything failing
   is on signoff/pending, and is not signed off.
 - $PDK_ROOT holding ihp-sg13g2.
 
@@ -123,5 +207,23 @@ The generators run in Magic batch mode with the kit's rc file, for example:
 
     make signoff    the main job: builds the views, then runs signoff on signoff/fk_cells.toml and signoff/cmldiv2.toml
     make test       unit tests, the sample rings' check, make signoff, then prints signoff/pending
-    make char       the sg13_lv_nmos table of the sizing script (committed with its generator)
-    make crossings  the divider's crossings study on its schematic, outside CI
+    make views      draws the fk sample cells, writes their GDS and netlists the divider, all under build/
+    make check-ring CELL=x [PORT=vss] [TAP=ptap] [MAG=build/mag]
+                    the ring check of one cell, drawing the views first when MAG is build/mag, the default
+    make check-rings
+                    the ring check of every sample cell that holds transistors
+    make sim BENCH=x [CONFIG=signoff/cmldiv2.toml]
+                    one bench while designing
+    make char       the sg13_lv_nmos table of the sizing script, nine ngspice runs in build/char (committed with its generator)
+    make crossings  the divider's crossings study on its schematic, outside CI (the divide and swing benches)
+    tclsh tests/run.tcl [FILE ...]
+                    the unit tests, or the named test files, from the project's root, ending with
+                    "N passed, N failed" and keeps each file's log in build/test/
+
+The ring check writes Magic's own messages to build/ringcheck/CELL.log and its
+report to the terminal.
+
+To run an fk pair bench (benches/fk/dp_*_gr.sp) alone, copy the kit's
+.spiceinit beside it and name the kit:
+
+    PDK=ihp-sg13g2 ngspice -b dp_clk_gr.sp

@@ -263,6 +263,6 @@ whole divide bench on the schematic, 90 transients on eight cores, took 48 s.
 
 ## Not done yet
 
-- Layout, extraction and the post-layout table (plan step 4).
+- Layout, extraction and the post-layout table.
 - Sensitivity (row 4), Monte Carlo (row 5), I/Q phase, the latch-ratio sweep
-  and the circuit faults (plan steps 3 to 5).
+  and the circuit faults.
