@@ -9,7 +9,7 @@ you what each sample is, how to rebuild and sign it off, and what it measures.
 ## The cells
 
 gen/fk_cells.tcl draws every sample. Each LVS reference in tests/cases/fk_cells/
-is written by hand from the table below, apart from the generator. It is flat,
+is written from the table below, apart from the generator. It is flat,
 with each dummy as its own device: both diffusion terminals on s and the gate on
 b for a transistor, both heads on b for an rppd bar.
 
@@ -230,9 +230,9 @@ extraction.
 
 The resistor limits are the drawn value at the kit's low and high sheet
 resistance (res_bcs and res_wcs at 27 C on the reference): 2129.8 and 2540.9
-ohm. By hand, rsh l / (w + 6 nm) per bar plus 35 ohm um / w at each head gives
-4 x (516.9 + 70) = 2347.6 ohm typical against 2335.3 simulated, and 2140.9 and
-2554.4 ohm at the corners, within 0.6 %. The extraction reads 85 ohm (3.6 %)
+ohm. The rppd model's own terms, rsh l / (w + 6 nm) per bar plus 35 ohm um / w
+at each head, give 4 x (516.9 + 70) = 2347.6 ohm typical against 2335.3
+simulated, and 2140.9 and 2554.4 ohm at the corners, within 0.6 %. The extraction reads 85 ohm (3.6 %)
 higher: its rppd carry postsim = 1, which takes the contacts out of the model,
 and Magic adds the heads, contacts and jumpers as wiring. B reads 0.09 % above
 A from its longer jumpers.
