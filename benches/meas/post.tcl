@@ -18,62 +18,6 @@ proc usage {message} {
     exit 2
 }
 
-# Measure the division ratio
-proc measure_divide {path} {
-    set data [read_columns $path]
-    lassign [pick_columns $data $path {time clk iout qout}] times clk iout qout
-    set tin [rising_crossings $times $clk]
-    set ratio ""
-    set notes {}
-    foreach output {I Q} values [list $iout $qout] {
-        set check [division_check $tin [rising_crossings $times $values]]
-        set r [dict get $check ratio]
-        set ratio [expr {$ratio eq "" ? $r : [worse_ratio $ratio $r]}]
-
-        # Describe the window
-        set window ""
-        if {[dict get $check inputs] ne ""} {
-            set window "window from input edge [dict get $check start], [dict get $check inputs] input and [dict get $check outputs] output edges"
-            if {[dict get $check spread] ne ""} {
-                append window [format ", delay spread %.1f ps" [dict get $check spread]]
-            }
-        }
-        if {[dict get $check reason] eq ""} {
-            lappend notes "$output ok ($window)."
-        } elseif {$window ne ""} {
-            lappend notes "$output fails, [dict get $check reason] ($window)."
-        } else {
-            lappend notes "$output fails, [dict get $check reason]."
-        }
-    }
-    set value 0
-    if {$ratio != 0} {set value [format %.4f $ratio]}
-    return [list $value "[llength $tin] input edges. [join $notes { }]"]
-}
-
-# Measure the swing
-proc measure_swing {path} {
-    set data [read_columns $path]
-    lassign [pick_columns $data $path {time clk iout qout}] times clk iout qout
-    lassign [settled_window [rising_crossings $times $clk]] begin end
-    set swing_i [expr {1000.0 * [window_swing $times $iout $begin $end]}]
-    set swing_q [expr {1000.0 * [window_swing $times $qout $begin $end]}]
-    set note [format "I %.1f mVpp, Q %.1f mVpp over input edges 16 to 64 (%.3f to %.3f ns)" \
-        $swing_i $swing_q [expr {$begin * 1e9}] [expr {$end * 1e9}]]
-    return [list [format %.1f [expr {min($swing_i, $swing_q)}]] $note]
-}
-
-# Measure the supply current
-proc measure_idd {path} {
-    set data [read_columns $path]
-    lassign [pick_columns $data $path {time clk isupply}] times clk isupply
-    lassign [settled_window [rising_crossings $times $clk]] begin end
-    set mean [expr {1e6 * [window_mean $times $isupply $begin $end]}]
-    set note [format "mean of isupply over input edges 16 to 64 (%.3f to %.3f ns)" \
-        [expr {$begin * 1e9}] [expr {$end * 1e9}]]
-    return [list [format %.2f $mean] $note]
-}
-
 # Read the arguments
 if {$argc < 1 || $argc > 2} {usage "expected a bench name and an optional folder"}
 set bench [lindex $argv 0]
