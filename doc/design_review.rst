@@ -94,9 +94,11 @@ What is still open also stands on the pending list (signoff/pending).
      - Measurements never error. They print failing values (ratio 0,
        swing 0, vmin 999) with the reason.
      - tests/divider_meas.test: flat-zero, flat-high, missing-one-point,
-       garbled-text, order-empty-folder. The search test with flat-output
-       steps comes with the sensitivity bench
-     - done for divide, idd and swing, open for sensitivity
+       garbled-text, order-empty-folder. tests/sens_search.test:
+       search-flat and search-follows-clock (999 with no ngspice error),
+       search-no-counter (a counter that cannot run fails every step),
+       step-missing-data, step-garbled-data
+     - done
    * - R9
      - The ring check tests the generator's own list and the wrong metal,
        so a latch device outside the ring passes.
@@ -131,8 +133,10 @@ What is still open also stands on the pending list (signoff/pending).
      - medium
      - Search by count: 200 mVpp first, four halvings below if it divides,
        else 400 and 800 mVpp.
-     - the search test of R8 counts 5 to 7 transients a point
-     - open until the sensitivity bench
+     - tests/sens_search.test: each stand-in divider gives its figure
+       within one step after 5, 6 or 7 transients (3 when nothing divides).
+       Row 4 on the schematic ran 5 transients at each of its 18 points
+     - done
    * - R13
      - A step cannot close inside an issue if every iteration is a full
        make test of 2 to 4 hours.
@@ -177,7 +181,9 @@ What is still open also stands on the pending list (signoff/pending).
      - 34 output periods (68 input periods), pairing up to input edge
        j0 + 48.
      - tests/divider_meas.test: late-0p9 (0.9 output period late, in a run
-       of exactly the bench's length, reads 2.0000) and bench-length
+       of exactly the bench's length, reads 2.0000) and bench-length.
+       tests/sens_search.test: length-sens (the sensitivity deck runs the
+       same 68 input periods)
      - done
    * - R16
      - The project's 1.6 GHz Monte Carlo row ran at the corner needing the

@@ -3,8 +3,8 @@
 cmldiv2 divides the synthesizer's VCO signal, 1.6 to 2.08 GHz, by two and gives
 the I and Q carriers of the reader, after "Design of a Frequency Synthesizer for
 UHF RFID Reader Application", section 2.1.2. This draft covers the schematic.
-The layout, the extracted figures, sensitivity, Monte Carlo and the I/Q phase
-come in later steps and are listed in signoff/pending until then.
+The layout, the extracted figures, Monte Carlo and the I/Q phase are not
+built yet and are listed in signoff/pending until they are.
 
 ## Circuit
 
@@ -154,6 +154,7 @@ prints the figures.
 | divide | 1.6, 1.84, 2.08 GHz at 200 and 800 mVpp | ratio, one a point |
 | swing | 2.08 GHz at 200 and 800 mVpp | swing_mvpp, one a point |
 | idd | 2.08 GHz at 200 mVpp | idd_ua |
+| sens | 2.08 GHz, amplitude searched | vmin_mvpp |
 
 The ratio follows the locked rule of the specification. Output rising edge k
 is paired with input rising edge j0 + 2k, and each delay must stay within 1/8
@@ -172,6 +173,24 @@ input and output swapped, flat outputs, a run cut at 70 % of the window,
 delay drift just inside and just past 1/8 period, swing of 299 and 301 mVpp on
 I and Q in both orders, supply current around 750 uA, and missing or garbled
 files.
+
+The sensitivity bench, benches/sens.sp, searches by count for the least
+differential amplitude that divides at 2.08 GHz. It tries 200 mVpp first. If
+that divides, four halvings between 0 and 200 mVpp follow, which gives a
+12.5 mVpp resolution. If not, it tries 400 and then 800 mVpp, and halves four
+times below the first that divides. It prints 999 when nothing up to 800 mVpp
+divides. So a point costs 5, 6 or 7 transients, or 3 when nothing divides, and
+the deck prints the count. Each step is judged by the same division counter
+as the divide bench (benches/meas/step.tcl), and the search itself lives in
+benches/meas/search.ngs, which the CACE datasheet shares. A step that cannot be
+measured counts as not dividing, so a broken step never reads as a pass.
+
+tests/sens_search.test runs the search on a behavioural stand-in divider
+(tests/cases/sens/, test-only) with known thresholds. The stand-in locks from
+190, 210 or 520 mVpp, follows the clock at fin, stays flat, or runs free from
+60 mVpp and locks only from 130 mVpp. Each gives its figure within one step
+and with its count of transients, and the free-running stand-in reads 137.5,
+not the 60 mVpp where it starts toggling.
 
 `.param cwire` adds a wiring estimate to each output in the decks. It stays 0
 at sign-off, where the extraction carries the wiring.
@@ -201,6 +220,49 @@ Swing at each point, mVpp:
 
 The low-sheet rppd at 85 C gives the least swing, as the specification's row 5
 condition assumes.
+
+### Sensitivity (row 4)
+
+From `signoff sim signoff/cmldiv2.toml sens --schematic` at commit e49230a,
+5 transients at each point, 62 s on eight cores. The limit is 200 mVpp.
+
+| corner | -40 C | 27 C | 85 C | margin |
+|---|---|---|---|---|
+| tt_1v20 | 25 | 25 | 25 | 175 mVpp |
+| tt_1v08 | 25 | 25 | 25 | 175 mVpp |
+| ss_1v08_rlo | 37.5 | 37.5 | 50 | 150 mVpp |
+| ss_1v08_rhi | 25 | 25 | 25 | 175 mVpp |
+| ff_1v08_rlo | 25 | 50 | 62.5 | 137.5 mVpp |
+| ff_1v08_rhi | 50 | 37.5 | 37.5 | 150 mVpp |
+
+Figures are in mVpp, with the 12.5 mVpp resolution of the search. The worst
+point, ff_1v08_rlo at 85 C, needs 62.5 mVpp. This agrees with the margin study
+below, where 50 mVpp at 2.08 GHz locked 14 of 15 corners.
+
+The curves run the same search from 0.5 to 4 GHz at tt_1v08, 27 C and at the
+worst corner. They come from `make sens-curve` (benches/char/sens_curve.py) at
+commit e49230a, and their table is doc/cmldiv2_sens.csv.
+
+![Least input amplitude against input frequency](cmldiv2_sens.png)
+
+| input | tt_1v08, 27 C | ff_1v08_rlo, 85 C |
+|---|---|---|
+| 0.5 GHz | 275 | 375 |
+| 1.0 GHz | 200 | 275 |
+| 1.6 GHz | 100 | 162.5 |
+| 1.84 GHz | 62.5 | 112.5 |
+| 2.08 GHz | 25 | 62.5 |
+| 2.25 GHz | 25 | 25 |
+| 3.0 GHz | 225 | 200 |
+| 3.5 GHz | 650 | 500 |
+| 4.0 GHz | none up to 800 | none up to 800 |
+
+The curve has its floor near twice the free-running frequency, about 2.1 to
+2.3 GHz, as an injection-locked divider does. Within the band, the bottom
+needs the most input. At 1.6 GHz the worst corner needs 162.5 mVpp, which
+leaves 37.5 mVpp against the 200 mVpp of row 1, against 137.5 mVpp at the
+2.08 GHz point that row 4 judges. signoff/pending carries this for the
+specification's owner.
 
 ### With a wiring estimate
 
@@ -264,5 +326,5 @@ whole divide bench on the schematic, 90 transients on eight cores, took 48 s.
 ## Not done yet
 
 - Layout, extraction and the post-layout table.
-- Sensitivity (row 4), Monte Carlo (row 5), I/Q phase, the latch-ratio sweep
-  and the circuit faults.
+- Monte Carlo (row 5), I/Q phase, the latch-ratio sweep and the circuit
+  faults.
