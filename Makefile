@@ -22,7 +22,7 @@ FK_CELLS    := $(FK_PRIMS) $(FK_SAMPLES)
 FK_MAG      := $(foreach c,$(FK_CELLS),build/mag/$(c).mag build/mag/$(c).pins build/mag/$(c).spice)
 FK_GDS      := $(foreach c,$(FK_SAMPLES),build/gds/$(c).gds)
 
-.PHONY: all views mag gds sch char crossings drc lvs pex signoff test unit sim check-ring check-rings
+.PHONY: all views mag gds sch char crossings sens-curve drc lvs pex signoff test unit sim check-ring check-rings cace cace-venv
 .DELETE_ON_ERROR:
 
 # Build the views
@@ -110,6 +110,41 @@ crossings: views
 CONFIG ?= signoff/cmldiv2.toml
 sim: views
 	$(SIGNOFF) sim $(CONFIG) $(BENCH)
+
+# Draw the sensitivity curves
+# The curves run outside CI. matplotlib lives in a venv of its own in build/.
+PLOT_VENV   := build/plot-venv
+
+$(PLOT_VENV)/installed:
+	@rm -rf $(PLOT_VENV)
+	python3 -m venv $(PLOT_VENV)
+	$(PLOT_VENV)/bin/pip install --quiet --disable-pip-version-check matplotlib==3.9.2
+	@touch $@
+
+sens-curve: views $(PLOT_VENV)/installed
+	$(PLOT_VENV)/bin/python benches/char/sens_curve.py
+
+# Characterize the divider with CACE
+# The venv in build/cace holds the pinned CACE. CACE_NETLIST selects the
+# netlist under test, CACE_JOBS the parallel ngspice runs, and CACE_ARGS
+# passes more options to cace/run.py, such as --parameter swing.
+CACE_VENV    := build/cace/venv
+CACE_STAMP   := $(CACE_VENV)/installed
+CACE_NETLIST ?= $(SCH_NET)
+CACE_JOBS    ?= $(shell nproc)
+CACE_ARGS    ?=
+
+cace-venv: $(CACE_STAMP)
+
+$(CACE_STAMP): cace/requirements.txt
+	@rm -rf $(CACE_VENV)
+	python3 -m venv $(CACE_VENV)
+	$(CACE_VENV)/bin/pip install --quiet --disable-pip-version-check -r cace/requirements.txt
+	$(CACE_VENV)/bin/cace --version
+	@touch $@
+
+cace: views cace-venv
+	PDK_ROOT=$(PDK_ROOT) $(CACE_VENV)/bin/python cace/run.py --netlist $(CACE_NETLIST) --jobs $(CACE_JOBS) $(CACE_ARGS)
 
 # Run the unit tests
 unit:

@@ -62,8 +62,9 @@ What is still open also stands on the pending list (signoff/pending).
      - high
      - drc, lvs, pex and the simulations depend on the views, with file
        prerequisites on fk/\*.tcl, gen/\*.tcl and xschem/\*.sch.
-     - tests/make.test: r5-fresh-lvs, r5-rebuild-on-change
-     - done, cace joins when it exists
+     - tests/make.test: r5-fresh-lvs, r5-rebuild-on-change. make cace
+       depends on the views in the same way
+     - done
    * - R6
      - Magic exits 0 when its script fails, so a refused argument leaves
        the old views for signoff to judge.

@@ -1,0 +1,9 @@
+* Corner ss_1v08_rhi
+
+* Models
+.lib cornerMOSlv.lib mos_ss
+.lib cornerRES.lib res_wcs
+
+* Supply and clock common mode
+.param vdd=1.08
+.param vicm=0.88

@@ -17,7 +17,7 @@ signoff/cmldiv2.limits.toml: it divides by 2 over 1.6 to 2.08 GHz at 200 and
 |---|---|
 | 1 | fk core: fk::diffpair and fk::guardring, and sample cells, each primitive inside its ring, DRC and LVS clean (signoff/fk_cells.toml) |
 | 2 | fk::mirror, fk::resload (rppd), the guard-ring check with its tests |
-| 3 | sizing script, xschem schematics, benches, schematic-level table (divide, idd and swing built, rows 1 to 3 met on the schematic) |
+| 3 | sizing script, xschem schematics, benches, schematic-level table (divide, idd, swing and sens built, rows 1 to 4 met on the schematic) |
 | 4 | cmldiv2 layout from the primitives, post-layout table, planted faults (signoff/cmldiv2.toml) |
 | 5 | Monte Carlo (row 5, `make mc`), I/Q phase stretch, CACE datasheet |
 | 6 | fk::gmcell with CMFB, its sizing script, gm/ro stretch rows |
@@ -34,6 +34,7 @@ signoff/pending.
     xschem/         schematics and symbols
     benches/        ngspice decks and their measurement scripts
     signoff/        sign-off configurations, the locked limits copy, pending
+    cace/           the CACE datasheet, its templates and corner files
     tests/cases/    inputs the project writes (reference netlists, ring cases, waveforms)
     tests/fixtures/ files taken from elsewhere (none yet)
     tests/faults/   planted patches (each says it is a deliberate test bug)
@@ -174,10 +175,54 @@ clk_p, clk_n, ibias, i_p, i_n, q_p and q_n, and it takes 37.5 uA at ibias.
 
 The benches benches/divide.sp, idd.sp and swing.sp write their transients to
 the run folder, and benches/meas/post.tcl prints the figures of the
-specification's rows 1 to 3 from them. To run one bench on the schematic at
-every corner its row names:
+specification's rows 1 to 3 from them. benches/sens.sp searches for the least
+dividing amplitude of row 4, judging each step with the same division counter
+through benches/meas/step.tcl. To run one bench on the schematic at every
+corner its row names:
 
     signoff sim signoff/cmldiv2.toml divide --schematic
+    signoff sim signoff/cmldiv2.toml sens --schematic
+
+`make sens-curve` runs the same search from 0.5 to 4 GHz at two corners and
+draws the datasheet's sensitivity curves (doc/cmldiv2_sens.png). It installs
+matplotlib 3.9.2 into a venv in build/plot-venv first.
+
+### The CACE datasheet
+
+cace/cmldiv2.yaml is the divider's datasheet for CACE 2.13.0 (the pip package
+cace, with its dependencies pinned in cace/requirements.txt). It holds rows 1
+to 5 of the locked specification with the locked limits and conditions. Run
+it with
+
+    make cace
+
+This builds the views, installs CACE into a venv in build/cace/venv the first
+time, runs every row on build/sch/cmldiv2.spice and prints one line a row. It
+exits non-zero when CACE fails, a result is missing or unparsed, or a binding
+row misses. A full run is 239 transients, about 2 min 15 s on eight cores.
+
+| variable | sets | default |
+|---|---|---|
+| CACE_NETLIST | the netlist under test, such as the extracted one | build/sch/cmldiv2.spice |
+| CACE_JOBS | parallel ngspice runs, one thread each | nproc |
+| CACE_ARGS | more options of cace/run.py, such as `--parameter swing` or `--set divides.corner=tt_1v08` | none |
+
+Each row's condition `corner` names a corner of the locked file, and
+cace/corners/NAME.spice holds its model sections, vdd and vicm, so no pair of
+MOS and rppd corners outside the specification runs. Before it runs,
+cace/run.py checks every limit, corner and temperature of the datasheet
+against signoff/cmldiv2.limits.toml and refuses one that differs. The
+templates in cace/templates are xschem testbenches, since CACE 2.13
+substitutes only .sch templates. They measure with the project's division
+counter, swing and current code through cace/measure.tcl, and the sensitivity
+template sources the same search as benches/sens.sp.
+
+CACE does not run the I/Q stretch rows, whose bench does not exist yet and
+whose 3 sigma figure CACE cannot form, nor the area row, which signoff judges
+from the layout. make cace prints these as "not run". CACE 2.13 exits 0 when a
+failing result is exactly 0, such as the ratio of a divider that does not
+divide, so cace/run.py judges every value itself. It writes table.md,
+summary.md (CACE's own), values.csv and cace.log under build/cace/.
 
 The sizing script prints the design from the tail current, swing and load
 (`tclsh sizing/cmldiv2.tcl`), and `tclsh sizing/check.tcl` compares it with a
@@ -191,6 +236,8 @@ schematic-level results and the commands that made them.
 - Python with KLayout's module (`$PYTHON_EXE`, else python3): make gds adds EXTBlock
   over rppd with gen/extblock.py, since Magic's GDS has none
 - ngspice 45
+- CACE 2.13.0 from PyPI, which `make cace` installs into build/cace/venv, and
+  matplotlib 3.9.2, which `make sens-curve` installs into build/plot-venv
 - xschem
 - tclsh 8.6 with tcltest
 - GNU make
@@ -216,6 +263,8 @@ The generators run in Magic batch mode with the kit's rc file, for example:
                     one bench while designing
     make char       the sg13_lv_nmos table of the sizing script, nine ngspice runs in build/char (committed with its generator)
     make crossings  the divider's crossings study on its schematic, outside CI (the divide and swing benches)
+    make cace       the divider's CACE datasheet on its netlist, outside CI
+    make sens-curve the divider's sensitivity curves from 0.5 to 4 GHz, outside CI
     tclsh tests/run.tcl [FILE ...]
                     the unit tests, or the named test files, from the project's root, ending with
                     "N passed, N failed" and keeps each file's log in build/test/

@@ -264,6 +264,35 @@ leaves 37.5 mVpp against the 200 mVpp of row 1, against 137.5 mVpp at the
 2.08 GHz point that row 4 judges. signoff/pending carries this for the
 specification's owner.
 
+### CACE
+
+`make cace` ran the CACE datasheet (CACE 2.13.0) on the same schematic
+netlist, 239 transients in 2 min 14 s on eight jobs. Rows 1 to 4 give the
+figures of the signoff runs above.
+
+| row | worst | limit | runs |
+|---|---|---|---|
+| divides | 2.0000 | 1.99 to 2.01 | 90 |
+| supply_current | 333.1 uA | at most 750 uA | 1 |
+| swing | 482.9 mVpp, ss_1v08_rlo 85 C | at least 300 mVpp | 8 |
+| sensitivity | 62.5 mVpp, ff_1v08_rlo 85 C | at most 200 mVpp | 18 |
+| mc_divides | 2.0000 | 1.99 to 2.01 | 50 |
+| mc_swing | 430.6 mVpp, seed 38 | at least 300 mVpp | 50 |
+
+The Monte Carlo rows use the kit's mos_ss_mismatch and res_bcs_mismatch
+sections with seeds 1 to 50 at ss_1v08_rlo, 85 C. They stand unchecked against
+a second simulation until the Monte Carlo bench of signoff exists.
+
+tests/cace.test compares CACE with the plain benches on the same netlist and
+models at tt, and requires agreement within 1 %. Both sides measure with the
+same Tcl procedures.
+
+| figure | point | CACE | plain bench |
+|---|---|---|---|
+| supply current | tt_1v20, 27 C, 2.08 GHz, 200 mVpp | 333.12 uA | 333.12 uA |
+| ratio | tt_1v08, 27 C, 2.08 GHz, 200 mVpp | 2.0000 | 2.0000 |
+| swing | tt_1v08, 27 C, 2.08 GHz, 200 mVpp | 548.5 mVpp | 548.5 mVpp |
+
 ### With a wiring estimate
 
 The plan estimates 6 to 10 fF of wiring on each latch output from the
