@@ -266,9 +266,9 @@ specification's owner.
 
 ### CACE
 
-`make cace` ran the CACE datasheet (CACE 2.13.0) on the same schematic
-netlist, 239 transients in 2 min 14 s on eight jobs. Rows 1 to 4 give the
-figures of the signoff runs above.
+`make cace CACE_JOBS=6` ran the CACE datasheet (CACE 2.13.0) at commit
+746f589 on the same schematic netlist, 239 transients in about 3 min on six
+cores. Rows 1 to 4 give the figures of the signoff runs above.
 
 | row | worst | limit | runs |
 |---|---|---|---|
