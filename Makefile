@@ -22,7 +22,7 @@ FK_CELLS    := $(FK_PRIMS) $(FK_SAMPLES)
 FK_MAG      := $(foreach c,$(FK_CELLS),build/mag/$(c).mag build/mag/$(c).pins build/mag/$(c).spice)
 FK_GDS      := $(foreach c,$(FK_SAMPLES),build/gds/$(c).gds)
 
-.PHONY: all views mag gds sch char crossings sens-curve drc lvs pex signoff test unit sim check-ring check-rings cace cace-venv
+.PHONY: all views mag gds sch char crossings sens-curve latch-study drc lvs pex signoff test unit sim check-ring check-rings cace cace-venv
 .DELETE_ON_ERROR:
 
 # Build the views
@@ -123,6 +123,10 @@ $(PLOT_VENV)/installed:
 
 sens-curve: views $(PLOT_VENV)/installed
 	$(PLOT_VENV)/bin/python benches/char/sens_curve.py
+
+# Sweep the latch-to-sense width ratio, outside CI
+latch-study: views $(PLOT_VENV)/installed
+	$(PLOT_VENV)/bin/python benches/char/latch_study.py
 
 # Characterize the divider with CACE
 # The venv in build/cace holds the pinned CACE. CACE_NETLIST selects the

@@ -48,7 +48,12 @@ proc write_case {name} {
     file delete -force $dir
     file mkdir $dir
     foreach point [dict get $settings points] {
-        if {![regexp {^([a-z]+)_(\d+)_(\d+)$} $point -> bench fmhz amv]} {error "case $name: bad point $point"}
+        if {[regexp {^[a-z]+$} $point]} {
+            set fmhz 2080
+            set amv 200
+        } elseif {![regexp {^([a-z]+)_(\d+)_(\d+)$} $point -> bench fmhz amv]} {
+            error "case $name: bad point $point"
+        }
         write_wave [file join $dir $point.dat] $settings $fmhz $amv $in_periods
     }
     set written($name) 1
@@ -78,7 +83,7 @@ proc post_points {out} {
             error "unparsed figure line: '$figure'"
         }
         if {[string first " = " $note] >= 0} {error "diagnostic line reads as a figure: '$note'"}
-        if {![regexp {^([a-z]+ \d+ MHz \d+ mVpp): (.+)$} $note -> label text]} {
+        if {![regexp {^([a-z]+(?: \d+ MHz \d+ mVpp)?): (.+)$} $note -> label text]} {
             error "unparsed diagnostic line: '$note'"
         }
         lappend points [list $label $name $value $text]
@@ -483,5 +488,63 @@ test order-empty-folder {an empty folder still gives every line, each with its f
     }
     set result
 } -result {0 0 0 0 0 0 0 0 0 0 0 9999}
+
+# Monte Carlo runs
+
+test mc-locked {a locked run prints its ratio and its swing, in that order} -body {
+    set result {}
+    foreach point [measure mc_locked mc] {lappend result [lrange $point 0 2]}
+    set result
+} -result {{mc ratio 2.0000} {mc swing_mvpp 350.0}}
+
+test mc-cut {a run cut 70 % into the window: ratio 0 and swing 0} -body {
+    set result {}
+    foreach point [measure mc_cut mc] {lappend result [lindex $point 2]}
+    set result
+} -result {0 0}
+
+# I/Q phase
+
+test iq-lag-5 {Q 5 degrees late: err_deg 5.00} -body {
+    value iq_lag_5 iq iq
+} -result 5.00
+
+test iq-lead-5 {Q 5 degrees early: err_deg -5.00} -body {
+    value iq_lead_5 iq iq
+} -result -5.00
+
+test iq-lag-3p01 {Q 3.01 degrees late: 3.01, past the 3 degree limit} -body {
+    value iq_lag_3p01 iq iq
+} -result 3.01
+
+test iq-lag-2p99 {Q 2.99 degrees late: 2.99, inside the limit} -body {
+    value iq_lag_2p99 iq iq
+} -result 2.99
+
+test iq-quarter {Q a quarter output period behind I: 0.00} -body {
+    value exact_iq iq iq
+} -result 0.00
+
+test iq-q-missed {Q misses a toggle: err_deg 999 with the reason} -body {
+    list [value iq_q_missed iq iq] [string match "*Q does not divide*" [note iq_q_missed iq iq]]
+} -result {999 1}
+
+test iq-missing {no data file: err_deg 999} -body {
+    set dir [file join $work iq_empty]
+    file delete -force $dir
+    file mkdir $dir
+    lassign [run $tclsh $post iq $dir] code out
+    list $code [lrange [lindex [post_points $out] 0] 1 2]
+} -result {0 {err_deg 999}}
+
+# Free-running frequency
+
+test free-1p01 {an output at 1.01 x fin/2 of 2.08 GHz: free_ghz 1.0504} -body {
+    value free_1p01 free free
+} -result 1.0504
+
+test free-flat {a flat output: free_ghz 0 with the reason} -body {
+    list [value free_flat free free] [string match "*no free-running oscillation*" [note free_flat free free]]
+} -result {0 1}
 
 cleanupTests

@@ -26,34 +26,48 @@ LIMIT_MVPP = 200
 NOTHING_DIVIDES = 999
 
 
-def run_curve(corner, temp):
-    """Run the sensitivity search at every frequency, return {GHz: mVpp}."""
-    out = os.path.join(WORK, corner)
-    sweep = ",".join("%ge9" % f for f in FREQUENCIES_GHZ)
-    command = ["signoff", "sim", CONFIG, "sens", "--schematic", "--corner", corner,
-               "--at", "temp=%d" % temp, "--at", "fin=" + sweep, "--out", out]
+def least(text):
+    """Read a printed figure, the least of a range such as 430.6..529.9(sigma 23)."""
+    return float(text.split("(")[0].split("..")[0])
+
+
+def run_bench(config, bench, corner, temp, out, sweep=None):
+    """Run one bench through signoff sim, return its printed figures by point."""
+    command = ["signoff", "sim", config, bench, "--schematic", "--corner", corner,
+               "--at", "temp=%g" % temp, "--out", out]
+    if sweep:
+        command += ["--at", sweep]
     print("running: " + " ".join(command), flush=True)
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     print(done.stdout, end="", flush=True)
-    values = os.path.join(out, "spec", "values.csv")
-    if not os.path.isfile(values):
-        sys.exit("sens_curve: no %s (signoff exited %d)\n%s" % (values, done.returncode, done.stderr))
 
-    # Read one figure a frequency
-    found = {}
-    with open(values) as f:
-        for row in csv.DictReader(f):
-            match = re.search(r"fin=([0-9.eE+]+)", row["where"])
-            if row["row"] != "sensitivity" or not match:
-                sys.exit("sens_curve: unparsed row %s" % row)
-            ghz = round(float(match.group(1)) / 1e9, 3)
-            if ghz in found:
-                sys.exit("sens_curve: %g GHz twice at %s" % (ghz, corner))
-            found[ghz] = float(row["value"])
-    missing = [f for f in FREQUENCIES_GHZ if f not in found]
+    # Read lines such as "sens tt_1v08 fin=2e9 temp=27: vmin_mvpp=25, transients=5"
+    points = {}
+    for line in done.stdout.splitlines():
+        match = re.match(r"^%s (\S+)((?: \S+=\S+)*): (.*)$" % re.escape(bench), line)
+        if not match or match.group(1) != corner:
+            continue
+        where = dict(item.split("=") for item in match.group(2).split())
+        figures = dict(item.strip().split("=") for item in match.group(3).split(","))
+        key = round(float(where["fin"]) / 1e9, 3) if "fin" in where else None
+        if key in points:
+            sys.exit("sens_curve: %s printed twice at %s" % (bench, key))
+        points[key] = {name: least(value) for name, value in figures.items()}
+    if not points:
+        sys.exit("sens_curve: %s printed no figure at %s (signoff exited %d)\n%s"
+                 % (bench, corner, done.returncode, done.stderr))
+    return points
+
+
+def run_curve(corner, temp, config=CONFIG, frequencies=FREQUENCIES_GHZ, out=None):
+    """Run the sensitivity search at every frequency, return {GHz: mVpp}."""
+    out = out or os.path.join(WORK, corner)
+    sweep = "fin=" + ",".join("%ge9" % f for f in frequencies)
+    points = run_bench(config, "sens", corner, temp, out, sweep)
+    missing = [f for f in frequencies if f not in points]
     if missing:
         sys.exit("sens_curve: no figure at %s GHz for %s" % (missing, corner))
-    return found
+    return {f: points[f]["vmin_mvpp"] for f in frequencies}
 
 
 def write_table(curves):

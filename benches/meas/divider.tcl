@@ -308,3 +308,67 @@ proc measure_idd {path} {
         [expr {$begin * 1e9}] [expr {$end * 1e9}]]
     return [list [format %.2f $mean] $note]
 }
+
+# Measure the I/Q phase error
+# Each of the 24 output periods after settling gives 360 (tQ - tI) / Tout -
+# 90 degrees, from the rising crossing of I to the next rising crossing of Q.
+# The figure is their mean, positive when Q lags I by more than 90 degrees.
+proc measure_iq {path} {
+    global divider_window_outputs divider_window_edges
+    set data [read_columns $path]
+    lassign [pick_columns $data $path {time clk iout qout}] times clk iout qout
+    set tin [rising_crossings $times $clk]
+    set ti [rising_crossings $times $iout]
+    set tq [rising_crossings $times $qout]
+
+    # Require both outputs to divide
+    foreach output {I Q} edges [list $ti $tq] {
+        set check [division_check $tin $edges]
+        if {[dict get $check reason] ne ""} {
+            error "$output does not divide, [dict get $check reason]"
+        }
+    }
+
+    # Average the phase over the window
+    lassign [settled_window $tin] begin end
+    set tout [expr {2.0 * ($end - $begin) / $divider_window_edges}]
+    set sum 0.0
+    set count 0
+    foreach t $ti {
+        if {$t < $begin} continue
+        if {$count == $divider_window_outputs} break
+        set next ""
+        foreach u $tq {
+            if {$u > $t} {set next $u; break}
+        }
+        if {$next eq ""} {error "no Q edge after I edge at [format %.3f [expr {$t * 1e9}]] ns"}
+        set sum [expr {$sum + 360.0 * ($next - $t) / $tout - 90.0}]
+        incr count
+    }
+    if {$count < $divider_window_outputs} {error "only $count I edges after settling, $divider_window_outputs needed"}
+    set mean [expr {$sum / $count}]
+    set note [format "mean over %d output periods of %.1f ps each, Q lags I by %.2f degrees" \
+        $count [expr {$tout * 1e12}] [expr {90.0 + $mean}]]
+    set text [format %.2f $mean]
+    if {$text eq "-0.00"} {set text 0.00}
+    return [list $text $note]
+}
+
+# Measure the free-running frequency
+# Count the rising crossings of I over the last two thirds of the run, after
+# the start-up.
+proc measure_free {path} {
+    set data [read_columns $path]
+    lassign [pick_columns $data $path {time iout}] times iout
+    set from [expr {[lindex $times end] / 3.0}]
+    set edges {}
+    foreach t [rising_crossings $times $iout] {
+        if {$t >= $from} {lappend edges $t}
+    }
+    if {[llength $edges] < 4} {error "only [llength $edges] output edges after [format %.1f [expr {$from * 1e9}]] ns, no free-running oscillation"}
+    set span [expr {[lindex $edges end] - [lindex $edges 0]}]
+    set frequency [expr {([llength $edges] - 1) / $span}]
+    set note [format "%d output edges from %.2f to %.2f ns" [llength $edges] \
+        [expr {[lindex $edges 0] * 1e9}] [expr {[lindex $edges end] * 1e9}]]
+    return [list [format %.4f [expr {$frequency / 1e9}]] $note]
+}

@@ -2,19 +2,31 @@
 
 source [file join [file dirname [file normalize [info script]]] divider.tcl]
 
-# Points, figures and failing values
+# Points of each bench
+# A bench of one run writes BENCH.dat, the others BENCH_FMHZ_AMV.dat.
 set points {
     divide {1600 200 1600 800 1840 200 1840 800 2080 200 2080 800}
     swing  {2080 200 2080 800}
     idd    {2080 200}
+    mc     {}
+    iq     {}
+    free   {}
 }
-set figure_names {divide ratio swing swing_mvpp idd idd_ua}
-set failing {divide 0 swing 0 idd 9999}
+
+# Figures of each bench, with their measurement and failing value
+set figures {
+    divide {ratio divide 0}
+    swing  {swing_mvpp swing 0}
+    idd    {idd_ua idd 9999}
+    mc     {ratio divide 0 swing_mvpp swing 0}
+    iq     {err_deg iq 999}
+    free   {free_ghz free 0}
+}
 
 # Report a usage error
 proc usage {message} {
     puts stderr "post.tcl: $message"
-    puts stderr "usage: tclsh benches/meas/post.tcl divide|swing|idd \[DIR\] (DIR defaults to \$SIGNOFF_DIR)"
+    puts stderr "usage: tclsh benches/meas/post.tcl divide|swing|idd|mc|iq|free \[DIR\] (DIR defaults to \$SIGNOFF_DIR)"
     exit 2
 }
 
@@ -32,19 +44,25 @@ if {$argc == 2} {
 if {![file isdirectory $dir]} {usage "no folder $dir"}
 
 # Measure each point
-# Run each point under catch, so that a failed measurement still prints its
+# Run each measurement under catch, so that a failed one still prints its
 # failing figure. Replace equals signs in the message, which signoff would
 # otherwise read as a figure.
-set name [dict get $figure_names $bench]
+set runs {}
 foreach {fmhz amv} [dict get $points $bench] {
-    set path [file join $dir ${bench}_${fmhz}_${amv}.dat]
-    if {[catch {measure_$bench $path} result]} {
-        set value [dict get $failing $bench]
-        set note "no figure, [regsub -all {\s+} $result { }]"
-    } else {
-        lassign $result value note
+    lappend runs ${bench}_${fmhz}_${amv}.dat "$bench $fmhz MHz $amv mVpp"
+}
+if {![llength $runs]} {lappend runs $bench.dat $bench}
+foreach {file label} $runs {
+    set path [file join $dir $file]
+    foreach {name measure failing} [dict get $figures $bench] {
+        if {[catch {measure_$measure $path} result]} {
+            set value $failing
+            set note "no figure, [regsub -all {\s+} $result { }]"
+        } else {
+            lassign $result value note
+        }
+        puts "$name = $value"
+        puts "$label: [regsub -all {\s*=\s*} $note { is }]"
     }
-    puts "$name = $value"
-    puts "$bench $fmhz MHz $amv mVpp: [regsub -all {\s*=\s*} $note { is }]"
 }
 exit 0
