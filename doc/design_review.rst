@@ -54,8 +54,10 @@ What is still open also stands on the pending list (signoff/pending).
      - medium
      - One [[fault]] entry, on the row the schematic study shows the fault
        breaking, with that evidence in the divider's datasheet.
-     - the strong-latch fault's run in signoff's faults check
-     - open until the latch-ratio study
+     - the latch-ratio study in the divider's datasheet: at ratio 1.0 no
+       row breaks, so the fault has no entry and stays on the pending list
+       as fault:strong-latch with the sweep as its reason
+     - done, the fault a listed miss
    * - R5
      - ``make gds drc lvs pex cace`` on a clean clone judges missing or
        stale views.
@@ -85,9 +87,9 @@ What is still open also stands on the pending list (signoff/pending).
        else ratio 0. The Monte Carlo summary counts an aborted run as a
        fail.
      - tests/divider_meas.test: cut-70-ratio, cut-70-swing, cut-70-idd
-       (0, 0 and 9999 uA). The Monte Carlo summary test comes with its
-       runner
-     - done for the counter, open for the Monte Carlo summary
+       (0, 0 and 9999 uA), and mc-cut for the Monte Carlo bench (ratio 0,
+       swing 0). The summary test of make mc comes with that runner
+     - done for the counter and the Monte Carlo bench, open for make mc
    * - R8
      - A measurement that errors voids signoff's run, so a search step where
        the latch does not toggle fails a good design.
@@ -154,9 +156,11 @@ What is still open also stands on the pending list (signoff/pending).
      - Sweep the latch ratio with sensitivity curves (1.6 to 2.08 GHz) for
        the design and for the fault. The entry targets the row that breaks,
        or the fault stays listed with the sweep as its reason.
-     - the latch-ratio sweep in the divider's datasheet. Its free-running
-       frequency, 0.97 to 1.18 GHz on the schematic, is there already
-     - open until the latch-ratio study
+     - ``make latch-study``: ratios 0.4 to 1.2 at ss_1v08_rlo 85 C and
+       ff_1v08_rlo -40 C, with curves, free-running frequency and swing, in
+       the divider's datasheet. The fault's ratio 1.0 meets rows 1, 3 and 4,
+       as the finding feared
+     - done
    * - S1
      - The division counter passes a divider that misses one toggle: the
        count still reads 48/24 and a delay taken modulo the input period
@@ -173,8 +177,10 @@ What is still open also stands on the pending list (signoff/pending).
      - A project-own row runs the same 50 samples at 1.6 GHz, and a sample
        that fails at either frequency fails. The corner with the least lock
        margin goes to the specification's owner.
-     - the Monte Carlo row at 1.6 GHz in signoff/cmldiv2.toml
-     - open, pending rows case:mc-low-band and owner:lock-margin-corner
+     - the row mc_divides_low_band of signoff/cmldiv2.toml, 50 samples at
+       1.6 GHz at two corners. On the schematic all 100 divide
+     - done. The corner goes to the specification's owner as
+       owner:lock-margin-corner on the pending list
    * - R15
      - The transient ends before the counting window does: 40 ns at
        1.6 GHz is exactly 32 output periods, so a late output reads 0.
@@ -193,8 +199,10 @@ What is still open also stands on the pending list (signoff/pending).
      - The row runs at the corner the sensitivity curves show with the
        least margin at 1.6 GHz, and at row 5's condition if a weak latch
        loses state there.
-     - the row's corner named with its evidence in the divider's datasheet
-     - open until the Monte Carlo bench
+     - the divider's datasheet, section on mismatch: at 1.6 GHz
+       ff_1v08_rlo, 85 C needs 162.5 mVpp, the most of 18 points, and
+       row 5's condition 137.5 mVpp. The row runs at both
+     - done on the schematic
    * - R17
      - CI was budgeted against the platform's 120 minutes, but the
        specification says 60.

@@ -17,9 +17,9 @@ signoff/cmldiv2.limits.toml: it divides by 2 over 1.6 to 2.08 GHz at 200 and
 |---|---|
 | 1 | fk core: fk::diffpair and fk::guardring, and sample cells, each primitive inside its ring, DRC and LVS clean (signoff/fk_cells.toml) |
 | 2 | fk::mirror, fk::resload (rppd), the guard-ring check with its tests |
-| 3 | sizing script, xschem schematics, benches, schematic-level table (divide, idd, swing and sens built, rows 1 to 4 met on the schematic) |
+| 3 | sizing script, xschem schematics, benches, schematic-level table (divide, idd, swing, sens, mc and iq built, rows 1 to 5 met on the schematic), latch-ratio study |
 | 4 | cmldiv2 layout from the primitives, post-layout table, planted faults (signoff/cmldiv2.toml) |
-| 5 | Monte Carlo (row 5, `make mc`), I/Q phase stretch, CACE datasheet |
+| 5 | Monte Carlo runner (`make mc`), CACE datasheet (built) |
 | 6 | fk::gmcell with CMFB, its sizing script, gm/ro stretch rows |
 | next | gm-C biquad channel filter, switched-capacitor variant, 4/5 prescaler, PFD with charge pump |
 
@@ -183,9 +183,17 @@ corner its row names:
     signoff sim signoff/cmldiv2.toml divide --schematic
     signoff sim signoff/cmldiv2.toml sens --schematic
 
+benches/mc.sp runs one mismatch sample a run for row 5 and for the project's
+own row at 1.6 GHz, and benches/iq.sp gives the I/Q phase error of the
+stretch rows. benches/free.sp runs the divider with no clock and prints its
+free-running frequency.
+
 `make sens-curve` runs the same search from 0.5 to 4 GHz at two corners and
-draws the datasheet's sensitivity curves (doc/cmldiv2_sens.png). It installs
-matplotlib 3.9.2 into a venv in build/plot-venv first.
+draws the datasheet's sensitivity curves (doc/cmldiv2_sens.png). `make
+latch-study` sweeps the latch-to-sense width ratio from 0.4 to 1.2 with the
+same curves, the free-running frequency and the swing
+(doc/cmldiv2_latch.png). Both install matplotlib 3.9.2 into a venv in
+build/plot-venv first.
 
 ### The CACE datasheet
 
@@ -265,6 +273,8 @@ The generators run in Magic batch mode with the kit's rc file, for example:
     make crossings  the divider's crossings study on its schematic, outside CI (the divide and swing benches)
     make cace       the divider's CACE datasheet on its netlist, outside CI
     make sens-curve the divider's sensitivity curves from 0.5 to 4 GHz, outside CI
+    make latch-study
+                    the divider's latch-ratio sweep, outside CI
     tclsh tests/run.tcl [FILE ...]
                     the unit tests, or the named test files, from the project's root, ending with
                     "N passed, N failed" and keeps each file's log in build/test/

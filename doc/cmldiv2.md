@@ -155,6 +155,9 @@ prints the figures.
 | swing | 2.08 GHz at 200 and 800 mVpp | swing_mvpp, one a point |
 | idd | 2.08 GHz at 200 mVpp | idd_ua |
 | sens | 2.08 GHz, amplitude searched | vmin_mvpp |
+| mc | 2.08 GHz at 200 mVpp, one mismatch sample a run, or 1.6 GHz for the project's row | ratio, swing_mvpp |
+| iq | 2.08 GHz at 200 mVpp, one mismatch sample a run | err_deg |
+| free | no clock, 32.7 ns | free_ghz |
 
 The ratio follows the locked rule of the specification. Output rising edge k
 is paired with input rising edge j0 + 2k, and each delay must stay within 1/8
@@ -191,6 +194,13 @@ tests/sens_search.test runs the search on a behavioural stand-in divider
 60 mVpp and locks only from 130 mVpp. Each gives its figure within one step
 and with its count of transients, and the free-running stand-in reads 137.5,
 not the 60 mVpp where it starts toggling.
+
+The I/Q phase error is 360 (tQ - tI) / Tout - 90 degrees, from each rising
+crossing of I to the next rising crossing of Q, averaged over the 24 output
+periods after settling. It is positive when Q lags I by more than a quarter
+period, and 999 when either output does not divide. The free-running
+frequency counts the rising crossings of I over the last two thirds of a run
+with no clock, and reads 0 when fewer than four follow.
 
 `.param cwire` adds a wiring estimate to each output in the decks. It stays 0
 at sign-off, where the extraction carries the wiring.
@@ -263,6 +273,105 @@ needs the most input. At 1.6 GHz the worst corner needs 162.5 mVpp, which
 leaves 37.5 mVpp against the 200 mVpp of row 1, against 137.5 mVpp at the
 2.08 GHz point that row 4 judges. signoff/pending carries this for the
 specification's owner.
+
+### Mismatch (row 5 and the low band)
+
+From `signoff sim signoff/cmldiv2.toml mc --schematic`, 50 fixed-seed samples
+for each condition, 150 transients in 102 s on eight cores.
+
+| row | condition | ratio | swing, least / greatest | limit |
+|---|---|---|---|---|
+| mc_divides, mc_swing (row 5) | ss_1v08_rlo, 85 C, 2.08 GHz, 200 mVpp | 2.0000 in all 50 | 430.6 / 529.9 mVpp, sigma 23.0 | 1.99 to 2.01, at least 300 mVpp |
+| mc_divides_low_band (project) | ff_1v08_rlo, 85 C, 1.6 GHz, 200 mVpp | 2.0000 in all 50 | 500.9 / 625.1 mVpp | 1.99 to 2.01 |
+| mc_divides_low_band (project) | ss_1v08_rlo, 85 C, 1.6 GHz, 200 mVpp | 2.0000 in all 50 | 457.5 / 572.7 mVpp | 1.99 to 2.01 |
+
+The project's own row runs the same seeds at 1.6 GHz, where the divider needs
+the most pull from its free-running frequency. Its first corner is where the
+sensitivity at 1.6 GHz has the least margin. `signoff sim signoff/cmldiv2.toml
+sens --schematic --at fin=1.6e9` gave 162.5 mVpp at ff_1v08_rlo 85 C, the
+greatest of the 18 points (50 to 162.5 mVpp). Its second is row 5's own
+condition, which needs 137.5 mVpp there, the second least margin. No sample
+loses lock at either. The least swing of row 5, 430.6 mVpp at seed 38, equals
+the figure of the CACE run below at the same seeds.
+
+### I/Q phase (stretch)
+
+From `signoff sim signoff/cmldiv2.toml iq --schematic`, 50 samples at
+tt_1v08, 27 C, 2.08 GHz and 200 mVpp:
+
+| row | figure | limit | status |
+|---|---|---|---|
+| iq_phase_each | -4.35 to 4.15 degrees, 8 of 50 outside | -3 to 3 degrees | missed |
+| iq_phase_3sigma | 6.07 degrees (sigma 1.94) | at most 3 degrees | missed |
+
+Without mismatch the error is 0.00 degrees. The spread comes from the clock
+pairs. A clock-pair offset moves the instant at which a latch turns
+transparent by the offset over the clock's slope, 2 pi f x 100 mV, or
+1.31 mV/ps. Each 16 um x 0.13 um device draws 2.70 mV of threshold, 0.31 mV of
+mobility and 1.86 mV of its 2 nm length term (the kit's mismatch model, as in
+the fk sample-cell guide), so a pair has 4.65 mV and moves its latch by
+3.56 ps. Two independent latches give 5.03 ps, or 1.88 degrees of the
+961.5 ps output period, against 1.94 simulated.
+
+The error falls with the clock amplitude. At 800 mVpp the same offsets would
+give a quarter of it, about 0.5 degrees. A wider clock pair helps less,
+because the length term does not shrink with area. These rows are stretch
+rows and gate nothing. They stay on signoff/pending.
+
+tests/iq_delay.test checks the sign and scale of the figure on the
+schematic. 20 ps of ideal delay added to Q must add 7.49 degrees within
+0.3 degrees, so a swapped sign or a factor of 2 fails.
+
+### Latch-ratio study
+
+`make latch-study` (benches/char/latch_study.py) redraws the latch pair at
+0.4 to 1.2 times the 8 um sense pair in copies of the schematic's netlist and
+runs, at ss_1v08_rlo 85 C and at ff_1v08_rlo -40 C, the sensitivity search
+from 0.5 to 4 GHz, the free-running bench and the swing bench. The run at
+commit 260db12 took 8 min 14 s on eight cores. Its table is doc/cmldiv2_latch.csv.
+
+![Least input amplitude against input frequency for six latch ratios](cmldiv2_latch.png)
+
+| latch / sense | free-running, ss 85 C / ff -40 C | swing at 200 mVpp, ss 85 C | least input at 1.6 / 2.08 GHz, ss 85 C | the same, ff -40 C |
+|---|---|---|---|---|
+| 0.4 | none / none | 0 mVpp | none up to 800 / 775 mVpp | 575 / 500 mVpp |
+| 0.6 | none / 1.970 GHz | 0 mVpp | 425 / 337.5 mVpp | 312.5 / 237.5 mVpp |
+| 0.8 | 1.595 / 1.461 GHz | 446.9 mVpp | 250 / 175 mVpp | 187.5 / 125 mVpp |
+| 1.0 | 1.292 / 1.220 GHz | 478.0 mVpp | 162.5 / 87.5 mVpp | 125 / 62.5 mVpp |
+| 1.125 (design) | 1.176 / 1.120 GHz | 482.9 mVpp | 137.5 / 50 mVpp | 100 / 25 mVpp |
+| 1.2 | 1.120 / 1.070 GHz | 483.7 mVpp | 112.5 / 37.5 mVpp | 87.5 / 25 mVpp |
+
+A weak latch cannot hold its state: at 0.4 nothing oscillates and the block
+needs most of a volt to toggle, and at 0.6 the output stays flat at 200 mVpp
+and ss 85 C. From 0.8 up the block free-runs, and a stronger latch lowers the
+free-running frequency. That moves the floor of the curve down in frequency,
+which helps the bottom of the band and costs margin above 3 GHz, outside it.
+0.8 misses row 1 at 1.6 GHz (250 mVpp at ss 85 C). From 1.0 up every ratio
+meets rows 1, 3 and 4 at both corners.
+
+The design keeps 1.125. At the worst corner of the band, ff_1v08_rlo at 85 C,
+a short run of the same search at 1.6, 1.84 and 2.08 GHz gave 162.5, 112.5 and
+62.5 mVpp for 1.125, 137.5, 87.5 and 37.5 mVpp for 1.2, and 200, 162.5 and
+112.5 mVpp for 1.0. So 1.2 would add 25 mVpp at the weakest point of the
+band. Its 9.6 um latch lies off the sizing script's 1 um grid, so the change
+waits for the script and the schematic to move together, and the pending list
+holds it as design:latch-ratio-1.2.
+
+### Planted faults on the schematic
+
+| fault | patch | row it must break | result on the schematic |
+|---|---|---|---|
+| tail device width halved | tests/faults/tail_w_halved.patch, 8 um in place of 16 um | swing and mc_swing | caught: swing 0 to 219.9 mVpp, Monte Carlo swing 0.8 to 12 mVpp |
+| latch as strong as the sense pair | tests/faults/strong_latch.patch, 8 um in place of 9 um | divides or sensitivity | not caught, a listed miss |
+
+The tail fault ran through `signoff run signoff/cmldiv2.toml --only faults`,
+which judges the rows on the schematic while the block has no layout. The
+strong-latch fault makes this latch weaker, ratio 1.0 in place of 1.125, and
+signoff sim of its patched netlist meets every row: ratio 2.0000 at all 90
+points of row 1, least swing 478 mVpp, and at most 112.5 mVpp in row 4 (at
+ff_1v08_rlo 85 C). The sweep above shows that only a ratio of 0.8 or less
+breaks a row, so the fault has no [[fault]] entry and stays on the pending
+list with this as its reason. The design is not weakened to make it visible.
 
 ### CACE
 
