@@ -276,8 +276,8 @@ specification's owner.
 
 ### Mismatch (row 5 and the low band)
 
-From `signoff sim signoff/cmldiv2.toml mc --schematic`, 50 fixed-seed samples
-for each condition, 150 transients in 102 s on eight cores.
+From `signoff sim signoff/cmldiv2.toml mc --schematic` at commit 260db12, 50
+fixed-seed samples for each condition, 150 transients in 102 s on eight cores.
 
 | row | condition | ratio | swing, least / greatest | limit |
 |---|---|---|---|---|
@@ -296,8 +296,8 @@ the figure of the CACE run below at the same seeds.
 
 ### I/Q phase (stretch)
 
-From `signoff sim signoff/cmldiv2.toml iq --schematic`, 50 samples at
-tt_1v08, 27 C, 2.08 GHz and 200 mVpp:
+From `signoff sim signoff/cmldiv2.toml iq --schematic` at commit 260db12, 50
+samples at tt_1v08, 27 C, 2.08 GHz and 200 mVpp:
 
 | row | figure | limit | status |
 |---|---|---|---|
