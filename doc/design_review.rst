@@ -258,7 +258,7 @@ One schematic transient of the divider at 1.6 GHz (42.5 ns at 5 ps, one
 thread) takes 3.6 to 4.2 s. On a clean clone under taskset -c 0,1, .ci/run
 took 2 min 19 s with the sample cells only (five cells, 12 rows, 2 faults),
 5 min 0 s with the divider's rows 1 to 3 on its schematic (99 transients),
-9 min with row 4 and the CACE comparison, and 20 min 14 s at commit 34bb5a8
+9 min with row 4 and the CACE comparison, and 20 min 14 s at commit fe0f3ee
 with every divider row on the schematic (about 440 transients, the Monte
 Carlo rows among them) and the two tail faults, 240 s of it in the faults.
 The extracted transient and the full run against 60 minutes wait for the
