@@ -8,10 +8,10 @@ MAGIC       := magic -dnull -noconsole -rcfile $(MAGICRC)
 SIGNOFF     := signoff
 CONFIGS     := signoff/fk_cells.toml signoff/cmldiv2.toml
 
-# Configurations with a layout
-# Run drc, lvs and pex only on these, since signoff fails a configuration
-# without a layout. cmldiv2 joins when the divider's layout exists.
-LAYOUT_CONFIGS := signoff/fk_cells.toml
+# Layout of each configuration
+# The divider's configuration judges its rows on the schematic unless its
+# layout is named, since its extracted transient is far over budget.
+LAYOUT_ARGS := signoff/fk_cells.toml:none signoff/cmldiv2.toml:divider_layout=build/gds/{cell}.gds
 
 FK_SRC      := $(wildcard fk/*.tcl)
 
@@ -22,7 +22,12 @@ FK_CELLS    := $(FK_PRIMS) $(FK_SAMPLES)
 FK_MAG      := $(foreach c,$(FK_CELLS),build/mag/$(c).mag build/mag/$(c).pins build/mag/$(c).spice)
 FK_GDS      := $(foreach c,$(FK_SAMPLES),build/gds/$(c).gds)
 
-.PHONY: all views mag gds sch char crossings sens-curve latch-study drc lvs pex signoff test unit sim check-ring check-rings cace cace-venv
+# The divider and the cells its generator draws
+DIV_CELLS   := dp_sense dp_latch dp_clock rl_load bias latch bus_low bus_high cmldiv2_core cmldiv2
+DIV_MAG     := $(foreach c,$(DIV_CELLS),build/mag/$(c).mag build/mag/$(c).pins build/mag/$(c).spice)
+DIV_GDS     := build/gds/cmldiv2.gds
+
+.PHONY: all views mag gds sch char crossings sens-curve latch-study picture drc lvs pex layout-checks signoff test unit sim check-ring check-rings cace cace-venv
 .DELETE_ON_ERROR:
 
 # Build the views
@@ -30,9 +35,9 @@ all: views
 
 views: mag gds sch
 
-mag: $(FK_MAG)
+mag: $(FK_MAG) $(DIV_MAG)
 
-gds: $(FK_GDS)
+gds: $(FK_GDS) $(DIV_GDS)
 
 # Draw every sample cell in one Magic run
 # Delete each target first and require it written again, since Magic exits 0
@@ -53,6 +58,21 @@ $(FK_GDS) &: $(FK_MAG) gen/gds.tcl gen/extblock.py
 	for c in $(FK_SAMPLES); do CELL=$$c $(MAGIC) gen/gds.tcl </dev/null >>build/gds/gds.log 2>&1 || { tail -n 20 build/gds/gds.log; exit 1; }; done
 	$${PYTHON_EXE:-python3} gen/extblock.py $(FK_GDS) >>build/gds/gds.log 2>&1 || { tail -n 20 build/gds/gds.log; exit 1; }
 	@for f in $(FK_GDS); do test -s $$f || { echo "make: $$f was not written by gen/gds.tcl" >&2; exit 1; }; done
+
+# Draw the divider in one Magic run
+$(DIV_MAG) &: gen/cmldiv2.tcl $(FK_SRC)
+	@rm -f $(DIV_MAG) $(DIV_GDS)
+	@mkdir -p build/mag
+	$(MAGIC) gen/cmldiv2.tcl </dev/null >build/mag/cmldiv2.log 2>&1 || { tail -n 20 build/mag/cmldiv2.log; exit 1; }
+	@for f in $(DIV_MAG); do test -s $$f || { echo "make: $$f was not written by gen/cmldiv2.tcl" >&2; exit 1; }; done
+
+# Write the divider's GDS with its subcells, EXTBlock added
+$(DIV_GDS): $(DIV_MAG) gen/gds.tcl gen/extblock.py
+	@rm -f $@
+	@mkdir -p build/gds
+	CELL=cmldiv2 $(MAGIC) gen/gds.tcl </dev/null >build/gds/cmldiv2.log 2>&1 || { tail -n 20 build/gds/cmldiv2.log; exit 1; }
+	$${PYTHON_EXE:-python3} gen/extblock.py $@ >>build/gds/cmldiv2.log 2>&1 || { tail -n 20 build/gds/cmldiv2.log; exit 1; }
+	@test -s $@ || { echo "make: $@ was not written by gen/gds.tcl" >&2; exit 1; }
 
 # Netlist the divider with xschem
 # Make $(HOME)/.xschem first, since xschem reads it. Keep the undo in memory
@@ -79,7 +99,20 @@ char:
 
 # Judge the layouts
 drc lvs pex: views
-	@rc=0; for c in $(LAYOUT_CONFIGS); do $(SIGNOFF) run $$c --only $@ || rc=1; done; exit $$rc
+	@rc=0; for c in $(LAYOUT_ARGS); do \
+		set -- $${c%%:*}; [ "$${c##*:}" = none ] || set -- $$1 -D $${c##*:}; \
+		$(SIGNOFF) run $$@ --only $@ || rc=1; \
+	done; exit $$rc
+
+# Draw the divider's layout picture from its GDS
+picture: $(DIV_GDS)
+	$${PYTHON_EXE:-python3} gen/picture.py $(DIV_GDS) doc/cmldiv2_layout.png
+
+# Check the divider's layout: drc, lvs and pex, and its ring
+layout-checks: views
+	@rc=0; $(SIGNOFF) run signoff/cmldiv2.toml -D divider_layout=build/gds/{cell}.gds --only drc,lvs,pex || rc=1; \
+	$(MAKE) --no-print-directory check-ring CELL=cmldiv2 TAP=ptap PORT=vss || rc=1; \
+	exit $$rc
 
 # Check one cell's ring
 # Draw the views first only when MAG is build/mag.
@@ -159,6 +192,7 @@ unit:
 test:
 	@rc=0; $(MAKE) --no-print-directory unit || rc=1; \
 	$(MAKE) --no-print-directory check-rings || rc=1; \
+	$(MAKE) --no-print-directory layout-checks || rc=1; \
 	$(MAKE) --no-print-directory signoff || rc=1; \
 	echo "--- signoff/pending ---"; cat signoff/pending; \
 	echo "--- unit tests ---"; cat build/test/summary 2>/dev/null || { echo "0 passed, 1 failed"; rc=1; }; \

@@ -25,7 +25,7 @@ proc fk::config {args} {
 }
 
 # Load the parts, option checks before the primitives
-foreach f {rules draw views args mos diffpair guardring mirror resload ringcheck} {
+foreach f {rules draw views args mos diffpair guardring mirror resload bus ringcheck place} {
     source [file join $fk::here $f.tcl]
 }
 unset f

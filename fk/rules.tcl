@@ -35,6 +35,7 @@ namespace eval fk::rule {
     # 5.17 Metal(n=2-5)
     variable Mn_a   0.20   ;# Mn.a  min Metal(n) width
     variable Mn_b   0.21   ;# Mn.b  min Metal(n) space or notch
+    variable Mn_c   0.005  ;# Mn.c  min Metal(n) enclosure of Via(n-1)
     variable Mn_c1  0.05   ;# Mn.c1 min Metal(n) endcap enclosure of Via(n-1)
     variable Mn_d   0.144  ;# Mn.d  min Metal(n) area
     variable Mn_e   0.24   ;# Mn.e  min Metal(n) space where one line is wider than 0.39 um
@@ -43,6 +44,11 @@ namespace eval fk::rule {
     variable V1_b   0.22   ;# V1.b  min Via1 space
     variable V1_c   0.01   ;# V1.c  min Metal1 enclosure of Via1
     variable V1_c1  0.05   ;# V1.c1 min Metal1 endcap enclosure of Via1
+    # 5.20 Via(n=2-4)
+    variable V2_a   0.19   ;# V2.a  min and max Via2 width
+    variable V2_b   0.22   ;# V2.b  min Via2 space
+    variable V2_c   0.005  ;# V2.c  min Metal2 enclosure of Via2
+    variable V2_c1  0.05   ;# V2.c1 min Metal2 endcap enclosure of Via2
     # 7.2 Latch-up Guidelines
     variable LU_b  20.0    ;# LU.b  max space from N+Activ in PWell to a substrate tie
     variable LU_d1  6.0    ;# LU.d1 max extension of a substrate tie's Activ beyond Cont
@@ -63,6 +69,8 @@ namespace eval fk::rule {
     variable poly_head [expr {$Cnt_d + $Cnt_a + $Cnt_d}]       ;# 0.30
     # Magic's via1 area, cut plus Mn.c
     variable v1_area 0.20
+    # Magic's via2 area, cut plus V2.c
+    variable v2_area [expr {$V2_a + 2*$V2_c}]                 ;# 0.20
     # Metal1 column round via1 (V1.c)
     variable m1_col  [expr {$v1_area + 2*$V1_c}]                ;# 0.22
     # Metal2 strap and gap (Mn.a, Mn.b), under Mn.e's width

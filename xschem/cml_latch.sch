@@ -118,3 +118,68 @@ C {lab_pin.sym} 270 200 0 0 {name=l43 sig_type=std_logic lab=bias}
 N 340 200 360 200 {lab=vss}
 C {lab_pin.sym} 360 200 2 0 {name=l44 sig_type=std_logic lab=vss}
 T {CML latch of cmldiv2} -400 -900 0 0 0.6 0.6 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 400 0 0 {name=MDS1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -180 370 -180 350 {lab=sense}
+C {lab_pin.sym} -180 350 3 0 {name=l45 sig_type=std_logic lab=sense}
+N -180 430 -180 450 {lab=sense}
+C {lab_pin.sym} -180 450 1 0 {name=l46 sig_type=std_logic lab=sense}
+N -220 400 -250 400 {lab=vss}
+C {lab_pin.sym} -250 400 0 0 {name=l47 sig_type=std_logic lab=vss}
+N -180 400 -160 400 {lab=vss}
+C {lab_pin.sym} -160 400 2 0 {name=l48 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MDS2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 20 370 20 350 {lab=sense}
+C {lab_pin.sym} 20 350 3 0 {name=l49 sig_type=std_logic lab=sense}
+N 20 430 20 450 {lab=sense}
+C {lab_pin.sym} 20 450 1 0 {name=l50 sig_type=std_logic lab=sense}
+N -20 400 -50 400 {lab=vss}
+C {lab_pin.sym} -50 400 0 0 {name=l51 sig_type=std_logic lab=vss}
+N 20 400 40 400 {lab=vss}
+C {lab_pin.sym} 40 400 2 0 {name=l52 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=MDL1 l=0.13u w=2.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 220 370 220 350 {lab=hold}
+C {lab_pin.sym} 220 350 3 0 {name=l53 sig_type=std_logic lab=hold}
+N 220 430 220 450 {lab=hold}
+C {lab_pin.sym} 220 450 1 0 {name=l54 sig_type=std_logic lab=hold}
+N 180 400 150 400 {lab=vss}
+C {lab_pin.sym} 150 400 0 0 {name=l55 sig_type=std_logic lab=vss}
+N 220 400 240 400 {lab=vss}
+C {lab_pin.sym} 240 400 2 0 {name=l56 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=MDL2 l=0.13u w=2.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 420 370 420 350 {lab=hold}
+C {lab_pin.sym} 420 350 3 0 {name=l57 sig_type=std_logic lab=hold}
+N 420 430 420 450 {lab=hold}
+C {lab_pin.sym} 420 450 1 0 {name=l58 sig_type=std_logic lab=hold}
+N 380 400 350 400 {lab=vss}
+C {lab_pin.sym} 350 400 0 0 {name=l59 sig_type=std_logic lab=vss}
+N 420 400 440 400 {lab=vss}
+C {lab_pin.sym} 440 400 2 0 {name=l60 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MDC1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 620 370 620 350 {lab=tail}
+C {lab_pin.sym} 620 350 3 0 {name=l61 sig_type=std_logic lab=tail}
+N 620 430 620 450 {lab=tail}
+C {lab_pin.sym} 620 450 1 0 {name=l62 sig_type=std_logic lab=tail}
+N 580 400 550 400 {lab=vss}
+C {lab_pin.sym} 550 400 0 0 {name=l63 sig_type=std_logic lab=vss}
+N 620 400 640 400 {lab=vss}
+C {lab_pin.sym} 640 400 2 0 {name=l64 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=MDC2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 820 370 820 350 {lab=tail}
+C {lab_pin.sym} 820 350 3 0 {name=l65 sig_type=std_logic lab=tail}
+N 820 430 820 450 {lab=tail}
+C {lab_pin.sym} 820 450 1 0 {name=l66 sig_type=std_logic lab=tail}
+N 780 400 750 400 {lab=vss}
+C {lab_pin.sym} 750 400 0 0 {name=l67 sig_type=std_logic lab=vss}
+N 820 400 840 400 {lab=vss}
+C {lab_pin.sym} 840 400 2 0 {name=l68 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 800 -700 0 0 {name=RD1 w=1u l=2.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+N 800 -730 800 -740 {lab=vss}
+C {lab_pin.sym} 800 -740 3 0 {name=l69 sig_type=std_logic lab=vss}
+N 800 -670 800 -660 {lab=vss}
+C {lab_pin.sym} 800 -660 1 0 {name=l70 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 1000 -700 0 0 {name=RD2 w=1u l=2.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+N 1000 -730 1000 -740 {lab=vss}
+C {lab_pin.sym} 1000 -740 3 0 {name=l71 sig_type=std_logic lab=vss}
+N 1000 -670 1000 -660 {lab=vss}
+C {lab_pin.sym} 1000 -660 1 0 {name=l72 sig_type=std_logic lab=vss}
+T {dummies of the layout, one finger each, both ends on their pair's source, gates on vss} -200 480 0 0 0.3 0.3 {}

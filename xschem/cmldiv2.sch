@@ -63,3 +63,22 @@ N -280 250 -260 250 {lab=vss}
 C {lab_pin.sym} -260 250 2 0 {name=l22 sig_type=std_logic lab=vss}
 T {CML divide-by-2 (cmldiv2)} -600 -450 0 0 0.6 0.6 {}
 T {master senses on clk_p, slave on clk_n; the slave output returns inverted} -600 -400 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 400 0 0 {name=MDM1 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -280 370 -280 350 {lab=vss}
+C {lab_pin.sym} -280 350 3 0 {name=l23 sig_type=std_logic lab=vss}
+N -280 430 -280 450 {lab=vss}
+C {lab_pin.sym} -280 450 1 0 {name=l24 sig_type=std_logic lab=vss}
+N -320 400 -350 400 {lab=vss}
+C {lab_pin.sym} -350 400 0 0 {name=l25 sig_type=std_logic lab=vss}
+N -280 400 -260 400 {lab=vss}
+C {lab_pin.sym} -260 400 2 0 {name=l26 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 400 0 0 {name=MDM2 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -80 370 -80 350 {lab=vss}
+C {lab_pin.sym} -80 350 3 0 {name=l27 sig_type=std_logic lab=vss}
+N -80 430 -80 450 {lab=vss}
+C {lab_pin.sym} -80 450 1 0 {name=l28 sig_type=std_logic lab=vss}
+N -120 400 -150 400 {lab=vss}
+C {lab_pin.sym} -150 400 0 0 {name=l29 sig_type=std_logic lab=vss}
+N -80 400 -60 400 {lab=vss}
+C {lab_pin.sym} -60 400 2 0 {name=l30 sig_type=std_logic lab=vss}
+T {dummies of the bias mirror's row} -300 480 0 0 0.3 0.3 {}

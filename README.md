@@ -18,7 +18,7 @@ signoff/cmldiv2.limits.toml: it divides by 2 over 1.6 to 2.08 GHz at 200 and
 | 1 | fk core: fk::diffpair and fk::guardring, and sample cells, each primitive inside its ring, DRC and LVS clean (signoff/fk_cells.toml) |
 | 2 | fk::mirror, fk::resload (rppd), the guard-ring check with its tests |
 | 3 | sizing script, xschem schematics, benches, schematic-level table (divide, idd, swing, sens, mc and iq built, rows 1 to 5 met on the schematic), latch-ratio study |
-| 4 | cmldiv2 layout from the primitives, post-layout table, planted faults (signoff/cmldiv2.toml) |
+| 4 | cmldiv2 layout from the primitives (drawn, DRC and LVS clean), post-layout table, planted faults (signoff/cmldiv2.toml) |
 | 5 | Monte Carlo runner (`make mc`), CACE datasheet (built) |
 | 6 | fk::gmcell with CMFB, its sizing script, gm/ro stretch rows |
 | next | gm-C biquad channel filter, switched-capacitor variant, 4/5 prescaler, PFD with charge pump |
@@ -29,7 +29,7 @@ signoff/pending.
 ## Folders
 
     fk/             the library (Tcl package fukuro, namespace fk)
-    gen/            layout generators and the Magic scripts for GDS and the ring check
+    gen/            layout generators (sample cells, the divider), the Magic scripts for GDS and the ring check, the layout picture
     sizing/         sizing scripts (tclsh)
     xschem/         schematics and symbols
     benches/        ngspice decks and their measurement scripts
@@ -146,6 +146,70 @@ These procs draw into the cell that `fk::begin NAME` has started, in um.
 Magic's own commands fail silently when called from inside a Tcl namespace, so
 fk calls each of them at the global level through fk::mg.
 
+### Placing and wiring cells
+
+You build a cell from cells fk wrote before by starting it with `fk::begin`,
+placing them, wiring their pins and labelling its ports. Then you write its
+views as for any other cell:
+
+    fk::diffpair dp -w 4 -nf 4
+    fk::mirror tail -ratio 1:4 -w 2 -l 0.3 -nf 2 -dummies 1 -centroid
+    fk::begin stage
+    fk::place pair dp -at {0 0}
+    fk::place bias tail -at {0 -6} -mirror x
+    fk::wire tail_net -from pair.s -to bias.do -layer m3
+    fk::port tail -from bias.do
+    fk::write_views {tail} {}
+
+Draw every cell you place before `fk::begin` of the cell that holds them.
+Each primitive starts and writes a cell of its own, which then stays the
+current cell, and fk::place, fk::wire and fk::port refuse to add to a cell
+whose views are written.
+
+| proc | does | returns |
+|---|---|---|
+| fk::place INST CELL -at {X Y} ?-mirror none\|x\|y? | places CELL from the output folder with its own origin at X Y. `-mirror x` first turns it about its horizontal axis (y becomes -y), `-mirror y` about its vertical axis (x becomes -x). The Magic instance is named INST, so the extracted netlist shows it | INST |
+| fk::inst_pin INST PIN | the first pin named PIN of the placed instance, moved as the instance was | `{layer x1 y1 x2 y2}` |
+| fk::inst_pins INST PIN | every pin named PIN, for a cell with several straps of one net | a list of `{layer x1 y1 x2 y2}` |
+| fk::inst_bbox INST | the placed instance's bounding box | `{x1 y1 x2 y2}` |
+| fk::wire NET -from INST.PIN -to INST.PIN -layer m2\|m3 ?-width W? ?-at X? | a wire between two placed pins, labelled NET on its layer as a plain label, so that the extracted net carries the name | NET |
+| fk::port NAME -from INST.PIN | copies the pin's metal into the cell and labels it as port NAME, which fk::write_views then finds | NAME |
+
+Lengths are in um and snapped to the 5 nm grid. fk::wire and fk::port take the
+first pin of a name.
+
+#### Wires
+
+- With `-layer m3`, the normal case, the wire is vertical metal3 at x = X.
+  Without -at it stands in the middle of the x-range where the two pin boxes
+  overlap. Each end gets a via2 on its pin's middle, and a via1 under it where
+  the pin is metal1.
+- Each via keeps an endcap of 0.05 um (V1.c1, V2.c1) along its pin, so the
+  row of vias and its endcaps must lie inside both pins.
+- With `-layer m2` the wire is horizontal metal2 between two pins that overlap
+  in y, centred on that overlap. A metal1 end gets a via1 inside the pin's end
+  facing the other pin.
+- -width defaults to the least metal width, 0.20 um (Mn.a). A wider wire gets
+  as many vias across its width as fit at the via pitch of 0.41 um (V2.a plus
+  V2.b).
+- A wire or via pad that stands alone on its metal is lengthened to the least
+  metal area, 0.144 um² (Mn.d).
+
+#### What they refuse
+
+Each proc refuses with an error naming the argument, and then draws nothing.
+
+| proc | refuses |
+|---|---|
+| fk::place | an INST already placed in the cell or not a plain name, a CELL without its .mag or .pins in the output folder, the cell being drawn as CELL, an -at that is not two numbers, a -mirror other than none, x or y, an unknown option, an option given last without its value |
+| fk::inst_pin, fk::inst_pins, fk::inst_bbox | an instance not placed in the current cell, a pin the instance does not have |
+| fk::wire | an INST.PIN that does not exist, a -layer other than m2 or m3, a pin on a layer other than metal1 or metal2, a -width under the least width, a wire of zero length or with its two via rows closer than one pitch, pins with no common x that a via reaches (m3) or no overlap in y (m2), an -at outside that x-range or not a number, -at on a metal2 wire, a pin too narrow for a via, a NET that is not a plain name |
+| fk::port | an INST.PIN that does not exist, a NAME that is not a plain name |
+
+fk::bus NAME -nets {N1 N2 ...} -length L ?-width W? draws one horizontal
+metal2 strap a net, from the top down, each a pin, for the nets that run
+across a block. -width defaults to the primitives' 0.30 um strap.
+
 ### The ring check
 
     make check-ring CELL=dp_clk_gr PORT=b TAP=ptap
@@ -172,6 +236,20 @@ cmldiv2 is two CML latches and a bias mirror, drawn in xschem
 (xschem/cmldiv2.sch, xschem/cml_latch.sch) with the kit's symbols. `make views`
 netlists it to build/sch/cmldiv2.spice for signoff. Its pins are vdd, vss,
 clk_p, clk_n, ibias, i_p, i_n, q_p and q_n, and it takes 37.5 uA at ibias.
+
+gen/cmldiv2.tcl draws the layout from the primitives: fk::diffpair for the
+sense, latch and clock pairs, fk::resload for the loads, one fk::mirror for
+the bias reference and both tails, fk::bus for the nets that run across, all
+placed and wired with fk::place and fk::wire inside one fk::guardring. `make
+views` writes build/gds/cmldiv2.gds, and `make layout-checks` runs signoff's
+drc, lvs and pex on it with the ring check:
+
+    signoff run signoff/cmldiv2.toml -D divider_layout=build/gds/{cell}.gds --only drc,lvs,pex
+
+signoff/cmldiv2.toml names no layout by default, so the full run judges the
+rows on the schematic. One extracted transient takes about 180 s against the
+10 s budget, and the pending list says what stands in the way. `make picture`
+draws doc/cmldiv2_layout.png from the GDS with gen/picture.py.
 
 The benches benches/divide.sp, idd.sp and swing.sp write their transients to
 the run folder, and benches/meas/post.tcl prints the figures of the
@@ -261,7 +339,7 @@ The generators run in Magic batch mode with the kit's rc file, for example:
 ## Commands
 
     make signoff    the main job: builds the views, then runs signoff on signoff/fk_cells.toml and signoff/cmldiv2.toml
-    make test       unit tests, the sample rings' check, make signoff, then prints signoff/pending
+    make test       unit tests, the sample rings' check, the divider's layout checks, make signoff, then prints signoff/pending
     make views      draws the fk sample cells, writes their GDS and netlists the divider, all under build/
     make check-ring CELL=x [PORT=vss] [TAP=ptap] [MAG=build/mag]
                     the ring check of one cell, drawing the views first when MAG is build/mag, the default
@@ -271,6 +349,9 @@ The generators run in Magic batch mode with the kit's rc file, for example:
                     one bench while designing
     make char       the sg13_lv_nmos table of the sizing script, nine ngspice runs in build/char (committed with its generator)
     make crossings  the divider's crossings study on its schematic, outside CI (the divide and swing benches)
+    make layout-checks
+                    drc, lvs and pex of the divider's layout, and its ring check
+    make picture    the divider's layout picture from its GDS
     make cace       the divider's CACE datasheet on its netlist, outside CI
     make sens-curve the divider's sensitivity curves from 0.5 to 4 GHz, outside CI
     make latch-study
