@@ -111,8 +111,11 @@ What is still open also stands on the pending list (signoff/pending).
        "ring open" first.
      - tests/ring.test (inputs in tests/cases/ring/): a device outside the
        ring fails, the ring's metal cut from the port fails. Fault
-       ring_segment_deleted of the sample cells is caught with "ring open"
-     - done on the sample cells, the divider's run comes with its layout
+       ring_segment_deleted of the sample cells is caught with "ring open".
+       ``make layout-checks`` runs the check on cmldiv2 (96 transistors in
+       one ptap loop, metal on vss), and the fault
+       divider_ring_segment_deleted is caught there
+     - done
    * - R10
      - The Monte Carlo fault runs serially on one core, 100 minutes with a
        200-sample row 5.
@@ -128,8 +131,11 @@ What is still open also stands on the pending list (signoff/pending).
      - Budget of 10 s a transient. If over, fewer and wider fingers, then a
        merged-finger extraction given with ``extracted =``. No row, corner
        or fault is dropped.
-     - one extracted transient at 1.6 GHz timed on one core
-     - open until the divider's layout
+     - one extracted transient at 1.6 GHz timed on one core: 178 and 192 s
+       with signoff's rc extraction, 27 s with capacitance only (the
+       divider's datasheet, after extraction)
+     - open, 18 times over. The full run names no layout until the
+       remedies land
    * - R12
      - The sensitivity search costs a third of the run: 162 bisection
        transients, again in its fault.

@@ -2,9 +2,9 @@
 
 cmldiv2 divides the synthesizer's VCO signal, 1.6 to 2.08 GHz, by two and gives
 the I and Q carriers of the reader, after "Design of a Frequency Synthesizer for
-UHF RFID Reader Application", section 2.1.2. This draft covers the schematic.
-The layout, the extracted figures, Monte Carlo and the I/Q phase are not
-built yet and are listed in signoff/pending until they are.
+UHF RFID Reader Application", section 2.1.2. This draft covers the schematic and the layout.
+Its layout is drawn and clean in DRC and LVS. The figures after extraction
+are not met yet, and the pending list holds what is open.
 
 ## Circuit
 
@@ -461,8 +461,81 @@ One schematic transient at 1.6 GHz (42.5 ns at 5 ps, one thread, tt, 1.08 V,
 27 C, 200 mVpp) took 3.6 to 4.2 s wall in three runs of ngspice-45 here. The
 whole divide bench on the schematic, 90 transients on eight cores, took 48 s.
 
+## Layout
+
+gen/cmldiv2.tcl draws the block from the fk primitives. Each latch is one
+cell, drawn once and placed twice. The slave is the master mirrored about a
+vertical axis, so that I and Q see the same wiring.
+
+![Layout of cmldiv2](cmldiv2_layout.png)
+
+### Floorplan
+
+In each latch the clock pair (16 um, 8 fingers, ABBA, a dummy at each end)
+sits at the bottom. The sense pair (8 um) and the latch pair (9 um), each
+ABBA with dummies, stand side by side above it, and the rppd loads, two
+resistors of four interleaved bars with a dummy bar at each end, sit on top.
+One fk::mirror row holds the bias reference and both tails, 1:4:4, with the
+reference at the centroid. It sits below the latches, where each tail reaches
+its latch's clock pair by one vertical metal3 wire. Two metal2 buses run
+across the block: clk_p, clk_n and vss between the latches and the mirror,
+and q_n, q_p, i_n, i_p and vdd above the latches. Every connection is a
+vertical metal3 wire from a metal2 strap to another, on its own track, so
+that no two wires of different nets share metal. One ptap guard ring closes
+round the whole core, and vss is its port.
+
+| cell | size | holds |
+|---|---|---|
+| cmldiv2 | 31.28 x 37.54 um, 1174.3 um2 | the core inside its ring |
+| latch | 14.00 x 22.75 um | clock, sense and latch pairs, loads |
+| bias | 14.64 x 6.05 um | the 1:4:4 mirror, 18 fingers and a dummy at each end |
+
+The area meets the specification's 10,000 um2 and the project's aim of
+2,500 um2.
+
+### Checks
+
+From `make layout-checks` at commit 9f56848:
+
+| check | result |
+|---|---|
+| drc, the kit's KLayout deck | no violation |
+| lvs against the xschem netlist | 49 devices and 9 ports match |
+| pex, Magic with wire resistance | 217.3 fF and 836 resistors of wiring |
+| ring check | 96 transistors inside one closed ptap loop, contacted, its metal on vss |
+
+The schematic carries the layout's dummies as shorted devices, one finger
+each, so that both netlists hold the same devices.
+
+### After extraction
+
+Each output node carries about 35 fF of wiring in the extraction (i_p
+35.4 fF, i_n 36.4 fF, q_p 35.2 fF, q_n 33.1 fF, summed over every capacitor
+on the net), against the 6 to 10 fF the plan expected. Most of it is the
+full-width metal2 straps of the primitives and the long buses.
+
+One transient at 1.6 GHz and 200 mVpp, tt_1v08 and 27 C, 42.5 ns at 5 ps on
+one core, gave:
+
+| netlist | devices, resistors, capacitors | time | result |
+|---|---|---|---|
+| schematic | 49 devices | 3.6 to 4.2 s | ratio 2.0000 |
+| extraction with capacitance only | 116, 0, 314 | 27 s | ratio 2.0000, locked at 0.800 GHz |
+| extraction with wire resistance (signoff's "rc") | 116, 856, 920 | 178 and 192 s | ratio 0, the output runs at 0.621 GHz |
+
+These runs used signoff's extracted netlists of commit 9f56848 in a copy of
+benches/divide.sp. The transient is 18 times the plan's 10 s budget, and the
+extracted divider is too slow to follow 1.6 GHz at this point. Scaling every
+resistor by 0.001 restores the division, while scaling those of any one
+group of nets (clocks, outputs, internal nodes, bias, supplies) does not, so
+the slowdown is the sum of the wiring's resistance and capacitance, not one
+bad connection. Until the extraction is faster and the block divides after
+it, signoff/cmldiv2.toml names no layout by default, and the full run judges
+every row on the schematic. The pending list holds both.
+
 ## Not done yet
 
-- Layout, extraction and the post-layout table.
+- The post-layout table, with a faster extraction and a divider that
+  keeps dividing after it.
 - Monte Carlo (row 5), I/Q phase, the latch-ratio sweep and the circuit
   faults.
