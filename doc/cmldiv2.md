@@ -505,7 +505,13 @@ From `make layout-checks` at commit 9f56848:
 | ring check | 96 transistors inside one closed ptap loop, contacted, its metal on vss |
 
 The schematic carries the layout's dummies as shorted devices, one finger
-each, so that both netlists hold the same devices.
+each, so that both netlists hold the same devices. They load the pairs'
+source nodes a little. In the CI run of commit fe1f31c on the schematic with
+them, row 1 still reads 2.0000 at all 90 points and row 2 333.1 uA, the least
+swing of row 3 is 480.4 mVpp (482.9 before), row 4 needs at most 62.5 mVpp
+(at ss_1v08_rlo, 85 C), row 5's least swing is 426.5 mVpp (430.6 before), all
+150 Monte Carlo samples divide, and the I/Q stretch rows read -4.33 to 3.74
+degrees with 3 sigma at 5.83 degrees.
 
 ### After extraction
 
@@ -532,6 +538,44 @@ the slowdown is the sum of the wiring's resistance and capacitance, not one
 bad connection. Until the extraction is faster and the block divides after
 it, signoff/cmldiv2.toml names no layout by default, and the full run judges
 every row on the schematic. The pending list holds both.
+
+### Post-layout table
+
+At 180 s a transient, every row at every corner after extraction is about 20
+hours of one core, so only these points ran, each one transient on one core
+on signoff's rc extraction of commit 9f56848, in copies of the benches:
+
+| row | point | schematic | after extraction | change |
+|---|---|---|---|---|
+| 1 divides | tt_1v08, 27 C, 1.6 GHz, 200 mVpp | 2.0000 | 0, output at 0.621 GHz | fails |
+| 1 divides | tt_1v08, 27 C, 1.84 GHz, 200 mVpp | 2.0000 | 0, output at 0.580 GHz | fails |
+| 1 divides | tt_1v08, 27 C, 2.08 GHz, 200 mVpp | 2.0000 | 0, output at 0.569 GHz | fails |
+| 1 divides | ss_1v08_rlo, 85 C, 1.6 GHz, 200 mVpp | 2.0000 | 2.0000 | held |
+| 1 divides | ff_1v08_rlo, -40 C, 2.08 GHz, 200 mVpp | 2.0000 | 0, output at 0.624 GHz | fails |
+| 2 supply current | tt_1v20, 27 C, 2.08 GHz, 200 mVpp | 333.1 uA | 327.7 uA | -1.6 % |
+| 3 swing | ss_1v08_rlo, 85 C, 2.08 GHz, 200 mVpp | 482.9 mVpp | 378.0 mVpp, not dividing | -22 % |
+
+The output nodes carry 33.1 to 36.4 fF of extracted wiring each. The divider
+keeps its bias and most of its swing, but it can no longer run at half the
+input frequency above about 0.6 GHz of output, so row 1 fails except at the
+slowest corner's bottom of the band.
+
+Three changes were tried on the same extraction, each at tt_1v08, 27 C and
+200 mVpp, to win the speed back:
+
+| attempt | change | 1.6 GHz | 2.08 GHz |
+|---|---|---|---|
+| 1 | latch pair 8 um (ratio 1.0), layout and extraction redone | divides | fails, output 0.616 GHz |
+| 2 | latch pair 6.4 um (ratio 0.8), layout and extraction redone | divides | fails, output 0.729 GHz |
+| 3 | tails doubled to 300 uA (ibias 75 uA) and each load halved (rppd bars of 1.25 um in the extracted netlist) | divides, 594.5 mVpp | divides, 499.5 mVpp, 587 uA at 1.08 V |
+
+A weaker latch raises the free-running frequency but not enough. Doubling
+the current at the same swing halves the loads' time constant, and only that
+divides across the band after extraction. The design needs its sizing redone
+at about 300 uA a tail, within the 750 uA of row 2, and the layout redrawn
+with it. Attempt 3 changed only the netlist and the bench, so it is evidence
+for that redesign, not a design. The pending list holds the rows with these
+figures.
 
 ## Not done yet
 
