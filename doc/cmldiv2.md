@@ -573,7 +573,10 @@ A weaker latch raises the free-running frequency but not enough. Doubling
 the current at the same swing halves the loads' time constant, and only that
 divides across the band after extraction. The design needs its sizing redone
 at about 300 uA a tail, within the 750 uA of row 2, and the layout redrawn
-with it. Attempt 3 changed only the netlist and the bench, so it is evidence
+with it. `tclsh sizing/cmldiv2.tcl -itail 300u` gives a 15 um sense pair, an
+18 um latch pair (ratio 1.2, which the latch-ratio study also favours), a
+32 um clock pair, a 28 um tail and 1433 ohm loads, two bars each, with no
+sizing rule broken at ss 85 C. Attempt 3 changed only the netlist and the bench, so it is evidence
 for that redesign, not a design. The pending list holds the rows with these
 figures.
 
