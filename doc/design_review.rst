@@ -38,7 +38,8 @@ What is still open also stands on the pending list (signoff/pending).
        periods. The budget is stated as transients times seconds.
      - .ci/run timed on two cores (taskset -c 0,1), see the timing
        paragraph below
-     - open until the layout and Monte Carlo rows run in CI
+     - open: 30 min 25 s with the rows on the schematic, while the rows
+       after extraction stay out of CI until the extraction meets R11
    * - R3
      - A lone primitive cannot pass the kit's DRC or LVS: N+ diffusion past
        the LU.b distance from a tap, and a floating bulk pin.
@@ -122,8 +123,9 @@ What is still open also stands on the pending list (signoff/pending).
      - medium
      - Row 5 has 50 samples, as the specification says, and the budget
        counts this serial term.
-     - the timed CI run of R2
-     - open until the Monte Carlo rows run in CI
+     - the timed CI run of R2, with the fault tail_w_halved_mc_swing
+       (50 samples) among the 338 s of the divider's faults
+     - done on the schematic
    * - R11
      - The extracted netlist is far slower than the schematic: 25 s a
        transient at 5 ps with each finger its own device.
@@ -216,7 +218,8 @@ What is still open also stands on the pending list (signoff/pending).
      - The budget is 60 minutes on two cores. Extraction remedies come
        first if over. Nothing is dropped.
      - .ci/run timed on two cores, see the timing paragraph below
-     - open until the layout and Monte Carlo rows run in CI
+     - open: 30 min 25 s with the rows on the schematic, while the rows
+       after extraction stay out of CI until the extraction meets R11
    * - R18
      - The crossings study re-ran points that row 1 already holds.
      - low
@@ -267,5 +270,10 @@ took 2 min 19 s with the sample cells only (five cells, 12 rows, 2 faults),
 9 min with row 4 and the CACE comparison, and 20 min 14 s at commit fe0f3ee
 with every divider row on the schematic (about 440 transients, the Monte
 Carlo rows among them) and the two tail faults, 240 s of it in the faults.
-The extracted transient and the full run against 60 minutes wait for the
-divider's layout.
+With the layout checks, the layout's dummies in the schematic and five
+divider faults, it took 30 min 25 s at commit 0008537 on an otherwise idle
+machine: 1133 s in the divider's rows and 338 s in its faults. One extracted
+transient at 1.6 GHz takes 178 to 192 s on one core (27 s with capacitance
+only), so the roughly 390 transients of the rows would take about 10 hours
+on two cores after extraction. The full run therefore judges the rows on the
+schematic, and the 60 minutes hold only for that run.
