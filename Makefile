@@ -23,11 +23,11 @@ FK_MAG      := $(foreach c,$(FK_CELLS),build/mag/$(c).mag build/mag/$(c).pins bu
 FK_GDS      := $(foreach c,$(FK_SAMPLES),build/gds/$(c).gds)
 
 # The divider and the cells its generator draws
-DIV_CELLS   := dp_sense dp_latch dp_clock rl_load bias latch bus_low bus_high cmldiv2_core cmldiv2
+DIV_CELLS   := dp_sense dp_latch dp_clock rl_load bias latch bridges clocks cmldiv2_core cmldiv2
 DIV_MAG     := $(foreach c,$(DIV_CELLS),build/mag/$(c).mag build/mag/$(c).pins build/mag/$(c).spice)
 DIV_GDS     := build/gds/cmldiv2.gds
 
-.PHONY: all views mag gds sch char crossings sens-curve latch-study picture drc lvs pex layout-checks signoff test unit sim check-ring check-rings cace cace-venv
+.PHONY: all views mag gds sch char crossings sens-curve latch-study solver-step wiring-budget picture drc lvs pex layout-checks wiring signoff test unit sim check-ring check-rings cace cace-venv
 .DELETE_ON_ERROR:
 
 # Build the views
@@ -108,11 +108,31 @@ drc lvs pex: views
 picture: $(DIV_GDS)
 	$${PYTHON_EXE:-python3} gen/picture.py $(DIV_GDS) doc/cmldiv2_layout.png
 
-# Check the divider's layout: drc, lvs and pex, and its ring
-layout-checks: views
+# Check the divider's layout: drc, lvs and pex, its ring and its wiring
+# A node over its wiring target fails only while signoff/pending lists the
+# miss as layout:cmldiv2-wiring. A wiring check that cannot run always fails.
+WIRING_NET     := build/wiring/cmldiv2.spice
+WIRING_TARGETS := benches/cmldiv2_wiring.txt
+
+layout-checks: views $(WIRING_NET)
 	@rc=0; $(SIGNOFF) run signoff/cmldiv2.toml -D divider_layout=build/gds/{cell}.gds --only drc,lvs,pex || rc=1; \
 	$(MAKE) --no-print-directory check-ring CELL=cmldiv2 TAP=ptap PORT=vss || rc=1; \
+	w=0; tclsh benches/meas/wiring.tcl $(WIRING_NET) $(WIRING_TARGETS) || w=$$?; \
+	if [ $$w -eq 1 ] && grep -q '^layout:cmldiv2-wiring ' signoff/pending; then \
+		echo "make: the wiring misses stand on signoff/pending as layout:cmldiv2-wiring"; \
+	elif [ $$w -ne 0 ]; then rc=1; fi; \
 	exit $$rc
+
+# Extract the divider with capacitance alone
+# Delete the netlist first, so that a failed extraction leaves none to judge.
+$(WIRING_NET): $(DIV_GDS) $(SCH_NET)
+	@rm -f $@
+	$(SIGNOFF) extract signoff/cmldiv2.toml cmldiv2 -D divider_layout=build/gds/{cell}.gds -D divider_parasitics=c --out build/wiring/signoff --to build/wiring
+	@test -s $@ || { echo "make: signoff extract wrote no $@" >&2; exit 1; }
+
+# Print the divider's wiring against its targets
+wiring: $(WIRING_NET)
+	tclsh benches/meas/wiring.tcl $(WIRING_NET) $(WIRING_TARGETS)
 
 # Check one cell's ring
 # Draw the views first only when MAG is build/mag.
@@ -160,6 +180,14 @@ sens-curve: views $(PLOT_VENV)/installed
 # Sweep the latch-to-sense width ratio, outside CI
 latch-study: views $(PLOT_VENV)/installed
 	$(PLOT_VENV)/bin/python benches/char/latch_study.py
+
+# Compare KLU with the default solver and a 10 ps step with 5 ps, outside CI
+solver-step: views
+	python3 benches/char/solver_step.py
+
+# Find the wiring budget with every node loaded together, outside CI
+wiring-budget: views
+	$${PYTHON_EXE:-python3} benches/char/wiring_budget.py
 
 # Characterize the divider with CACE
 # The venv in build/cace holds the pinned CACE. CACE_NETLIST selects the

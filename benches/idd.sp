@@ -3,6 +3,9 @@
 .lib cornerRES.lib res_typ
 .include ../build/sch/cmldiv2.spice
 
+* Solver and time step, shared by every divider bench
+.include solver.spi
+
 * Supply and clock common mode, set per corner by signoff
 .param vdd=1.2
 .param vicm=1.0
@@ -61,7 +64,7 @@ foreach fm 2080
     alterparam amp = $&a
     reset
     let tstop = periods / f
-    tran 5p $&tstop 0 5p
+    tran $&time_step $&tstop 0 $&time_step
 
     * Write the differential signals and the supply current
     let clk = v(clk_p) - v(clk_n)

@@ -3,6 +3,9 @@
 .lib cornerRES.lib res_typ
 .include ../build/sch/cmldiv2.spice
 
+* Solver and time step, shared by every divider bench
+.include solver.spi
+
 * Supply and clock common mode, set per corner by signoff
 .param vdd=1.08
 .param vicm=0.88
@@ -57,7 +60,7 @@ set wr_vecnames
 * Run one transient
 * signoff draws this run's mismatch sample, so the deck runs one point.
 let tstop = periods / fhz
-tran 5p $&tstop 0 5p
+tran $&time_step $&tstop 0 $&time_step
 
 * Write the differential signals and the supply current
 let clk = v(clk_p) - v(clk_n)

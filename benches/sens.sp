@@ -3,6 +3,9 @@
 .lib cornerRES.lib res_typ
 .include ../build/sch/cmldiv2.spice
 
+* Solver and time step, shared by every divider bench
+.include solver.spi
+
 * Supply and clock common mode, set per corner by signoff
 .param vdd=1.08
 .param vicm=0.88

@@ -6,8 +6,14 @@ namespace eval fk::mirror {
 }
 
 # Unit order along the row
-proc fk::mirror::order {counts centroid} {
+# Split puts the first output's units left of the reference and the second's
+# right of it.
+proc fk::mirror::order {counts centroid {split 0}} {
     set n [llength $counts]
+    if {$split} {
+        lassign $counts r a b
+        return [concat [lrepeat $a 1] [lrepeat $r 0] [lrepeat $b 2]]
+    }
     if {!$centroid} {
         set units {}
         for {set i 0} {$i < $n} {incr i} {
@@ -45,7 +51,7 @@ proc fk::mirror::order {counts centroid} {
 # Check the arguments, draw nothing
 proc fk::mirror_plan {name argv} {
     _name fk::mirror $name
-    set o [_opts fk::mirror {-ratio "\0required" -w "\0required" -l min -nf 2 -dummies 1 -type n} $argv {-centroid}]
+    set o [_opts fk::mirror {-ratio "\0required" -w "\0required" -l min -nf 2 -dummies 1 -type n} $argv {-centroid -split}]
     dict with o {}
 
     # Ratio in whole units
@@ -62,6 +68,14 @@ proc fk::mirror_plan {name argv} {
         }
     }
 
+    # Split row, one output each side of the reference
+    if {${-split} && ${-centroid}} {
+        error "-split: cannot be combined with -centroid, give one of them"
+    }
+    if {${-split} && [llength $counts] != 3} {
+        error "-split: needs exactly two outputs, one each side of the reference, not -ratio ${-ratio}"
+    }
+
     # Device and finger sizes
     set type [_type ${-type}]
     set w [_num -w ${-w} 0]
@@ -75,7 +89,7 @@ proc fk::mirror_plan {name argv} {
     set wf [_finger $w $nf]
 
     # Finger pattern of the row
-    set units [mirror::order $counts ${-centroid}]
+    set units [mirror::order $counts ${-centroid} ${-split}]
     set fingers [string repeat D $dummies]
     foreach u $units {
         append fingers [string repeat [lindex $fk::mirror::letters $u] $nf]
@@ -89,7 +103,7 @@ proc fk::mirror_plan {name argv} {
         lappend drains [expr {$nout == 1 ? "do" : "do$i"}]
     }
     return [dict create name $name type $type w $w l $l nf $nf wf $wf \
-        dummies $dummies counts $counts centroid ${-centroid} \
+        dummies $dummies counts $counts centroid ${-centroid} split ${-split} \
         units $units fingers $fingers drains $drains]
 }
 
@@ -115,16 +129,17 @@ proc fk::mirror {name args} {
     dict set row regions $regions
 
     # Straps above and below
-    set top [mos::straps $row top [concat s $drains] {} $drains]
+    # In a split row each drain strap ends at its own device.
+    set top [mos::straps $row top [concat s $drains] {} $drains [expr {$split ? $drains : {}}]]
     set bot [mos::straps $row bottom {g b} $netof {g}]
 
     # Tie reference gate to drain
     set xc [expr {[dict get $row xl] - $M1_b - $m1_col / 2.0 - 0.20}]
-    lassign [dict get $top dr] -> ry1 -> ry2
+    lassign [dict get $top dr] rx1 ry1 -> ry2
     lassign [dict get $bot g] gx1 gy1 -> gy2
     set half [expr {$m1_col / 2.0}]
     paint m1 [expr {$xc - $half}] [expr {($gy1 + $gy2) / 2.0}] [expr {$xc + $half}] [expr {($ry1 + $ry2) / 2.0}]
-    paint m2 [expr {$xc - 0.15}] $ry1 $gx1 $ry2
+    paint m2 [expr {$xc - 0.15}] $ry1 $rx1 $ry2
     paint m2 [expr {$xc - 0.15}] $gy1 $gx1 $gy2
     via1 $xc [expr {($ry1 + $ry2) / 2.0}]
     via1 $xc [expr {($gy1 + $gy2) / 2.0}]
@@ -135,7 +150,8 @@ proc fk::mirror {name args} {
 
     # View lines
     set model [expr {$type eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
-    set lines [list "* -ratio [join $counts :] -w $w -l $l -nf $nf -dummies $dummies -type $type[expr {$centroid ? " -centroid" : ""}]; fingers $fingers"]
+    set flags [expr {$centroid ? " -centroid" : ""}][expr {$split ? " -split" : ""}]
+    set lines [list "* -ratio [join $counts :] -w $w -l $l -nf $nf -dummies $dummies -type $type$flags; fingers $fingers"]
     foreach d $drains c $counts letter [lrange $fk::mirror::letters 0 [llength $drains]-1] {
         lappend lines "X$letter $d dr s b $model w=[snap [expr {$w * $c}]]u l=[snap $l]u ng=[expr {$nf * $c}]"
     }

@@ -97,30 +97,15 @@ proc fk::mos::row {type wf l fingers x0 y0} {
 }
 
 # Straps and columns on one side
-proc fk::mos::straps {row side order netof full} {
-    namespace upvar ::fk::rule m2_strap h m2_gap g m1_col m1_col
+# The straps of the nets in ENDS end at their own outer columns, past the
+# via1 pads, in place of running the whole row.
+proc fk::mos::straps {row side order netof full {ends {}}} {
+    namespace upvar ::fk::rule m2_strap h m2_gap g m1_col m1_col v1_area v1_area V1_c1 V1_c1
     set c [expr {$m1_col / 2.0}]
     set xl [expr {[dict get $row xl] - 0.10}]
     set xr [expr {[dict get $row xr] + 0.10}]
 
-    # Straps from the row outward
-    set straps [dict create]
-    set k 0
-    foreach net $order {
-        if {$side eq "top"} {
-            set y1 [expr {[dict get $row ycap] + $g + $k * ($h + $g)}]
-            set y2 [expr {$y1 + $h}]
-        } else {
-            set y2 [expr {[dict get $row ypad] - $g - $k * ($h + $g)}]
-            set y1 [expr {$y2 - $h}]
-        }
-        ::fk::paint m2 $xl $y1 $xr $y2
-        dict set straps $net [list [::fk::snap $xl] [::fk::snap $y1] [::fk::snap $xr] [::fk::snap $y2]]
-        incr k
-    }
-
     # Columns from regions or gates
-    set outer [dict get $straps [lindex $order end]]
     if {$side eq "top"} {
         set cols [dict get $row regions]
         set from [expr {[dict get $row ytop] - 0.10}]
@@ -137,11 +122,44 @@ proc fk::mos::straps {row side order netof full} {
     }
     foreach col $cols {
         lassign $col x net
-        if {![dict exists $straps $net]} {
+        if {[lsearch -exact $order $net] < 0} {
             error "fk::mos: no $side strap for net $net"
         }
-        # Run the columns of nets in full out to the outermost strap, so that
-        # matched nets cross the same straps.
+    }
+
+    # Straps from the row outward
+    set pad [expr {$v1_area / 2.0 + $V1_c1}]
+    set straps [dict create]
+    set k 0
+    foreach net $order {
+        if {$side eq "top"} {
+            set y1 [expr {[dict get $row ycap] + $g + $k * ($h + $g)}]
+            set y2 [expr {$y1 + $h}]
+        } else {
+            set y2 [expr {[dict get $row ypad] - $g - $k * ($h + $g)}]
+            set y1 [expr {$y2 - $h}]
+        }
+        set x1 $xl
+        set x2 $xr
+        if {[lsearch -exact $ends $net] >= 0} {
+            set xs {}
+            foreach col $cols {
+                if {[lindex $col 1] eq $net} {lappend xs [lindex $col 0]}
+            }
+            if {![llength $xs]} {error "fk::mos: no $side column for net $net"}
+            set x1 [expr {[tcl::mathfunc::min {*}$xs] - $pad}]
+            set x2 [expr {[tcl::mathfunc::max {*}$xs] + $pad}]
+        }
+        ::fk::paint m2 $x1 $y1 $x2 $y2
+        dict set straps $net [list [::fk::snap $x1] [::fk::snap $y1] [::fk::snap $x2] [::fk::snap $y2]]
+        incr k
+    }
+
+    # Run the columns of nets in full out to the outermost strap, so that
+    # matched nets cross the same straps.
+    set outer [dict get $straps [lindex $order end]]
+    foreach col $cols {
+        lassign $col x net
         set own [dict get $straps $net]
         set reach [expr {[lsearch $full $net] >= 0 ? $outer : $own}]
         if {$side eq "top"} {

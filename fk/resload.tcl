@@ -4,7 +4,7 @@
 proc fk::resload_plan {name argv} {
     _name fk::resload $name
     set o [_opts fk::resload {-dev rppd -w "\0required" -l "\0required" -segments "\0required"} \
-        $argv {-matched}]
+        $argv {-matched -heads}]
     dict with o {}
 
     # Device and bar size
@@ -28,7 +28,7 @@ proc fk::resload_plan {name argv} {
     set bars [string repeat AB $n]
     if {${-matched}} {set bars D${bars}D}
     return [dict create name $name dev ${-dev} w $w l $l segments $n \
-        matched ${-matched} bars $bars]
+        matched ${-matched} head_pins ${-heads} bars $bars]
 }
 
 # Nets at the ends of a segment. Segment k joins segment k+1 above the row
@@ -95,9 +95,14 @@ proc fk::resload {name args} {
             if {[llength $nets]} {dict lappend tracks $side $nets}
         }
     }
+    # Give the outputs one shared track when their pins end at the heads
     set nside [expr {$segments % 2 ? "top" : "bottom"}]
     dict lappend tracks bottom pa pb
-    dict lappend tracks $nside na nb
+    if {$head_pins} {
+        dict lappend tracks $nside [list na nb]
+    } else {
+        dict lappend tracks $nside na nb
+    }
     dict lappend tracks bottom b
 
     # Place the tracks
@@ -148,6 +153,11 @@ proc fk::resload {name args} {
         if {[string match m* $net]} {
             set x [lsort -real [dict get $xs $net]]
             paint m2 [expr {[lindex $x 0] - $e}] $y1 [expr {[lindex $x end] + $e}] $y2
+        } elseif {$head_pins && $net in {na nb}} {
+            # End the output pin at its head, one bar wide
+            set x [dict get $xs $net]
+            paint m2 [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2
+            pin $net m2 [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2
         } else {
             paint m2 $xl $y1 $xr $y2
             pin $net m2 $xl $y1 $xr $y2
@@ -156,7 +166,7 @@ proc fk::resload {name args} {
 
     # View lines
     set u "w=[snap $w]u l=[snap $l]u"
-    set flag [expr {$matched ? " -matched" : ""}]
+    set flag [expr {$matched ? " -matched" : ""}][expr {$head_pins ? " -heads" : ""}]
     set lines [list "* -dev $dev -w $w -l $l -segments $segments$flag; bars $bars"]
     foreach ch {A B} {
         set x [string tolower $ch]

@@ -6,21 +6,25 @@ if {[catch {
     package require fukuro
     if {[info exists env(FK_OUT)]} {fk::config -out $env(FK_OUT)}
 
-    # Space between placed cells and the pitch of metal3 tracks, in um
+    # Space between stacked cells, between the two pairs of a row and between
+    # the columns, and the pitch of metal3 tracks, in um
     set gap 1.0
+    set row_gap 0.6
+    set column_gap 1.5
     set pitch 0.6
 
-    # Return track k from an instance's left edge, or from its right edge
-    proc track {inst k} {
-        global pitch
-        return [expr {[lindex [fk::inst_bbox $inst] 0] + 0.5 + $k * $pitch}]
-    }
-    proc track_right {inst k} {
-        global pitch
-        return [expr {[lindex [fk::inst_bbox $inst] 2] - 0.5 - $k * $pitch}]
+    # Return a drawn cell's first pin of a name, as {layer x1 y1 x2 y2}
+    proc cell_pin {cell name} {
+        return [lrange [lsearch -inline -exact -index 0 [fk::read_pins $cell] $name] 1 end]
     }
 
-    # Return the origin that puts a cell a gap above, below or right of an instance
+    # Return the middle of a placed pin in x
+    proc middle {inst pin} {
+        lassign [fk::inst_pin $inst $pin] - x1 - x2
+        return [expr {($x1 + $x2) / 2.0}]
+    }
+
+    # Return the origin that puts a cell a gap above or below an instance
     proc above {inst cell} {
         global gap
         return [expr {[lindex [fk::inst_bbox $inst] 3] + $gap - [lindex [fk::bbox $cell] 1]}]
@@ -28,9 +32,6 @@ if {[catch {
     proc below {inst cell} {
         global gap
         return [expr {[lindex [fk::inst_bbox $inst] 1] - $gap - [lindex [fk::bbox $cell] 3]}]
-    }
-    proc right_of {inst cell space} {
-        return [expr {[lindex [fk::inst_bbox $inst] 2] + $space - [lindex [fk::bbox $cell] 0]}]
     }
 
     # Return the origin that centres a cell on x
@@ -40,99 +41,136 @@ if {[catch {
     }
 
     # Devices of one latch
+    # The loads are two bars of 5.27 um a side, which give the resistance of
+    # the four 2.5 um bars of the sizing script within 0.1 %.
     fk::diffpair dp_sense -w 8 -l min -nf 4 -pattern ABBA -dummies 1
     fk::diffpair dp_latch -w 9 -l min -nf 4 -pattern ABBA -dummies 1
     fk::diffpair dp_clock -w 16 -l min -nf 8 -pattern ABBA -dummies 1
-    fk::resload rl_load -dev rppd -w 1 -l 2.5 -segments 4 -matched
+    fk::resload rl_load -dev rppd -w 1 -l 5.27 -segments 2 -matched -heads
 
-    # Place the latch
-    # The clock pair sits at the bottom, the sense and latch pairs above it,
-    # the loads on top. The cell is named apart from the schematic's
-    # cml_latch, whose tail lives in the bias mirror here.
+    # Place the latch as one column
+    # The sense and latch pairs share one row, turned over so that their
+    # drains face the clock pair below and their gates the load above. The
+    # latch pair stands on the left, the sense pair on the right where the
+    # other column faces it. The latch pair's fingers are longer, so it sits
+    # that much higher and the drain straps of both line up.
+    set lift [expr {[lindex [cell_pin dp_latch da] 2] - [lindex [cell_pin dp_sense da] 2]}]
     fk::begin latch
-    fk::place sense dp_sense -at [list [expr {-[lindex [fk::bbox dp_sense] 0]}] 0]
-    fk::place pair dp_latch -at [list [right_of sense dp_latch 2.3] 0]
-    set middle [expr {([lindex [fk::inst_bbox sense] 0] + [lindex [fk::inst_bbox pair] 2]) / 2.0}]
-    fk::place clock dp_clock -at [list [centred dp_clock $middle] [below sense dp_clock]]
-    fk::place load rl_load -at [list [centred rl_load $middle] [above pair rl_load]]
+    fk::place pair dp_latch -at [list [expr {-[lindex [fk::bbox dp_latch] 0]}] $lift] -mirror x
+    set sense_x [expr {[lindex [fk::inst_bbox pair] 2] + $row_gap - [lindex [fk::bbox dp_sense] 0]}]
+    fk::place sense dp_sense -at [list $sense_x 0] -mirror x
+    set row_middle [expr {([lindex [fk::inst_bbox pair] 0] + [lindex [fk::inst_bbox sense] 2]) / 2.0}]
+    fk::place clock dp_clock -at [list [centred dp_clock $row_middle] [below sense dp_clock]]
 
-    # Wire the outputs to the loads and the pairs
-    fk::wire q_p -from load.na -to sense.db -layer m3 -at [track sense 0]
-    fk::wire q_n -from load.nb -to sense.da -layer m3 -at [track sense 1]
-    fk::wire q_p -from load.na -to pair.da -layer m3 -at [track pair 0]
-    fk::wire q_n -from load.nb -to pair.db -layer m3 -at [track pair 1]
+    # Put the load's output heads over the latch pair
+    # The load is turned about its vertical axis, which brings its output
+    # heads to its left half.
+    lassign [fk::bbox rl_load] lx1 - lx2
+    fk::place load rl_load -at [list [expr {[lindex [fk::inst_bbox pair] 0] + $lx2}] [above pair rl_load]] -mirror y
 
-    # Cross-couple the latch pair
-    fk::wire q_n -from pair.db -to pair.ga -layer m3 -at [track pair 4]
-    fk::wire q_p -from pair.da -to pair.gb -layer m3 -at [track pair 5]
+    # Join the drains and the outputs of the two pairs
+    # Device A of the latch pair is MLN, drain q_n and gate q_p, so that its
+    # drains meet those of the sense pair's MSP on one strap.
+    fk::wire q_n -from pair.da -to sense.da -layer m2
+    fk::wire q_p -from pair.db -to sense.db -layer m2
+
+    # Run each output from its load head through the latch gate to the drains
+    set qp_x [middle load na]
+    set qn_x [middle load nb]
+    fk::wire q_p -from load.na -to pair.ga -layer m3 -at $qp_x
+    fk::wire q_p -from pair.ga -to pair.db -layer m3 -at $qp_x
+    fk::wire q_n -from load.nb -to pair.gb -layer m3 -at $qn_x
+    fk::wire q_n -from pair.gb -to pair.da -layer m3 -at $qn_x
+
+    # Tie the pairs' bulks to the load's, with vss between the two outputs
+    fk::wire vss -from load.b -to pair.b -layer m3 -at [expr {($qp_x + $qn_x) / 2.0}]
+    fk::wire vss -from load.b -to sense.b -layer m3 -at [expr {[lindex [fk::inst_bbox load] 2] - 0.7}]
 
     # Join the pairs' sources to the clock pair
-    fk::wire sense -from sense.s -to clock.da -layer m3 -at [track sense 4]
-    fk::wire hold -from pair.s -to clock.db -layer m3 -at [track pair 2]
+    fk::wire sense -from clock.da -to sense.s -layer m3 -at [expr {[lindex [fk::inst_bbox clock] 2] - 1.0}]
+    fk::wire hold -from clock.db -to pair.s -layer m3 -at [expr {[lindex [fk::inst_bbox pair] 2] - 1.0}]
 
-    # Tie the bulks and the supply
-    fk::wire vss -from load.b -to sense.b -layer m3 -at [track sense 5]
-    fk::wire vss -from sense.b -to clock.b -layer m3 -at [track sense 6]
-    fk::wire vss -from load.b -to pair.b -layer m3 -at [track pair 3]
-    fk::wire vdd -from load.pa -to load.pb -layer m3 -at [track_right load 0]
+    # Join the load's supply straps
+    fk::wire vdd -from load.pa -to load.pb -layer m3 -at [expr {[lindex [fk::inst_bbox load] 2] - 1.5}]
 
     # Label the latch's ports
-    foreach {port pin} {vdd load.pa vss clock.b ck clock.ga ckb clock.gb tail clock.s
-                        d_p sense.ga d_n sense.gb q_p load.na q_n load.nb} {
+    foreach {port pin} {vdd load.pa vss load.b vss_clock clock.b ck clock.ga ckb clock.gb
+                        tail clock.s d_p sense.ga d_n sense.gb q_p sense.db q_n sense.da} {
         fk::port $port -from $pin
     }
-    fk::write_views {vdd vss ck ckb tail d_p d_n q_p q_n} {}
+    fk::write_views {vdd vss vss_clock ck ckb tail d_p d_n q_p q_n} {}
 
-    # Bias mirror, the reference and both tails in one row
-    fk::mirror bias -ratio 1:4:4 -w 4 -l 0.3 -nf 2 -dummies 1 -centroid
+    # Bias mirror, the reference between the two tails
+    fk::mirror bias -ratio 1:4:4 -w 4 -l 0.3 -nf 2 -dummies 1 -split
 
-    # Place both latches and the mirror
-    # The slave is the master mirrored about a vertical axis, so that I and Q
-    # see the same wiring. Its tracks are the master's reflected.
-    set axis [expr {2 * [lindex [fk::bbox latch] 2] + 1.5}]
+    # Size the bridges between the sense pairs
+    # The four outputs cross from one column to the other on metal2 straps in
+    # the sense pairs' row, between their drain and gate straps, in the order
+    # i_p, q_p, i_n, q_n, so that no output runs beside its complement. The
+    # master stands at the core's origin, so its tracks are the latch's.
+    set axis [expr {2 * [lindex [fk::bbox latch] 2] + $column_gap}]
     set center [expr {$axis / 2.0}]
-    fk::bus bus_low -nets {clk_n clk_p vss} -length [expr {$axis + 0.4}]
-    fk::bus bus_high -nets {q_n q_p i_n i_p vdd} -length [expr {$axis + 0.4}]
+    set band_low [expr {[lindex [cell_pin latch q_n] 4] + 0.3}]
+    set band_high [expr {[lindex [cell_pin latch d_p] 2] - 0.3}]
+    set space [fk::snap [expr {max(0.21, ($band_high - $band_low - 4 * 0.3) / 3.0 - 0.003)}]]
+    set tracks [lmap k {0 1 2 3} {expr {[lindex [fk::bbox latch] 2] - 0.5 - $k * $pitch}}]
+    set reach [expr {[lindex $tracks end] - 0.4}]
+    fk::bus bridges -nets {i_p q_p i_n q_n} -length [expr {$axis - 2 * $reach}] -space $space
+
+    # Place both columns
+    # The slave is the master turned about a vertical axis, so that I and Q
+    # see the same wiring and the two sense pairs face each other.
+    lassign [fk::bbox latch] - ly1
+    fk::bus clocks -nets {clk_p clk_n} -length [expr {$axis - 2.0}]
     fk::begin cmldiv2_core
     fk::place bias bias -at [list [centred bias $center] 0]
-    fk::place low bus_low -at [list -0.2 [above bias bus_low]]
-    fk::place master latch -at [list 0 [above low latch]]
-    fk::place slave latch -at [list $axis [above low latch]] -mirror y
-    fk::place high bus_high -at [list -0.2 [above master bus_high]]
+    fk::place clocks clocks -at [list 1.0 [above bias clocks]]
+    set latch_y [expr {[lindex [fk::inst_bbox clocks] 3] + $gap - $ly1}]
+    fk::place master latch -at [list 0 $latch_y]
+    fk::place slave latch -at [list $axis $latch_y] -mirror y
+    fk::place cross bridges -at [list $reach [expr {$latch_y + $band_high}]]
 
-    # Wire one latch to the buses and the mirror
+    # Wire one column to the other, the clock bus and the mirror
     # x is the master's track; the slave takes its reflection.
-    proc hook {inst net pin bus_pin x} {
+    proc hook {inst net from to x} {
         global axis
         if {$inst eq "slave"} {set x [expr {$axis - $x}]}
-        fk::wire $net -from $inst.$pin -to $bus_pin -layer m3 -at $x
-    }
-    # Keep clear of the latch's own tracks, which start at the left of each pair
-    set clock_x [lindex [fk::inst_pin master ck] 1]
-    set sense_x [lindex [fk::inst_pin master d_p] 3]
-    set load_x [lindex [fk::inst_pin master vdd] 3]
-    foreach {inst ck ckb d_p d_n q_p q_n tail_pin} {
-        master clk_p clk_n q_n q_p i_p i_n do1
-        slave  clk_n clk_p i_p i_n q_p q_n do2
-    } {
-        hook $inst $ck ck low.$ck [expr {$clock_x + 4.2}]
-        hook $inst $ckb ckb low.$ckb [expr {$clock_x + 4.8}]
-        hook $inst vss vss low.vss [expr {$clock_x + 5.4}]
-        hook $inst tail_$inst tail bias.$tail_pin [expr {$clock_x + 9.1}]
-        hook $inst $d_p d_p high.$d_p [expr {$sense_x - 0.9}]
-        hook $inst $d_n d_n high.$d_n [expr {$sense_x - 0.3}]
-        hook $inst $q_p q_p high.$q_p [expr {$load_x - 1.7}]
-        hook $inst $q_n q_n high.$q_n [expr {$load_x - 1.1}]
-        hook $inst vdd vdd high.vdd [expr {$load_x - 0.5}]
+        fk::wire $net -from $from -to $to -layer m3 -at $x
     }
 
-    # Tie the mirror's source and bulk to vss
-    fk::wire vss -from bias.s -to low.vss -layer m3 -at [expr {$center - 0.6}]
-    fk::wire vss -from bias.b -to low.vss -layer m3 -at [expr {$center + 0.6}]
+    # Wire the outputs across
+    # Each column's outputs rise to their straps, and the straps rise on to
+    # the other column's sense gates. The tracks alternate a column's own
+    # outputs with the other's, so that each output lies 1 um from its
+    # complement.
+    lassign $tracks t0 t1 t2 t3
+    foreach {inst q_p q_n d_p d_n} {master i_p i_n q_n q_p slave q_p q_n i_p i_n} {
+        hook $inst $q_p $inst.q_p cross.$q_p $t0
+        hook $inst $d_p cross.$d_p $inst.d_p $t1
+        hook $inst $q_n $inst.q_n cross.$q_n $t2
+        hook $inst $d_n cross.$d_n $inst.d_n $t3
+    }
+
+    # Wire the clocks, tails and bulks
+    foreach {inst ck ckb tail} {master clk_p clk_n do1 slave clk_n clk_p do2} {
+        set clock_x1 [lindex [fk::inst_pin master ck] 1]
+        hook $inst $ck $inst.ck clocks.$ck [expr {$clock_x1 + 3.3}]
+        hook $inst $ckb $inst.ckb clocks.$ckb [expr {$clock_x1 + 3.9}]
+        hook $inst tail_$inst bias.$tail $inst.tail [expr {$clock_x1 + 6.9}]
+    }
+    fk::wire vss -from master.vss -to slave.vss -layer m2
+    fk::wire vss -from master.vss_clock -to slave.vss_clock -layer m2
+    fk::wire vdd -from master.vdd -to slave.vdd -layer m2
+
+    # Tie the mirror's source to its bulk
+    fk::wire vss -from bias.s -to bias.b -layer m3 -at [expr {[lindex [fk::inst_pin bias s] 1] + 0.4}]
 
     # Label the core's ports
-    foreach {port pin} {vdd high.vdd vss low.vss clk_p low.clk_p clk_n low.clk_n ibias bias.dr
-                        i_p high.i_p i_n high.i_n q_p high.q_p q_n high.q_n} {
+    # Three pins carry vss, so that the ring joins the loads, the clock pairs
+    # and the mirror each by its own stub.
+    foreach {port pin} {vdd master.vdd vss master.vss vss master.vss_clock vss bias.b
+                        clk_p clocks.clk_p clk_n clocks.clk_n ibias bias.dr
+                        i_p cross.i_p i_n cross.i_n q_p cross.q_p q_n cross.q_n} {
         fk::port $port -from $pin
     }
     fk::write_views {vdd vss clk_p clk_n ibias i_p i_n q_p q_n} {}

@@ -8,7 +8,7 @@ dict set defaults itail 150u
 
 # Swing 0.86 V
 # The swing is the full-steering differential swing, 2 itail R. 0.86 V gives
-# the schematic's load, four rppd bars of 716 ohm, and keeps the 9 um latch
+# the schematic's load, two rppd bars of 1424 ohm, and keeps the 9 um latch
 # inside its headroom limit of 872 mVpp.
 dict set defaults swing 0.86
 

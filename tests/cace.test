@@ -61,13 +61,13 @@ proc cace_value {case row where} {
 }
 
 # Run a plain bench deck on the netlist
-# The deck runs as it is, its .include given the netlist's whole path and the
-# given lines replaced. Returns the run folder.
+# The deck runs as it is, its .include of the divider given the netlist's
+# whole path and the given lines replaced. Returns the run folder.
 proc run_plain {case deck edits} {
     global root work netlist
     setup
     set text [read_text [file join $root benches $deck]]
-    set text [replace_line $text {^\.include\s.*$} ".include $netlist"]
+    set text [replace_line $text {^\.include\s+\S*/cmldiv2\.spice$} ".include $netlist"]
     foreach {pattern line} $edits {set text [replace_line $text $pattern $line]}
     set folder [file join $work $case]
     run_ngspice $folder $deck $text

@@ -87,12 +87,37 @@ test mirror-order-plain {without -centroid the units follow the ratio's order} -
     fk::mirror::order {1 3} 0
 } -result {0 1 1 1}
 
+test mirror-order-split {1:2:3 split puts the first output left of the reference, the second right} -body {
+    fk::mirror::order {1 2 3} 0 1
+} -result {1 1 0 2 2 2}
+
+test mirror-refuse-split-centroid {-split with -centroid names -split} -body {
+    lassign [refused fk::mirror m1 -ratio 1:4:4 -w 2 -split -centroid] msg files
+    list [string match "-split: cannot be combined with -centroid*" $msg] $files
+} -result {1 {}}
+
+test mirror-refuse-split-one-output {-split with one output names -split} -body {
+    lassign [refused fk::mirror m1 -ratio 1:4 -w 2 -split] msg files
+    list [string match "-split: needs exactly two outputs*" $msg] $files
+} -result {1 {}}
+
+test mirror-refuse-split-three-outputs {-split with three outputs names -split} -body {
+    lassign [refused fk::mirror m1 -ratio 1:2:2:2 -w 2 -split] msg files
+    list [string match "-split: needs exactly two outputs*" $msg] $files
+} -result {1 {}}
+
 # Sample and three-output views
 set dir [file join $tmp views]
 file mkdir $dir
 fk::config -out $dir
 fk::mirror tail -ratio 1:4 -w 2 -l 0.3 -nf 2 -dummies 1 -centroid
 fk::mirror bias -ratio 2:2:2 -w 1 -l 0.5 -nf 2 -dummies 2 -type p -centroid
+fk::mirror halves -ratio 1:2:2 -w 2 -l 0.3 -nf 2 -dummies 1 -split
+
+# Return a pin's box
+proc box {cell name} {
+    lrange [lsearch -inline -exact -index 0 [fk::read_pins $cell] $name] 2 end
+}
 
 test mirror-spice {1:4: reference of one unit, output of four, two dummies} -body {
     lsearch -all -inline -regexp [split [slurp [file join $dir tail.spice]] \n] {^X}
@@ -113,6 +138,27 @@ test mirror-three-outputs {2:2:2 p-type: ports dr do1 do2 s b, four dummies} -bo
         [regexp -all -line {^XD\d s b s b sg13_lv_pmos} $t] \
         [regexp -line {^XB do2 dr s b sg13_lv_pmos w=2.000u l=0.500u ng=4$} $t]
 } -result {1 4 1}
+
+test mirror-split-pattern {1:2:2 split reads D AAAA RR BBBB D} -body {
+    regexp {fingers (\S+)} [slurp [file join $dir halves.spice]] -> f
+    list $f [string match "* -split;*" [slurp [file join $dir halves.spice]]]
+} -result {DAAAARRBBBBD 1}
+
+test mirror-split-straps {each drain strap ends past its own columns, the source runs the row} -body {
+    lassign [box halves do1] a1 - a2
+    lassign [box halves do2] b1 - b2
+    lassign [box halves dr] r1 - r2
+    lassign [box halves s] s1 - s2
+    # The left output ends before the reference, the right starts after it
+    list [expr {$a2 < $r1}] [expr {$r2 < $b1}] [expr {$s1 <= $a1 && $s2 >= $b2}] \
+        [expr {$a1 > $s1 + 0.5}] [expr {$b2 < $s2 - 0.5}]
+} -result {1 1 1 1 1}
+
+test mirror-unsplit-straps {without -split every drain strap runs the whole row} -body {
+    lassign [box tail do] a1 - a2
+    lassign [box tail s] s1 - s2
+    list [expr {$a1 == $s1}] [expr {$a2 == $s2}]
+} -result {1 1}
 
 cleanupTests
 } e]} {

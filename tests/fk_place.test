@@ -426,6 +426,73 @@ test refuse-written-cell {a cell whose views are written takes no more instances
         [refusal "fk::port: cell sealed is written already*" fk::port n1 -from s1.s]
 } -result {ok ok ok}
 
+# Buses
+puts "fk_place.test: drawing buses"
+fk::config -out $cells
+fk::bus bus_plain -nets {a b c} -length 5
+fk::bus bus_wide -nets {a b} -length 4 -width 0.5
+fk::bus bus_spaced -nets {a b c} -length 5 -space 0.6
+
+# Return the bottom and top of each strap of a bus, top down
+proc strap_rows {cell} {
+    lmap p [fk::read_pins $cell] {list [lindex $p 0] [lindex $p 3] [lindex $p 5]}
+}
+
+test bus-plain {straps of 0.30 um, 0.26 um apart, from the top down, each a pin the whole length} -body {
+    list [strap_rows bus_plain] [lsort -unique [lmap p [fk::read_pins bus_plain] {lrange $p 1 2}]] \
+        [lsort -unique [lmap p [fk::read_pins bus_plain] {lindex $p 4}]]
+} -result {{{a -0.300 0.000} {b -0.860 -0.560} {c -1.420 -1.120}} {{m2 0.000}} 5.000}
+
+test bus-wide {a strap wider than 0.39 um keeps Mn.e, 0.24 um, from the next} -body {
+    strap_rows bus_wide
+} -result {{a -0.500 0.000} {b -1.240 -0.740}}
+
+test bus-space {-space sets the space between straps} -body {
+    list [strap_rows bus_spaced] [string match "*-space 0.6*" [slurp [file join $cells bus_spaced.spice]]]
+} -result {{{a -0.300 0.000} {b -1.200 -0.900} {c -2.100 -1.800}} 1}
+
+# Refuse one bus and leave no views of it
+proc bus_refusal {pattern args} {
+    global cells
+    set rc [catch {fk::bus bus_refused {*}$args} msg]
+    if {!$rc} {return "no error"}
+    if {![string match $pattern $msg]} {return "message: $msg"}
+    if {[llength [glob -nocomplain -directory $cells bus_refused.*]]} {return "views written"}
+    return ok
+}
+
+test bus-refuse-space-narrow {a -space under Mn.b names -space} -body {
+    bus_refusal "-space 0.205: below the least space 0.21 um*Mn.b*" -nets {a b} -length 2 -space 0.205
+} -result ok
+
+test bus-refuse-space-wide {a -space under Mn.e beside a wide strap names -space} -body {
+    bus_refusal "-space 0.23: below the least space 0.24 um*Mn.e*" -nets {a b} -length 2 -width 0.5 -space 0.23
+} -result ok
+
+test bus-refuse-space-grid {a -space off the 5 nm grid names -space} -body {
+    bus_refusal "-space 0.302: not on the 5 nm grid" -nets {a b} -length 2 -space 0.302
+} -result ok
+
+test bus-refuse-space-number {a -space that is not a number names -space} -body {
+    bus_refusal "-space wide: not a number" -nets {a b} -length 2 -space wide
+} -result ok
+
+test bus-refuse-no-net {an empty -nets names -nets} -body {
+    bus_refusal "-nets: no net" -nets {} -length 2
+} -result ok
+
+test bus-refuse-twice {a net given twice names -nets} -body {
+    bus_refusal "-nets: a given twice" -nets {a b a} -length 2
+} -result ok
+
+test bus-refuse-length {a -length of 0 names -length} -body {
+    bus_refusal "-length 0: must be above 0" -nets {a} -length 0
+} -result ok
+
+test bus-refuse-width {a -width under Mn.a names -width} -body {
+    bus_refusal "-width 0.15: below Mn.a*" -nets {a} -length 2 -width 0.15
+} -result ok
+
 cleanupTests
 } e]} {
     puts "fk_place.test: $e\n$::errorInfo"

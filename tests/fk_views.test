@@ -81,6 +81,8 @@ test ring-from-disk {a ring around a cell that is only on disk (not in Magic's m
 # Load pairs and their ring
 fk::resload rl -dev rppd -w 1 -l 2 -segments 4 -matched
 fk::resload rl3 -dev rppd -w 0.5 -l 1.5 -segments 3
+fk::resload rlh -dev rppd -w 1 -l 2 -segments 2 -matched -heads
+fk::resload rlh3 -dev rppd -w 0.5 -l 1.5 -segments 3 -heads
 fk::guardring rl_gr -tap ptap -around {rl} -space 0.5
 
 # Rppd lines of a view
@@ -149,6 +151,39 @@ test rl-n-ends {na and nb lie below the row for an even count, above it for an o
     }
     set out
 } -result {below below below below above above}
+
+test rl-heads-pins {-heads: na and nb one bar wide over a bar each, on one track, pa and pb the whole row} -body {
+    set out {}
+    foreach cell {rlh rlh3} {
+        set pins [fk::read_pins $cell]
+        set b [bars $cell]
+        lassign [lrange [lsearch -inline -index 0 $pins pa] 2 end] p1 - p2
+        lassign [lrange [lsearch -inline -index 0 $pins na] 2 end] a1 ay1 a2
+        lassign [lrange [lsearch -inline -index 0 $pins nb] 2 end] b1 by1 b2
+        lappend out [format %.2f [expr {$a2 - $a1}]] [format %.2f [expr {$b2 - $b1}]] \
+            [expr {$ay1 == $by1}] [expr {$p1 <= [lindex $b 0 0] && $p2 >= [lindex $b end 2]}] \
+            [expr {[lsearch -exact -real -index 0 $b $a1] >= 0}] [expr {[lsearch -exact -real -index 0 $b $b1] >= 0}]
+    }
+    set out
+} -result {1.00 1.00 1 1 1 1 0.50 0.50 1 1 1 1}
+
+test rl-heads-ends {-heads: each output pin ends at the bar that ends its resistor} -body {
+    set out {}
+    foreach cell {rlh rlh3} {
+        set pins [fk::read_pins $cell]
+        set b [bars $cell]
+        foreach pin {na nb} {
+            set x1 [lindex [lsearch -inline -index 0 $pins $pin] 2]
+            lappend out $pin [lsearch -exact -real -index 0 $b $x1]
+        }
+    }
+    set out
+} -result {na 3 nb 4 na 4 nb 5}
+
+test rl-heads-spice {-heads draws the same resistors, named in the view's comment} -body {
+    set t [slurp [file join $dir rlh.spice]]
+    list [llength [rppds rlh]] [string match "*-matched -heads;*" $t]
+} -result {6 1}
 
 test rl-ring {the ring encloses the load pair, its bulk on the ring's port b} -body {
     set t [slurp [file join $dir rl_gr.spice]]

@@ -27,7 +27,7 @@ proc run_iq {case added} {
     set code [catch {exec make --no-print-directory -C $root sch 2>@1} out]
     if {$code} {error "make sch failed: $out"}
     set text [read_text [file join $root benches iq.sp]]
-    set text [replace_line $text {^\.include\s.*$} ".include $netlist"]
+    set text [replace_line $text {^\.include\s+\S*/cmldiv2\.spice$} ".include $netlist"]
     if {$added > 0} {
         set lines "Cqn q_n 0 20f\n"
         foreach side {p n} {

@@ -36,7 +36,7 @@ proc search {name lock free speed {project ""}} {
     set text [read_text $deck_path]
     set repl ".include [file join $case_dir standin.spice]\n"
     append repl ".param standin_lock=$lock standin_free=$free standin_speed=$speed"
-    set text [replace_line $text {^\.include\s.*$} $repl]
+    set text [replace_line $text {^\.include\s+\S*/cmldiv2\.spice$} $repl]
     set saved [expr {[info exists env(ROOT)] ? $env(ROOT) : ""}]
     set env(ROOT) $project
     set rc [catch {run_ngspice [file join $work $name] sens.sp $text} result]

@@ -14,46 +14,26 @@ C {ipin.sym} -400 -400 0 0 {name=p6 lab=d_p}
 C {ipin.sym} -400 -360 0 0 {name=p7 lab=d_n}
 C {opin.sym} -400 -320 0 0 {name=p8 lab=q_p}
 C {opin.sym} -400 -280 0 0 {name=p9 lab=q_n}
-C {sg13g2_pr/rppd.sym} 0 -700 0 0 {name=RP1 w=1u l=2.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -700 0 0 {name=RP1 w=1u l=5.27u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 0 -730 0 -740 {lab=vdd}
 C {lab_pin.sym} 0 -740 3 0 {name=l1 sig_type=std_logic lab=vdd}
 N 0 -670 0 -660 {lab=rp1}
 C {lab_pin.sym} 0 -660 1 0 {name=l2 sig_type=std_logic lab=rp1}
-C {sg13g2_pr/rppd.sym} 0 -600 0 0 {name=RP2 w=1u l=2.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -600 0 0 {name=RP2 w=1u l=5.27u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 0 -630 0 -640 {lab=rp1}
 C {lab_pin.sym} 0 -640 3 0 {name=l3 sig_type=std_logic lab=rp1}
-N 0 -570 0 -560 {lab=rp2}
-C {lab_pin.sym} 0 -560 1 0 {name=l4 sig_type=std_logic lab=rp2}
-C {sg13g2_pr/rppd.sym} 0 -500 0 0 {name=RP3 w=1u l=2.5u model=rppd body=vss spiceprefix=X b=0 m=1}
-N 0 -530 0 -540 {lab=rp2}
-C {lab_pin.sym} 0 -540 3 0 {name=l5 sig_type=std_logic lab=rp2}
-N 0 -470 0 -460 {lab=rp3}
-C {lab_pin.sym} 0 -460 1 0 {name=l6 sig_type=std_logic lab=rp3}
-C {sg13g2_pr/rppd.sym} 0 -400 0 0 {name=RP4 w=1u l=2.5u model=rppd body=vss spiceprefix=X b=0 m=1}
-N 0 -430 0 -440 {lab=rp3}
-C {lab_pin.sym} 0 -440 3 0 {name=l7 sig_type=std_logic lab=rp3}
-N 0 -370 0 -360 {lab=q_p}
-C {lab_pin.sym} 0 -360 1 0 {name=l8 sig_type=std_logic lab=q_p}
-C {sg13g2_pr/rppd.sym} 400 -700 0 0 {name=RN1 w=1u l=2.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+N 0 -570 0 -560 {lab=q_p}
+C {lab_pin.sym} 0 -560 1 0 {name=l4 sig_type=std_logic lab=q_p}
+C {sg13g2_pr/rppd.sym} 400 -700 0 0 {name=RN1 w=1u l=5.27u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 400 -730 400 -740 {lab=vdd}
 C {lab_pin.sym} 400 -740 3 0 {name=l9 sig_type=std_logic lab=vdd}
 N 400 -670 400 -660 {lab=rn1}
 C {lab_pin.sym} 400 -660 1 0 {name=l10 sig_type=std_logic lab=rn1}
-C {sg13g2_pr/rppd.sym} 400 -600 0 0 {name=RN2 w=1u l=2.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 -600 0 0 {name=RN2 w=1u l=5.27u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 400 -630 400 -640 {lab=rn1}
 C {lab_pin.sym} 400 -640 3 0 {name=l11 sig_type=std_logic lab=rn1}
-N 400 -570 400 -560 {lab=rn2}
-C {lab_pin.sym} 400 -560 1 0 {name=l12 sig_type=std_logic lab=rn2}
-C {sg13g2_pr/rppd.sym} 400 -500 0 0 {name=RN3 w=1u l=2.5u model=rppd body=vss spiceprefix=X b=0 m=1}
-N 400 -530 400 -540 {lab=rn2}
-C {lab_pin.sym} 400 -540 3 0 {name=l13 sig_type=std_logic lab=rn2}
-N 400 -470 400 -460 {lab=rn3}
-C {lab_pin.sym} 400 -460 1 0 {name=l14 sig_type=std_logic lab=rn3}
-C {sg13g2_pr/rppd.sym} 400 -400 0 0 {name=RN4 w=1u l=2.5u model=rppd body=vss spiceprefix=X b=0 m=1}
-N 400 -430 400 -440 {lab=rn3}
-C {lab_pin.sym} 400 -440 3 0 {name=l15 sig_type=std_logic lab=rn3}
-N 400 -370 400 -360 {lab=q_n}
-C {lab_pin.sym} 400 -360 1 0 {name=l16 sig_type=std_logic lab=q_n}
+N 400 -570 400 -560 {lab=q_n}
+C {lab_pin.sym} 400 -560 1 0 {name=l12 sig_type=std_logic lab=q_n}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 -200 0 0 {name=MSP l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 0 -230 0 -250 {lab=q_n}
 C {lab_pin.sym} 0 -250 3 0 {name=l17 sig_type=std_logic lab=q_n}
@@ -172,12 +152,12 @@ N 780 400 750 400 {lab=vss}
 C {lab_pin.sym} 750 400 0 0 {name=l67 sig_type=std_logic lab=vss}
 N 820 400 840 400 {lab=vss}
 C {lab_pin.sym} 840 400 2 0 {name=l68 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 800 -700 0 0 {name=RD1 w=1u l=2.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 -700 0 0 {name=RD1 w=1u l=5.27u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 800 -730 800 -740 {lab=vss}
 C {lab_pin.sym} 800 -740 3 0 {name=l69 sig_type=std_logic lab=vss}
 N 800 -670 800 -660 {lab=vss}
 C {lab_pin.sym} 800 -660 1 0 {name=l70 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 1000 -700 0 0 {name=RD2 w=1u l=2.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 -700 0 0 {name=RD2 w=1u l=5.27u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 1000 -730 1000 -740 {lab=vss}
 C {lab_pin.sym} 1000 -740 3 0 {name=l71 sig_type=std_logic lab=vss}
 N 1000 -670 1000 -660 {lab=vss}

@@ -8,6 +8,9 @@ T {CACE bench, sensitivity search of cmldiv2} 0 -80 0 0 0.6 0.6 {}
 C {devices/code_shown.sym} 0 0 0 0 {name=DECK only_toplevel=false value="* Divider under test
 .include CACE\{root\}/CACE\{netlist\}
 
+* Solver and time step, shared by every divider bench
+.include CACE\{root\}/benches/solver.spi
+
 * Corner models, supply and clock common mode
 .include CACE\{root\}/cace/CACE\{models\}/CACE\{corner\}.spice
 .temp CACE\{temperature\}

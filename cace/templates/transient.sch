@@ -8,6 +8,9 @@ T {CACE bench, one transient of cmldiv2} 0 -80 0 0 0.6 0.6 {}
 C {devices/code_shown.sym} 0 0 0 0 {name=DECK only_toplevel=false value="* Divider under test
 .include CACE\{root\}/CACE\{netlist\}
 
+* Solver and time step, shared by every divider bench
+.include CACE\{root\}/benches/solver.spi
+
 * Corner models, supply and clock common mode
 .include CACE\{root\}/cace/CACE\{models\}/CACE\{corner\}.spice
 .temp CACE\{temperature\}
@@ -46,7 +49,7 @@ set wr_singlescale
 set wr_vecnames
 
 * Run one transient
-tran 5p $&tstop 0 5p
+tran $&time_step $&tstop 0 $&time_step
 
 * Write the differential signals and the supply current
 let clk = v(clk_p) - v(clk_n)

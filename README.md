@@ -63,8 +63,8 @@ fk::guardring around it.
 | proc | draws | ports |
 |---|---|---|
 | fk::diffpair | two devices A and B in one row sharing their source. -w is one device's total width and -nf its fingers. Each letter of -pattern is two fingers around a shared drain. -dummies sets the dummy fingers at each end, gate on b | da db ga gb s b |
-| fk::mirror | a diode-connected reference and one or more outputs in unit devices of -w and -nf fingers each. -ratio counts units (1:4, 1:2:2). -centroid mirrors every device about the row's middle and refuses a ratio with two odd counts | dr do s b, or dr do1 do2 ... s b |
-| fk::resload | two rppd resistors A and B of -segments bars each, -w by -l a bar, interleaved A B A B, series jumpers on metal2. -matched adds a dummy bar at each end, tied to b | pa na pb nb b |
+| fk::mirror | a diode-connected reference and one or more outputs in unit devices of -w and -nf fingers each. -ratio counts units (1:4, 1:2:2). -centroid mirrors every device about the row's middle and refuses a ratio with two odd counts. -split puts the first of two outputs left of the reference and the second right of it, each drain strap ending at its own device | dr do s b, or dr do1 do2 ... s b |
+| fk::resload | two rppd resistors A and B of -segments bars each, -w by -l a bar, interleaved A B A B, series jumpers on metal2. -matched adds a dummy bar at each end, tied to b. -heads ends the pins na and nb at the heads of the bars that end A and B, one bar wide on one shared strap | pa na pb nb b |
 | fk::guardring | a closed, contacted ring of ptap or ntap around the cells of -around, -space um outside them. Each enclosed cell's pin b joins the ring | the cells' pins and the ring's port b |
 
 All terminals come out on metal2 straps with port labels, so the level above
@@ -74,7 +74,7 @@ can route without knowing the finger order.
 
 Give options as `-name value` pairs in any order. A proc refuses an option it
 does not know, an option given last without its value and a required option
-left out. The flags -centroid and -matched take no value.
+left out. The flags -centroid, -split, -matched and -heads take no value.
 
 | proc | required | defaults |
 |---|---|---|
@@ -125,6 +125,10 @@ In fk::resload, segment k of each resistor joins segment k + 1 above the row
 for odd k and below it for even k. The straps pa and pb lie below the row, and
 na and nb above it for an odd -segments and below it for an even one.
 
+fk::mirror with -split takes exactly two outputs and refuses -centroid. The
+row reads D, the first output's units, the reference's, the second output's
+units, D, so that each output's strap serves only the side it feeds.
+
 ### The views
 
 Each line of NAME.pins reads `name layer x1 y1 x2 y2`, in um. NAME.spice is a
@@ -139,7 +143,7 @@ These procs draw into the cell that `fk::begin NAME` has started, in um.
 | proc | does | returns |
 |---|---|---|
 | fk::mos::row TYPE WF L FINGERS X0 Y0 | draws a row of the pattern FINGERS, type n or p, finger width WF, gate length L, lower left diffusion corner at X0 Y0 | a dict of regions `{{x net} ...}`, gates `{{x letter} ...}`, xl and xr (diffusion ends), y0, ytop (diffusion top), ypad (bottom of the gate contact pads), ycap (top of the poly) |
-| fk::mos::straps ROW SIDE ORDER NETOF FULL | draws metal2 straps on SIDE (top or bottom) of ROW for the nets of ORDER from the row outward, and metal1 columns to them with a via1 on each column's own strap. NETOF maps a gate letter to its net (bottom only). The columns of the nets in FULL run out to the outermost strap, so that matched nets cross the same straps | a dict of net and strap box `{x1 y1 x2 y2}` |
+| fk::mos::straps ROW SIDE ORDER NETOF FULL ?ENDS? | draws metal2 straps on SIDE (top or bottom) of ROW for the nets of ORDER from the row outward, and metal1 columns to them with a via1 on each column's own strap. NETOF maps a gate letter to its net (bottom only). The columns of the nets in FULL run out to the outermost strap, so that matched nets cross the same straps. The straps of the nets in ENDS end past their own outer columns in place of running the whole row | a dict of net and strap box `{x1 y1 x2 y2}` |
 | fk::write_views PORTS LINES ?SUBCKTS? | saves the cell and writes its .pins and .spice views. PORTS are the subckt's ports in order, LINES its device and instance lines, SUBCKTS the subckt texts of enclosed cells, written before it | the cell's name |
 | fk::read_pins NAME | reads a written cell's pins | a list of `{name layer x1 y1 x2 y2}` |
 
@@ -206,9 +210,13 @@ Each proc refuses with an error naming the argument, and then draws nothing.
 | fk::wire | an INST.PIN that does not exist, a -layer other than m2 or m3, a pin on a layer other than metal1 or metal2, a -width under the least width, a wire of zero length or with its two via rows closer than one pitch, pins with no common x that a via reaches (m3) or no overlap in y (m2), an -at outside that x-range or not a number, -at on a metal2 wire, a pin too narrow for a via, a NET that is not a plain name |
 | fk::port | an INST.PIN that does not exist, a NAME that is not a plain name |
 
-fk::bus NAME -nets {N1 N2 ...} -length L ?-width W? draws one horizontal
-metal2 strap a net, from the top down, each a pin, for the nets that run
-across a block. -width defaults to the primitives' 0.30 um strap.
+fk::bus NAME -nets {N1 N2 ...} -length L ?-width W? ?-space S? draws one
+horizontal metal2 strap a net, from the top down, each a pin, for the nets
+that run across a block. -width defaults to the primitives' 0.30 um strap and
+-space to their 0.26 um gap, 0.24 um beside a strap wider than 0.39 um. It
+refuses a -space under the least space of its straps (Mn.b, or Mn.e beside a
+wide strap) or off the 5 nm grid, an empty or repeated net, a -length of 0 or
+less and a -width under Mn.a.
 
 ### The ring check
 
