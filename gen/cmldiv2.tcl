@@ -152,11 +152,14 @@ if {[catch {
     }
 
     # Wire the clocks, tails and bulks
+    # Drop each tail at the inner end of its strap, clear of the sense wire
+    # that leaves the clock pair's right end.
+    set clock_x1 [lindex [fk::inst_pin master ck] 1]
+    set tail_x [expr {max([lindex [fk::inst_pin bias do1] 1], [lindex [fk::inst_pin master tail] 1]) + 0.4}]
     foreach {inst ck ckb tail} {master clk_p clk_n do1 slave clk_n clk_p do2} {
-        set clock_x1 [lindex [fk::inst_pin master ck] 1]
         hook $inst $ck $inst.ck clocks.$ck [expr {$clock_x1 + 3.3}]
         hook $inst $ckb $inst.ckb clocks.$ckb [expr {$clock_x1 + 3.9}]
-        hook $inst tail_$inst bias.$tail $inst.tail [expr {$clock_x1 + 6.9}]
+        hook $inst tail_$inst bias.$tail $inst.tail $tail_x
     }
     fk::wire vss -from master.vss -to slave.vss -layer m2
     fk::wire vss -from master.vss_clock -to slave.vss_clock -layer m2

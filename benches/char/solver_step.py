@@ -22,10 +22,13 @@ LAYOUT = os.path.join(ROOT, "build", "gds", "cmldiv2.gds")
 WORK = os.path.join(ROOT, "build", "solver_step")
 TABLE = os.path.join(ROOT, "doc", "cmldiv2_solver_step.csv")
 
-# Corner of the step comparison
+# Corners of the step comparison
 # ff_1v08_rlo at 85 C needs the largest input on the schematic's
-# sensitivity curve, so it has the least margin.
-LEAST_MARGIN = ("ff_1v08_rlo", 85)
+# sensitivity curve, so it has the least margin there. On the extraction the
+# top of the band fails first at ff_1v08_rhi, where 2.08 GHz at 200 mVpp does
+# not divide at any temperature, so the extraction runs at both.
+STEP_CORNERS = {"schematic": [("ff_1v08_rlo", 85)],
+                "extraction": [("ff_1v08_rlo", 85), ("ff_1v08_rhi", 85)]}
 
 # Points of the solver comparison
 # One divide point at each process corner, and the mismatch samples at row 5's
@@ -246,10 +249,11 @@ def jobs_of(netlists, configs, layout, extracted):
                 add(variant, "point", corner, temp, POINT_MHZ)
             add(variant, "mc", *SAMPLE_CORNER, POINT_MHZ, SAMPLES)
         for variant in ("klu_5ps", "klu_10ps"):
-            for fin_mhz in BAND_MHZ:
-                add(variant, "point", *LEAST_MARGIN, fin_mhz)
-                add(variant, "sens", *LEAST_MARGIN, fin_mhz)
-                add(variant, "iq", *LEAST_MARGIN, fin_mhz, SAMPLES)
+            for corner, temp in STEP_CORNERS[netlist]:
+                for fin_mhz in BAND_MHZ:
+                    add(variant, "point", corner, temp, fin_mhz)
+                    add(variant, "sens", corner, temp, fin_mhz)
+                    add(variant, "iq", corner, temp, fin_mhz, SAMPLES)
     return jobs
 
 

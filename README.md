@@ -18,7 +18,7 @@ signoff/cmldiv2.limits.toml: it divides by 2 over 1.6 to 2.08 GHz at 200 and
 | 1 | fk core: fk::diffpair and fk::guardring, and sample cells, each primitive inside its ring, DRC and LVS clean (signoff/fk_cells.toml) |
 | 2 | fk::mirror, fk::resload (rppd), the guard-ring check with its tests |
 | 3 | sizing script, xschem schematics, benches, schematic-level table (divide, idd, swing, sens, mc and iq built, rows 1 to 5 met on the schematic), latch-ratio study |
-| 4 | cmldiv2 layout from the primitives (drawn, DRC and LVS clean), post-layout table, planted faults (signoff/cmldiv2.toml) |
+| 4 | cmldiv2 layout from the primitives in one column a latch (DRC and LVS clean, wiring per node against its budget), row 1 on the extraction, planted faults (signoff/cmldiv2.toml); the tail current chosen on the extraction is next |
 | 5 | Monte Carlo runner (`make mc`), CACE datasheet (built) |
 | 6 | fk::gmcell with CMFB, its sizing script, gm/ro stretch rows |
 | next | gm-C biquad channel filter, switched-capacitor variant, 4/5 prescaler, PFD with charge pump |
@@ -245,19 +245,53 @@ cmldiv2 is two CML latches and a bias mirror, drawn in xschem
 netlists it to build/sch/cmldiv2.spice for signoff. Its pins are vdd, vss,
 clk_p, clk_n, ibias, i_p, i_n, q_p and q_n, and it takes 37.5 uA at ibias.
 
-gen/cmldiv2.tcl draws the layout from the primitives: fk::diffpair for the
-sense, latch and clock pairs, fk::resload for the loads, one fk::mirror for
-the bias reference and both tails, fk::bus for the nets that run across, all
-placed and wired with fk::place and fk::wire inside one fk::guardring. `make
-views` writes build/gds/cmldiv2.gds, and `make layout-checks` runs signoff's
-drc, lvs and pex on it with the ring check:
+gen/cmldiv2.tcl draws the layout from the primitives, one column a latch:
+the fk::resload loads on top, the latch and sense pairs (fk::diffpair) in one
+row below them, the clock pair under the row, and one fk::mirror -split row
+with the reference between both tails at the bottom. The slave column is the
+master turned about a vertical axis, and the outputs cross between the two
+sense pairs on four short fk::bus straps. Everything is placed and wired with
+fk::place and fk::wire inside one fk::guardring. `make views` writes
+build/gds/cmldiv2.gds, and `make layout-checks` runs signoff's drc, lvs and
+pex on it, the ring check and the wiring check:
 
     signoff run signoff/cmldiv2.toml -D divider_layout=build/gds/{cell}.gds --only drc,lvs,pex
 
 signoff/cmldiv2.toml names no layout by default, so the full run judges the
-rows on the schematic. One extracted transient takes about 180 s against the
-10 s budget, and the pending list says what stands in the way. `make picture`
+rows on the schematic. One extracted transient is still several times its
+budget, and the pending list says what stands in the way. `make picture`
 draws doc/cmldiv2_layout.png from the GDS with gen/picture.py.
+
+### Wiring
+
+`make wiring` extracts the layout with capacitance alone into
+build/wiring/cmldiv2.spice and judges each node of benches/cmldiv2_wiring.txt
+against its target:
+
+    tclsh benches/meas/wiring.tcl build/wiring/cmldiv2.spice benches/cmldiv2_wiring.txt
+
+A node's effective wiring is the sum of its capacitors to every other node,
+plus its capacitance to its complementary output once more, since the two
+outputs of a latch swing in opposite directions. The script exits 1 when a
+node is over its target and 2 when it cannot read its inputs. Given the
+netlist alone, it prints every node's total without judging it, for design
+work. `make layout-checks` runs it too, and lets a node over its target pass
+only while signoff/pending lists the miss as layout:cmldiv2-wiring.
+
+Each target is 80 % of what the block tolerates on that node with every node
+loaded together. `make wiring-budget` measures that tolerance on the
+schematic (benches/char/wiring_budget.py, outside CI) and writes
+doc/cmldiv2_wiring_budget.csv.
+
+### Solver and time step
+
+Every divider deck and both CACE templates include benches/solver.spi, which
+sets ngspice's KLU solver and the transient step, 5 ps. Change them only
+there. signoff inlines the file into each run deck, benches/ngspice.tcl copies
+it beside the decks the tests run, and tests/solver.test fails when a deck
+stops reading it. `make solver-step` compares KLU with the default solver and
+a 10 ps step with 5 ps on the schematic and the extraction, outside CI, and
+writes doc/cmldiv2_solver_step.csv.
 
 The benches benches/divide.sp, idd.sp and swing.sp write their transients to
 the run folder, and benches/meas/post.tcl prints the figures of the
@@ -358,7 +392,12 @@ The generators run in Magic batch mode with the kit's rc file, for example:
     make char       the sg13_lv_nmos table of the sizing script, nine ngspice runs in build/char (committed with its generator)
     make crossings  the divider's crossings study on its schematic, outside CI (the divide and swing benches)
     make layout-checks
-                    drc, lvs and pex of the divider's layout, and its ring check
+                    drc, lvs and pex of the divider's layout, its ring check and its wiring check
+    make wiring     the divider's wiring per node against its targets
+    make wiring-budget
+                    the wiring the divider tolerates on its schematic, outside CI
+    make solver-step
+                    KLU against the default solver and 10 ps against 5 ps on the divider, outside CI
     make picture    the divider's layout picture from its GDS
     make cace       the divider's CACE datasheet on its netlist, outside CI
     make sens-curve the divider's sensitivity curves from 0.5 to 4 GHz, outside CI
