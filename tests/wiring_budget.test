@@ -46,6 +46,10 @@ proc judge {path} {
     py "points = w.read_post(open('$path').read())\nprint(len(points), w.failing(points, 1.99, 2.01))"
 }
 
+# Cases of a divide run's post.log
+# post_pass.log is written for the tests. post_fail.log is the post.log that
+# benches/meas/post.tcl wrote in the study's run at k = 0.8, ss_1v08_rhi,
+# 85 C, kept as it was, since the reader takes no comment line.
 set pass_log [file join $case_dir post_pass.log]
 set fail_log [file join $case_dir post_fail.log]
 set netlist [file join $case_dir cmldiv2.spice]
