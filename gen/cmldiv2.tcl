@@ -42,7 +42,7 @@ if {[catch {
 
     # Devices of one latch
     # The loads are two bars of 5.27 um a side, which give the resistance of
-    # the four 2.5 um bars of the sizing script within 0.1 %.
+    # the first layout's four 2.5 um bars within 0.1 %.
     fk::diffpair dp_sense -w 8 -l min -nf 4 -pattern ABBA -dummies 1
     fk::diffpair dp_latch -w 9 -l min -nf 4 -pattern ABBA -dummies 1
     fk::diffpair dp_clock -w 16 -l min -nf 8 -pattern ABBA -dummies 1
@@ -65,7 +65,7 @@ if {[catch {
     # Put the load's output heads over the latch pair
     # The load is turned about its vertical axis, which brings its output
     # heads to its left half.
-    lassign [fk::bbox rl_load] lx1 - lx2
+    set lx2 [lindex [fk::bbox rl_load] 2]
     fk::place load rl_load -at [list [expr {[lindex [fk::inst_bbox pair] 0] + $lx2}] [above pair rl_load]] -mirror y
 
     # Join the drains and the outputs of the two pairs
@@ -112,7 +112,8 @@ if {[catch {
     set center [expr {$axis / 2.0}]
     set band_low [expr {[lindex [cell_pin latch q_n] 4] + 0.3}]
     set band_high [expr {[lindex [cell_pin latch d_p] 2] - 0.3}]
-    set space [fk::snap [expr {max(0.21, ($band_high - $band_low - 4 * 0.3) / 3.0 - 0.003)}]]
+    set share [expr {($band_high - $band_low - 4 * $fk::rule::m2_strap) / 3.0}]
+    set space [fk::snap [expr {max($fk::rule::Mn_b, floor($share / $fk::rule::grid - 1e-6) * $fk::rule::grid)}]]
     set tracks [lmap k {0 1 2 3} {expr {[lindex [fk::bbox latch] 2] - 0.5 - $k * $pitch}}]
     set reach [expr {[lindex $tracks end] - 0.4}]
     fk::bus bridges -nets {i_p q_p i_n q_n} -length [expr {$axis - 2 * $reach}] -space $space
