@@ -7,4 +7,7 @@
 .option klu
 
 * Transient step and its largest internal step
-.csparam time_step=5p
+* 10 ps gave the ratio, the swing within 0.4 %, the least amplitude and the
+* I/Q error within 0.01 degree of 5 ps at 1.6, 1.84 and 2.08 GHz, on the
+* schematic and on the extraction (make solver-step), in half the time.
+.csparam time_step=10p

@@ -169,9 +169,9 @@ test tree-reads-solver {every divider deck, the search and every CACE template r
     join $faults \n
 } -result {}
 
-test solver-sets-klu {benches/solver.spi sets klu and a step of 5 ps} -body {
+test solver-sets-klu {benches/solver.spi sets klu and a step of 10 ps} -body {
     set text [read_text [file join $root benches solver.spi]]
-    list [regexp -line {^\.option klu$} $text] [regexp -line {^\.csparam time_step=5p$} $text]
+    list [regexp -line {^\.option klu$} $text] [regexp -line {^\.csparam time_step=10p$} $text]
 } -result {1 1}
 
 # A deck or template that lost its include

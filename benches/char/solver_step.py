@@ -58,10 +58,12 @@ NO_FIGURE = {"swing_mvpp": 0.0, "err_deg": 999.0}
 JOBS = 3
 
 # Variants of benches/solver.spi: its edits and the solver its log must name
+# Each sets its step itself, whatever step the file holds.
+STEP_LINE = r"^\.csparam time_step=\S+$"
 VARIANTS = {
-    "klu_5ps": ([], "KLU"),
-    "sparse_5ps": ([(r"^\.option klu$", ".option sparse")], "SPARSE 1.3"),
-    "klu_10ps": ([(r"^\.csparam time_step=5p$", ".csparam time_step=10p")], "KLU"),
+    "klu_5ps": ([(STEP_LINE, ".csparam time_step=5p")], "KLU"),
+    "sparse_5ps": ([(r"^\.option klu$", ".option sparse"), (STEP_LINE, ".csparam time_step=5p")], "SPARSE 1.3"),
+    "klu_10ps": ([(STEP_LINE, ".csparam time_step=10p")], "KLU"),
 }
 
 # Comparisons: name, reference and variant

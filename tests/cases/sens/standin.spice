@@ -21,8 +21,10 @@ Bfree gf vss V = 0.5 * (1 + tanh((v(peak) - {free / 2000}) / 0.2m))
 Bband band vss V = max(v(gf) - v(gl), 0)
 
 * Drive I and Q 90 degrees apart
-Bi iw vss V = v(gl) * tanh(8 * sin(pi * {fin} * time)) + v(band) * tanh(8 * sin(pi * {speed * fin} * time))
-Bq qw vss V = -v(gl) * tanh(8 * cos(pi * {fin} * time)) - v(band) * tanh(8 * cos(pi * {speed * fin} * time))
+* Delay them a quarter input period, since an output edge that falls on an
+* input edge leaves the counter's pairing to the rounding of the time step.
+Bi iw vss V = v(gl) * tanh(8 * sin(pi * {fin} * (time - {0.25 / fin}))) + v(band) * tanh(8 * sin(pi * {speed * fin} * (time - {0.25 / fin})))
+Bq qw vss V = -v(gl) * tanh(8 * cos(pi * {fin} * (time - {0.25 / fin}))) - v(band) * tanh(8 * cos(pi * {speed * fin} * (time - {0.25 / fin})))
 Bip i_p vss V = 0.8 + 0.1 * v(iw)
 Bin i_n vss V = 0.8 - 0.1 * v(iw)
 Bqp q_p vss V = 0.8 + 0.1 * v(qw)

@@ -286,7 +286,7 @@ doc/cmldiv2_wiring_budget.csv.
 ### Solver and time step
 
 Every divider deck and both CACE templates include benches/solver.spi, which
-sets ngspice's KLU solver and the transient step, 5 ps. Change them only
+sets ngspice's KLU solver and the transient step, 10 ps. Change them only
 there. signoff inlines the file into each run deck, benches/ngspice.tcl copies
 it beside the decks the tests run, and tests/solver.test fails when a deck
 stops reading it. `make solver-step` compares KLU with the default solver and
