@@ -110,14 +110,16 @@ picture: $(DIV_GDS)
 
 # Check the divider's layout: drc, lvs and pex, its ring and its wiring
 # A node over its wiring target fails only while signoff/pending lists the
-# miss as layout:cmldiv2-wiring. A wiring check that cannot run always fails.
+# miss as layout:cmldiv2-wiring. A wiring check that cannot run always fails,
+# and so does one whose extraction fails, as it does on a layout that does not
+# match the schematic, after drc, lvs and pex have printed their verdicts.
 WIRING_NET     := build/wiring/cmldiv2.spice
 WIRING_TARGETS := benches/cmldiv2_wiring.txt
 
-layout-checks: views $(WIRING_NET)
+layout-checks: views
 	@rc=0; $(SIGNOFF) run signoff/cmldiv2.toml -D divider_layout=build/gds/{cell}.gds --only drc,lvs,pex || rc=1; \
 	$(MAKE) --no-print-directory check-ring CELL=cmldiv2 TAP=ptap PORT=vss || rc=1; \
-	w=0; tclsh benches/meas/wiring.tcl $(WIRING_NET) $(WIRING_TARGETS) || w=$$?; \
+	w=2; $(MAKE) --no-print-directory $(WIRING_NET) && { w=0; tclsh benches/meas/wiring.tcl $(WIRING_NET) $(WIRING_TARGETS) || w=$$?; }; \
 	if [ $$w -eq 1 ] && grep -q '^layout:cmldiv2-wiring ' signoff/pending; then \
 		echo "make: the wiring misses stand on signoff/pending as layout:cmldiv2-wiring"; \
 	elif [ $$w -ne 0 ]; then rc=1; fi; \

@@ -4,8 +4,10 @@ Design review
 
 This table keeps every finding of the design reviews of fukuro-cells: R1 to
 R13 from the first round on the plan, R14 from schematic probes after it, S1
-and S2 from the second review, and R15 to R19 from the review of the changed
-plan. Severity is high for a wrong sign-off verdict or a row missed in
+and S2 from the second review, R15 to R19 from the review of the changed
+plan, and R20 to R29 from the review after the first layout and the review of
+the plan that followed it. R21, R23, R24 and R26 join the table with the
+steps that cover them. Severity is high for a wrong sign-off verdict or a row missed in
 silicon, medium for a budget or a flow broken, and low for cost or clarity.
 A row closes only when the test or run named beside it exists and passes.
 What is still open also stands on the pending list (signoff/pending).
@@ -236,6 +238,74 @@ What is still open also stands on the pending list (signoff/pending).
        test or run, and status.
      - this table
      - done
+   * - R20
+     - The output wiring breaks row 1 after extraction: the first layout put
+       35 fF of wiring on each output node, 13.6 fF of it to its complement
+       (49 fF effective), and at tt_1v08, 27 C, 1.84 GHz and 200 mVpp the
+       extracted block ran at 0.58 GHz.
+     - high
+     - The column floorplan: no output bus, the load's output pins end at
+       the resistor heads, outputs 1 um from their complements or with vss
+       between, each node against 80 % of what the block tolerates with every
+       node loaded together (R27). The tail current is chosen on the
+       extraction in the next step.
+     - ``make layout-checks`` (the wiring table) and ``signoff sim
+       signoff/cmldiv2.toml divide -D divider_layout=build/gds/{cell}.gds``
+       at all five row-1 corners, both in the divider's datasheet, section
+       After extraction
+     - open: the outputs carry 19 fF effective against an 11.0 fF target
+       at 150 uA a tail (49 fF on the first layout), and 4 of the 90 row-1
+       points fail on the extraction, all at 2.08 GHz and 200 mVpp with
+       high-sheet rppd, where the first layout failed at tt already
+   * - R22
+     - One extracted transient costs many times its budget: 119 s with the
+       default solver on the first layout, 37 s with KLU.
+     - medium
+     - The compact floorplan, KLU set once in benches/solver.spi, a 10 ps
+       step only where it agrees with 5 ps, fewer and wider fingers, then a
+       merged-finger extraction (R25), in that order.
+     - the timed extracted transient and ``make solver-step`` in the
+       divider's datasheet, section Simulation cost
+     - open: 20.7 s a transient on one core at 10 ps with KLU (40.4 s at
+       5 ps, 334 s with the default solver) against a target of about 9.5 s
+   * - R25
+     - A merged-finger extraction could drop half the wiring and still pass
+       signoff, which asks for half of Magic's capacitance.
+     - high
+     - If ``extracted =`` is ever used, every output, tail and clock-drain
+       node keeps its total and coupling capacitance within 5 % of Magic's
+       full extraction, checked by a test written with that netlist.
+     - signoff/cmldiv2.toml gives no ``extracted =``: every row is judged on
+       Magic's full extraction
+     - not used
+   * - R27
+     - The wiring targets had no margin and did not scale with current.
+     - medium
+     - Each node's target is 80 % of what the block tolerates with every
+       node loaded together, measured again at any new current.
+     - ``make wiring-budget`` (doc/cmldiv2_wiring_budget.csv) and
+       benches/cmldiv2_wiring.txt, with tests/wiring.test for the script
+     - done at 150 uA a tail: 13.75, 11 and 7.7 fF tolerated, targets
+       11.0, 8.8 and 6.2 fF, to be measured again at the chosen current
+   * - R28
+     - The CI budget left out terms, and naming the layout before the
+       speed-up would make CI run for hours.
+     - medium
+     - Every term budgeted and the per-transient target taken from what is
+       left. The layout is named in the same change that brings the
+       transient within it.
+     - the budget paragraph below, from the timed clean-clone run
+     - open: about 9.5 s a transient unit, from the clean-clone run of
+       commit 602dac2, against 20.7 s measured
+   * - R29
+     - KLU only in signoff's options would leave make mc and CACE on the
+       slow solver.
+     - medium
+     - KLU in benches/solver.spi, which every divider deck and CACE template
+       includes, compared once with the default solver at each process
+       corner and on one Monte Carlo seed.
+     - tests/solver.test and ``make solver-step`` (doc/cmldiv2_solver_step.csv)
+     - done
 
 Arithmetic behind S1
 ====================
@@ -277,3 +347,21 @@ transient at 1.6 GHz takes 178 to 192 s on one core (27 s with capacitance
 only), so the roughly 390 transients of the rows would take about 10 hours
 on two cores after extraction. The full run therefore judges the rows on the
 schematic, and the 60 minutes hold only for that run.
+
+Timing behind R22 and R28
+=========================
+
+The column layout's extraction with wire resistance holds 108 devices and 782
+resistors in its netlist, against 116 and 856 on the first layout. One
+transient at 1.6 GHz on one core of an otherwise idle machine takes 40.4 s at
+5 ps with KLU, 334 s with the default solver and 20.7 s at 10 ps with KLU,
+the step the benches use since the step comparison of the divider's
+datasheet. On a clean clone under taskset -c 0,1, .ci/run took 23 min 18 s
+at commit 602dac2, with every divider row on the schematic, the layout and
+wiring checks and five divider faults: 847 s in the divider's rows, 212 s in
+its faults and 5 min 39 s in everything else. That run failed on one fault,
+tail_source_open, whose check stopped at the wiring extraction before lvs
+printed its verdict, and the Makefile's layout-checks was mended after it.
+The whole run on the extraction will add its own drc, lvs and pex and the
+layout faults' builds, about 2 minutes, which leaves about 52 minutes for
+about 330 transient units, or 9.5 s a unit.

@@ -203,13 +203,13 @@ test design-mode-refuses {without targets a garbled netlist still fails} -body {
 
 # The old layout's extraction
 # cmldiv2_old.spice is build/wiring/cmldiv2.spice of the old layout, its first
-# line naming the command and commit. By hand, i_p:
+# line naming the command and commit. Summed apart from the script with awk, i_p:
 #   awk '/^Cw/ && ($2=="i_p" || $3=="i_p") {all += $4}
 #        /^Cw/ && (($2=="i_p" && $3=="i_n") || ($2=="i_n" && $3=="i_p")) {pair += $4}
 #        END {printf "%.6f %.6f %.6f\n", all*1e15, pair*1e15, (all+pair)*1e15}' cmldiv2_old.spice
 # prints 35.392810 13.570900 48.963710 (fF: total, to i_n, effective).
 
-test old-layout-i-p {i_p of the old layout reads the hand sums 35.393, 13.571 and 48.964 fF} -body {
+test old-layout-i-p {i_p of the old layout reads the awk sums 35.393, 13.571 and 48.964 fF} -body {
     set rows [judged [wiring cmldiv2_old.spice [file join $root benches cmldiv2_wiring.txt]]]
     set row [lsearch -inline -index 0 -exact $rows i_p]
     lassign $row node kind total complement coupling effective

@@ -3,8 +3,10 @@
 cmldiv2 divides the synthesizer's VCO signal, 1.6 to 2.08 GHz, by two and gives
 the I and Q carriers of the reader, after "Design of a Frequency Synthesizer for
 UHF RFID Reader Application", section 2.1.2. This draft covers the schematic and the layout.
-Its layout is drawn and clean in DRC and LVS. The figures after extraction
-are not met yet, and the pending list holds what is open.
+The layout is drawn in one column a latch and is clean in DRC and LVS. After
+extraction it divides at 86 of the 90 points of row 1 at 150 uA a tail, and
+its wiring is over the budget of that current, so the tail current is chosen
+on the extraction next. The pending list holds what is open.
 
 ## Circuit
 
@@ -45,7 +47,12 @@ eight fingers, so all fingers are 2 um wide except the latch pair's 2.25 um.
 | clock pair (MCS, MCH) | 16 um | 0.13 um | 8 | a switch in triode at the clock's common mode |
 | tail (MT) | 16 um | 0.3 um | 8 | four units of the reference |
 | reference (MREF) | 4 um | 0.3 um | 2 | one per block |
-| load (RP1 to RP4, RN1 to RN4) | 1 um | 2.5 um a bar | | four rppd bars in series, 2864 ohm at the typical sheet |
+| load (RP1, RP2, RN1, RN2) | 1 um | 5.27 um a bar | | two rppd bars in series, 2848 ohm at the typical sheet |
+
+The loads were four 2.5 um bars a side before the column layout. In an
+operating-point run of the kit's rppd model at res_typ and 27 C, two 5.27 um
+bars give 2847.9 ohm against 2849.2 ohm for the four, with half the heads and
+a narrower load.
 
 ### Bias
 
@@ -144,8 +151,11 @@ fails on the widths and on the sense gain (ratio 1.34).
 
 benches/divide.sp, idd.sp and swing.sp drive the block with a differential
 sine around vicm, 20 fF on each output and 37.5 uA at ibias. Each transient runs
-68 input periods at a 5 ps step, one thread: 8 output periods to settle, 24
-measured and 2 spare. The deck writes the differential clock, I, Q and the
+68 input periods, one thread: 8 output periods to settle, 24 measured and 2
+spare. The step and ngspice's solver come from benches/solver.spi, which every
+bench includes (Simulation cost, below). The step is 10 ps since commit
+602dac2 and was 5 ps for every figure of this datasheet that names an
+earlier commit. The deck writes the differential clock, I, Q and the
 supply current of each point to the run folder, and benches/meas/post.tcl
 prints the figures.
 
@@ -460,129 +470,265 @@ and 800 mVpp. No crossing needs a row of its own.
 One schematic transient at 1.6 GHz (42.5 ns at 5 ps, one thread, tt, 1.08 V,
 27 C, 200 mVpp) took 3.6 to 4.2 s wall in three runs of ngspice-45 here. The
 whole divide bench on the schematic, 90 transients on eight cores, took 48 s.
+With the layout's dummies and the KLU solver the same point takes 7.6 s at
+5 ps and 3.4 s at 10 ps (Simulation cost, below).
 
 ## Layout
 
-gen/cmldiv2.tcl draws the block from the fk primitives. Each latch is one
-cell, drawn once and placed twice. The slave is the master mirrored about a
-vertical axis, so that I and Q see the same wiring.
+gen/cmldiv2.tcl draws the block from the fk primitives in one column a latch.
+Each latch is one cell, drawn once and placed twice. The slave is the master
+turned about a vertical axis, so that I and Q see the same wiring and the two
+sense pairs face each other across the gap between the columns.
 
 ![Layout of cmldiv2](cmldiv2_layout.png)
 
 ### Floorplan
 
-In each latch the clock pair (16 um, 8 fingers, ABBA, a dummy at each end)
-sits at the bottom. The sense pair (8 um) and the latch pair (9 um), each
-ABBA with dummies, stand side by side above it, and the rppd loads, two
-resistors of four interleaved bars with a dummy bar at each end, sit on top.
-One fk::mirror row holds the bias reference and both tails, 1:4:4, with the
-reference at the centroid. It sits below the latches, where each tail reaches
-its latch's clock pair by one vertical metal3 wire. Two metal2 buses run
-across the block: clk_p, clk_n and vss between the latches and the mirror,
-and q_n, q_p, i_n, i_p and vdd above the latches. Every connection is a
-vertical metal3 wire from a metal2 strap to another, on its own track, so
-that no two wires of different nets share metal. One ptap guard ring closes
-round the whole core, and vss is its port.
+From the top down, a column holds the load pair, one row with the latch and
+sense pairs, the clock pair and, shared by both columns, the bias mirror.
+
+- The loads are two rppd resistors of two 1 um by 5.27 um bars each,
+  interleaved with a dummy bar at each end (fk::resload -heads). Their output
+  pins end at the heads of the last bars, one bar wide on one strap, so that
+  no output strap runs the width of the load.
+- The latch pair (left) and the sense pair (right) stand in one row, turned
+  over so that their gate straps face the load and their drain straps face the
+  clock pair. The two drain straps of each output join across the 0.6 um gap
+  between the pairs on metal2. The latch pair's 2.25 um fingers put its drain
+  straps 0.25 um farther from its gates than the sense pair's, so it sits
+  0.25 um higher and the drain straps line up.
+- Each output runs on one vertical metal3 track from its load head through
+  the latch pair's gate strap to the drain straps. The two tracks stand
+  1.4 um apart with a vss track between them, which ties the latch pair's
+  bulk strap to the load's.
+- The clock pair sits centred under the row. One short metal3 wire a node
+  joins its drains to the sources of the sense and latch pairs.
+- One fk::mirror row under both clock pairs holds both tails, split either
+  side of the reference (fk::mirror -split), so that each tail's drain strap
+  serves only its own column and reaches its clock pair by one metal3 wire.
+  A two-strap bus between the clock pairs and the mirror carries clk_p and
+  clk_n.
+- The outputs cross between the columns on four metal2 straps in the sense
+  pairs' row, in the order i_p, q_p, i_n, q_n, so that no output runs beside
+  its complement. Each column's outputs rise to their straps and the straps
+  rise on to the other column's sense gates, on tracks that alternate a
+  column's own outputs with the other's, 1 um from each complement.
+- No output runs on a bus across the block. The load straps, the clock pairs'
+  bulk straps and the mirror's bulk each reach the ring by their own vss stub.
 
 | cell | size | holds |
 |---|---|---|
-| cmldiv2 | 31.28 x 37.54 um, 1174.3 um2 | the core inside its ring |
-| latch | 14.00 x 22.75 um | clock, sense and latch pairs, loads |
+| cmldiv2 | 26.82 x 34.47 um, 928.17 um2 | the core inside its ring |
+| latch | 11.80 x 23.84 um | loads, latch and sense pairs, clock pair |
 | bias | 14.64 x 6.05 um | the 1:4:4 mirror, 18 fingers and a dummy at each end |
 
-The area meets the specification's 10,000 um2 and the project's aim of
-2,500 um2.
+The area meets the specification's 10,000 um2.
 
 ### Checks
 
-From `make layout-checks` at commit 9f56848:
+From `make layout-checks` at commit aff10be:
 
 | check | result |
 |---|---|
 | drc, the kit's KLayout deck | no violation |
-| lvs against the xschem netlist | 49 devices and 9 ports match |
-| pex, Magic with wire resistance | 217.3 fF and 836 resistors of wiring |
+| lvs against the xschem netlist | 41 devices and 9 ports match |
+| pex, Magic with wire resistance | 144.6 fF and 770 resistors of wiring (217.3 fF and 836 on the first layout) |
 | ring check | 96 transistors inside one closed ptap loop, contacted, its metal on vss |
+| wiring | no node within its target, see below |
 
 The schematic carries the layout's dummies as shorted devices, one finger
-each, so that both netlists hold the same devices. They load the pairs'
-source nodes a little. In the CI run of commit fe1f31c on the schematic with
-them, row 1 still reads 2.0000 at all 90 points and row 2 333.1 uA, the least
-swing of row 3 is 480.4 mVpp (482.9 before), row 4 needs at most 62.5 mVpp
-(at ss_1v08_rlo, 85 C), row 5's least swing is 426.5 mVpp (430.6 before), all
-150 Monte Carlo samples divide, and the I/Q stretch rows read -4.33 to 3.74
-degrees with 3 sigma at 5.83 degrees.
+each, so that both netlists hold the same devices.
+
+### Wiring budget
+
+The divider locks by injection, and wiring on its inner nodes slows it.
+`make wiring-budget` (benches/char/wiring_budget.py) measures, on the
+schematic at 150 uA a tail, the wiring it tolerates with every node loaded
+together. In copies of the netlist it adds grounded capacitors inside each
+latch, k x 25 fF on q_p and on q_n, k x 20 fF on the tail and k x 14 fF on
+each clock-pair drain (sense and hold), the proportions of the earlier
+single-node sweeps. The benches' 20 fF output loads stay in place. A grounded
+capacitor stands for the effective wiring, the capacitance to everything else
+plus twice that to the complementary output. Each k runs the divide bench at
+all 15 row-1 conditions and passes when all 90 points divide. The run on the
+two-bar loads (the schematic of commit 47fb501) gave doc/cmldiv2_wiring_budget.csv:
+
+| k | output / tail / clock-pair drain | points that fail |
+|---|---|---|
+| 0.4 | 10 / 8 / 5.6 fF | none |
+| 0.5 | 12.5 / 10 / 7 fF | none |
+| 0.55 | 13.75 / 11 / 7.7 fF | none |
+| 0.6 | 15 / 12 / 8.4 fF | ff_1v08_rhi, 85 C, 2.08 GHz, 200 mVpp |
+
+| node, each latch | tolerated | target (80 %) |
+|---|---|---|
+| output, q_p and q_n (effective) | 13.75 fF | 11.0 fF |
+| tail | 11.0 fF | 8.8 fF |
+| clock-pair drain, sense and hold | 7.7 fF | 6.2 fF |
+
+These are about half of what the single-node sweeps at tt and ss 85 C had
+suggested (25, 20 and 14 fF). The high-sheet rppd corners at the top of the
+band set the limit. At k = 0.55 the sensitivity search (`python3
+benches/char/wiring_budget.py --margins 0.55`) needs 200 mVpp at
+ff_1v08_rhi, 85 C, 150 to 162.5 mVpp at the other ff_1v08_rhi temperatures
+and at ss_1v08_rhi, 85 C, and 87.5 to 100 mVpp at tt, all at 2.08 GHz, and at
+most 87.5 mVpp at 1.6 GHz. Loading one kind of node alone at ff_1v08_rhi,
+85 C, 25 fF on the outputs fails at 1.84 and 2.08 GHz, while 20 fF on the
+tails or 14 fF on the clock-pair drains alone still divides, so the output
+nodes bind first. The same search on the four-bar loads of the first layout
+reached k = 0.6.
+
+benches/cmldiv2_wiring.txt holds the targets, and `make wiring` judges each
+node against them.
+
+### Wiring per node
+
+From `make wiring` at commit aff10be, capacitance-only extraction, in fF:
+
+| node | to everything | to its complement | effective | target |
+|---|---|---|---|---|
+| i_p | 16.69 | 2.50 | 19.19 | 11.0 |
+| i_n | 16.42 | 2.50 | 18.91 | 11.0 |
+| q_p | 16.56 | 2.53 | 19.08 | 11.0 |
+| q_n | 16.65 | 2.53 | 19.17 | 11.0 |
+| xm_tail | 15.71 | | 15.71 | 8.8 |
+| xs_tail | 15.02 | | 15.02 | 8.8 |
+| xm_sense | 13.05 | | 13.05 | 6.2 |
+| xm_hold | 13.21 | | 13.21 | 6.2 |
+| xs_sense | 13.05 | | 13.05 | 6.2 |
+| xs_hold | 13.21 | | 13.21 | 6.2 |
+
+The first layout carried 49 fF effective on each output, 18.6 and 20.5 fF on
+the tails and 13.8 fF on the clock-pair drains. Summed apart from the
+script, with awk over the Cw lines of build/wiring/cmldiv2.spice, the 15
+capacitors on i_p give 16.693 fF, 2.496 fF of it to i_n, 19.188 fF effective,
+as the script prints. The largest shares of i_p are 5.6 fF to vss (the substrate and the vss
+metal), 3.4 and 2.8 fF to the master's hold and sense nodes, the source
+fingers beside its drain fingers, 2.5 fF to i_n and 0.9 fF to each of q_p and
+q_n.
+
+No node meets its target, and at 150 uA none can. Extracted alone, the clock
+pair of 2 um fingers puts 6.2 fF on each of its drains and the sense pair 6.2
+fF on its sources, 12.4 of the sense node's 13.05 fF before any wire and twice
+its 6.2 fF target. A trial extraction of the same pairs in 4 um fingers (the
+clock pair with four fingers a device, the sense pair with two) cut a
+clock-pair drain's share of the clock pair from 6.2 to 4.3 fF, the tail node's
+from 11.4 to 8.6 fF, and a sense drain and gate from 3.3 and 3.0 to 2.4 and
+1.8 fF. The sizing table describes 2 um fingers only, and a wider finger
+carries more current per um (1.2 to 1.4 times at 6 um, benches/char/nmos.sp),
+so wider fingers change the devices and wait for the sizing at the tail
+current chosen on the extraction. The pending list holds the miss as
+layout:cmldiv2-wiring.
 
 ### After extraction
 
-Each output node carries about 35 fF of wiring in the extraction (i_p
-35.4 fF, i_n 36.4 fF, q_p 35.2 fF, q_n 33.1 fF, summed over every capacitor
-on the net), against the 6 to 10 fF the plan expected. Most of it is the
-full-width metal2 straps of the primitives and the long buses.
+From `signoff sim signoff/cmldiv2.toml divide -D divider_layout=build/gds/{cell}.gds`
+at commit aff10be, row 1 on Magic's extraction with wire resistance at all
+five row-1 corners, 90 transients:
 
-One transient at 1.6 GHz and 200 mVpp, tt_1v08 and 27 C, 42.5 ns at 5 ps on
-one core, gave:
+| corner | temp | 1.6 GHz, 200 mVpp | 1.6 GHz, 800 mVpp | 1.84 GHz, 200 mVpp | 1.84 GHz, 800 mVpp | 2.08 GHz, 200 mVpp | 2.08 GHz, 800 mVpp |
+|---|---|---|---|---|---|---|---|
+| tt_1v08 | -40 C | 2.0000 | 2.0000 | 2.0000 | 2.0000 | 2.0000 | 2.0000 |
+| tt_1v08 | 27 C | 2.0000 | 2.0000 | 2.0000 | 2.0000 | 2.0000 | 2.0000 |
+| tt_1v08 | 85 C | 2.0000 | 2.0000 | 2.0000 | 2.0000 | 2.0000 | 2.0000 |
+| ss_1v08_rlo | -40 C | 2.0000 | 2.0000 | 2.0000 | 2.0000 | 2.0000 | 2.0000 |
+| ss_1v08_rlo | 27 C | 2.0000 | 2.0000 | 2.0000 | 2.0000 | 2.0000 | 2.0000 |
+| ss_1v08_rlo | 85 C | 2.0000 | 2.0000 | 2.0000 | 2.0000 | 2.0000 | 2.0000 |
+| ss_1v08_rhi | -40 C | 2.0000 | 2.0000 | 2.0000 | 2.0000 | 2.0000 | 2.0000 |
+| ss_1v08_rhi | 27 C | 2.0000 | 2.0000 | 2.0000 | 2.0000 | 2.0000 | 2.0000 |
+| ss_1v08_rhi | 85 C | 2.0000 | 2.0000 | 2.0000 | 2.0000 | **0** | 2.0000 |
+| ff_1v08_rlo | -40 C | 2.0000 | 2.0000 | 2.0000 | 2.0000 | 2.0000 | 2.0000 |
+| ff_1v08_rlo | 27 C | 2.0000 | 2.0000 | 2.0000 | 2.0000 | 2.0000 | 2.0000 |
+| ff_1v08_rlo | 85 C | 2.0000 | 2.0000 | 2.0000 | 2.0000 | 2.0000 | 2.0000 |
+| ff_1v08_rhi | -40 C | 2.0000 | 2.0000 | 2.0000 | 2.0000 | **0** | 2.0000 |
+| ff_1v08_rhi | 27 C | 2.0000 | 2.0000 | 2.0000 | 2.0000 | **0** | 2.0000 |
+| ff_1v08_rhi | 85 C | 2.0000 | 2.0000 | 2.0000 | 2.0000 | **0** | 2.0000 |
 
-| netlist | devices, resistors, capacitors | time | result |
+86 of the 90 points divide. 2.08 GHz at 200 mVpp fails at ff_1v08_rhi at all
+three temperatures and at ss_1v08_rhi at 85 C, where 19 to 21 output edges
+follow the settling time in place of 24, so the outputs run at about 0.76 to
+0.84 GHz against the 1.04 GHz they must reach. Every point at 800 mVpp and
+every point at 1.6 and 1.84 GHz divides. The first layout did not divide at
+tt_1v08, 27 C at any of the three frequencies. The failing points are those
+that the wiring budget names first, the high-sheet rppd corners at the top of
+the band, which fits the outputs' 19 fF against the 13.75 fF tolerated.
+
+### Simulation cost
+
+Every divider bench and both CACE templates include benches/solver.spi, which
+sets ngspice's KLU solver (`.option klu`) and the transient step. Every `tran`
+line and the sensitivity search read that step as their step and their
+largest internal step. signoff inlines the file into each run deck, CACE
+reads it through CACE{root}, and benches/ngspice.tcl copies it beside the
+decks the tests run, so signoff, CACE and the plan's make mc all run with the
+same solver and step. Change them only in this file. tests/solver.test fails
+when a deck or template stops reading it.
+
+`make solver-step` (benches/char/solver_step.py, outside CI) compares KLU
+with the default solver (Sparse 1.3) and a 10 ps step with 5 ps, and writes
+doc/cmldiv2_solver_step.csv. It extracts the layout once and simulates that
+one netlist in every run, because signoff's rc extraction gives a slightly
+different netlist on each run of the same GDS (the pending list holds this as
+tool:cmldiv2-extraction-order). Its run at commit aff10be, 70 runs three at a
+time on a busy machine, gave:
+
+| comparison | points | result |
+|---|---|---|
+| KLU against the default solver, extraction | 1.84 GHz, 200 mVpp at tt_1v08 27 C, ss_1v08_rlo 85 C and ff_1v08_rlo -40 C; Monte Carlo samples 1 and 2 at ss_1v08_rlo 85 C | the same ratio and swing at every point; iout and qout differ by at most 0.0084 mV over the run |
+| KLU against the default solver, schematic | the same points | the same ratio and swing; the waveforms differ by at most 2.3e-5 mV |
+| 10 ps against 5 ps, schematic | 1.6, 1.84 and 2.08 GHz at ff_1v08_rlo 85 C | 15 of 15 criteria hold: the same ratio, swings within 0.2 mVpp, the same least amplitude (162.5, 125, 75 mVpp), I/Q errors within 0.01 degree |
+| 10 ps against 5 ps, extraction | the same points | 15 of 15 hold: swings within 0.3 mVpp, the same least amplitude (50, 37.5, 125 mVpp), I/Q errors within 0.01 degree |
+| 10 ps against 5 ps, extraction | 1.6, 1.84 and 2.08 GHz at ff_1v08_rhi 85 C, where the extraction fails first | 13 of 13 measurable criteria hold: the same ratio (0 at 2.08 GHz at both steps), swings within 0.4 mVpp, the same least amplitude (62.5, 175, 325 mVpp), I/Q errors equal at 1.6 and 1.84 GHz |
+
+The criteria are those of the plan: the same ratio, a swing within 1 %, a
+least amplitude within one search step (12.5 mVpp) and an I/Q error within
+0.1 degree. At ff_1v08_rhi, 85 C and 2.08 GHz the I/Q error has no figure at
+either step, because neither divides at 200 mVpp there, so that one criterion
+is not compared. It is to be compared again once the divider divides there,
+and the pending list holds it. Every other criterion holds at every point, so
+the benches run at 10 ps since commit 602dac2.
+
+The least amplitudes of the step comparison are also row 4's figure at two
+corners after extraction: at 2.08 GHz the extracted divider needs 125 mVpp at
+ff_1v08_rlo 85 C and 325 mVpp at ff_1v08_rhi 85 C, against row 4's 200 mVpp.
+
+One extracted transient on one core, timed on an otherwise idle machine with
+`taskset -c 7` and ngspice-45: the divide bench's point at 1.6 GHz and
+200 mVpp (68 input periods, 42.5 ns, the longest of the band), tt_1v08 and
+27 C, on signoff's rc extraction of commit aff10be (108 devices, 782
+resistors and 484 capacitors in its netlist; the layout of commit 602dac2 is the same):
+
+| netlist | solver, step | time | against 5 ps and KLU |
 |---|---|---|---|
-| schematic | 49 devices | 3.6 to 4.2 s | ratio 2.0000 |
-| extraction with capacitance only | 116, 0, 314 | 27 s | ratio 2.0000, locked at 0.800 GHz |
-| extraction with wire resistance (signoff's "rc") | 116, 856, 920 | 178 and 192 s | ratio 0, the output runs at 0.621 GHz |
+| schematic | KLU, 5 ps | 7.6 s | |
+| schematic | KLU, 10 ps | 3.4 s | |
+| extraction | default, 5 ps | 334 s | 8.3 times |
+| extraction | KLU, 5 ps | 40.4 s | 1 |
+| extraction | KLU, 10 ps | 20.7 s | 0.51 |
 
-These runs used signoff's extracted netlists of commit 9f56848 in a copy of
-benches/divide.sp. The transient is 18 times the plan's 10 s budget, and the
-extracted divider is too slow to follow 1.6 GHz at this point. Scaling every
-resistor by 0.001 restores the division, while scaling those of any one
-group of nets (clocks, outputs, internal nodes, bias, supplies) does not, so
-the slowdown is the sum of the wiring's resistance and capacitance, not one
-bad connection. Until the extraction is faster and the block divides after
-it, signoff/cmldiv2.toml names no layout by default, and the full run judges
-every row on the schematic. The pending list holds both.
+The budget of one transient is what CI's 60 minutes on two cores leave after
+everything else, over the plan's count of about 330 transient units (every
+row, the project's own rows and the faults that re-run rows, at their shares
+of the two cores). The timed clean-clone run of commit 602dac2 (.ci/run under
+`taskset -c 0,1`, 23 min 18 s in all) spent 5 min 39 s outside the divider's rows
+and faults: installs, views, unit tests, rings, the layout checks and
+fk_cells. The whole run on the extraction adds its own drc, lvs and pex and
+the layout faults' builds and checks, about 2 minutes more, so about
+52 minutes are left for the transients, 9.5 s a unit. One extracted
+transient at 10 ps takes 20.7 s at 1.6 GHz, about 2.2 times that target, so
+signoff/cmldiv2.toml still names no layout by default, and the pending list
+holds the gap as budget:extracted-transient.
 
-### Post-layout table
-
-At 180 s a transient, every row at every corner after extraction is about 20
-hours of one core, so only these points ran, each one transient on one core
-on signoff's rc extraction of commit 9f56848, in copies of the benches:
-
-| row | point | schematic | after extraction | change |
-|---|---|---|---|---|
-| 1 divides | tt_1v08, 27 C, 1.6 GHz, 200 mVpp | 2.0000 | 0, output at 0.621 GHz | fails |
-| 1 divides | tt_1v08, 27 C, 1.84 GHz, 200 mVpp | 2.0000 | 0, output at 0.580 GHz | fails |
-| 1 divides | tt_1v08, 27 C, 2.08 GHz, 200 mVpp | 2.0000 | 0, output at 0.569 GHz | fails |
-| 1 divides | ss_1v08_rlo, 85 C, 1.6 GHz, 200 mVpp | 2.0000 | 2.0000 | held |
-| 1 divides | ff_1v08_rlo, -40 C, 2.08 GHz, 200 mVpp | 2.0000 | 0, output at 0.624 GHz | fails |
-| 2 supply current | tt_1v20, 27 C, 2.08 GHz, 200 mVpp | 333.1 uA | 327.7 uA | -1.6 % |
-| 3 swing | ss_1v08_rlo, 85 C, 2.08 GHz, 200 mVpp | 482.9 mVpp | 378.0 mVpp, not dividing | -22 % |
-
-The output nodes carry 33.1 to 36.4 fF of extracted wiring each. The divider
-keeps its bias and most of its swing, but it can no longer run at half the
-input frequency above about 0.6 GHz of output, so row 1 fails except at the
-slowest corner's bottom of the band.
-
-Three changes were tried on the same extraction, each at tt_1v08, 27 C and
-200 mVpp, to win the speed back:
-
-| attempt | change | 1.6 GHz | 2.08 GHz |
-|---|---|---|---|
-| 1 | latch pair 8 um (ratio 1.0), layout and extraction redone | divides | fails, output 0.616 GHz |
-| 2 | latch pair 6.4 um (ratio 0.8), layout and extraction redone | divides | fails, output 0.729 GHz |
-| 3 | tails doubled to 300 uA (ibias 75 uA) and each load halved (rppd bars of 1.25 um in the extracted netlist) | divides, 594.5 mVpp | divides, 499.5 mVpp, 587 uA at 1.08 V |
-
-A weaker latch raises the free-running frequency but not enough. Doubling
-the current at the same swing halves the loads' time constant, and only that
-divides across the band after extraction. The design needs its sizing redone
-at about 300 uA a tail, within the 750 uA of row 2, and the layout redrawn
-with it. `tclsh sizing/cmldiv2.tcl -itail 300u` gives a 15 um sense pair, an
-18 um latch pair (ratio 1.2, which the latch-ratio study also favours), a
-32 um clock pair, a 28 um tail and 1433 ohm loads, two bars each, with no
-sizing rule broken at ss 85 C. Attempt 3 changed only the netlist and the bench, so it is evidence
-for that redesign, not a design. The pending list holds the rows with these
-figures.
+Fewer and wider fingers, the next remedy of the plan, wait for the sizing at
+the chosen tail current (Wiring per node, above). A merged-finger extraction
+given to signoff with `extracted =` is not used, so every figure on the
+extraction is on Magic's full one.
 
 ## Not done yet
 
-- The post-layout table, with a faster extraction and a divider that
-  keeps dividing after it.
-- Monte Carlo (row 5), I/Q phase, the latch-ratio sweep and the circuit
-  faults.
+- The tail current chosen on the extraction, with the wiring targets and the
+  finger width measured again at that current, and the sensitivity of the
+  extracted netlist.
+- The whole run on the extraction, within CI's 60 minutes on two cores.
+- Monte Carlo with make mc N=500 and the CACE datasheet on the extracted
+  netlist.
