@@ -40,8 +40,9 @@ What is still open also stands on the pending list (signoff/pending).
        periods. The budget is stated as transients times seconds.
      - .ci/run timed on two cores (taskset -c 0,1), see the timing
        paragraph below
-     - open: 30 min 25 s with the rows on the schematic, while the rows
-       after extraction stay out of CI until the extraction meets R11
+     - open: 18 min 31 s at commit 06495a0 with the rows on the schematic,
+       while the rows after extraction stay out of CI until a transient
+       meets the target of R28
    * - R3
      - A lone primitive cannot pass the kit's DRC or LVS: N+ diffusion past
        the LU.b distance from a tap, and a floating bulk pin.
@@ -135,11 +136,11 @@ What is still open also stands on the pending list (signoff/pending).
      - Budget of 10 s a transient. If over, fewer and wider fingers, then a
        merged-finger extraction given with ``extracted =``. No row, corner
        or fault is dropped.
-     - one extracted transient at 1.6 GHz timed on one core: 178 and 192 s
-       with signoff's rc extraction, 27 s with capacitance only (the
-       divider's datasheet, after extraction)
-     - open, 18 times over. The full run names no layout until the
-       remedies land
+     - one extracted transient at 1.6 GHz timed on one core, the divider's
+       datasheet, section Simulation cost: 178 and 192 s on the first
+       layout, 20.7 s on the column layout at 10 ps with KLU
+     - open, about twice the target of R28. The full run names no layout
+       until a transient fits
    * - R12
      - The sensitivity search costs a third of the run: 162 bisection
        transients, again in its fault.
@@ -220,8 +221,9 @@ What is still open also stands on the pending list (signoff/pending).
      - The budget is 60 minutes on two cores. Extraction remedies come
        first if over. Nothing is dropped.
      - .ci/run timed on two cores, see the timing paragraph below
-     - open: 30 min 25 s with the rows on the schematic, while the rows
-       after extraction stay out of CI until the extraction meets R11
+     - open: 18 min 31 s at commit 06495a0 with the rows on the schematic,
+       while the rows after extraction stay out of CI until a transient
+       meets the target of R28
    * - R18
      - The crossings study re-ran points that row 1 already holds.
      - low
@@ -267,7 +269,7 @@ What is still open also stands on the pending list (signoff/pending).
      - the timed extracted transient and ``make solver-step`` in the
        divider's datasheet, section Simulation cost
      - open: 20.7 s a transient on one core at 10 ps with KLU (40.4 s at
-       5 ps, 334 s with the default solver) against a target of about 9.5 s
+       5 ps, 334 s with the default solver) against a target of about 9.6 s
    * - R25
      - A merged-finger extraction could drop half the wiring and still pass
        signoff, which asks for half of Magic's capacitance.
@@ -295,8 +297,8 @@ What is still open also stands on the pending list (signoff/pending).
        left. The layout is named in the same change that brings the
        transient within it.
      - the budget paragraph below, from the timed clean-clone run
-     - open: about 9.5 s a transient unit, from the clean-clone run of
-       commit 602dac2, against 20.7 s measured
+     - open: about 9.6 s a transient unit, from the clean-clone run of
+       commit 06495a0, against 20.7 s measured
    * - R29
      - KLU only in signoff's options would leave make mc and CACE on the
        slow solver.
@@ -356,12 +358,13 @@ resistors in its netlist, against 116 and 856 on the first layout. One
 transient at 1.6 GHz on one core of an otherwise idle machine takes 40.4 s at
 5 ps with KLU, 334 s with the default solver and 20.7 s at 10 ps with KLU,
 the step the benches use since the step comparison of the divider's
-datasheet. On a clean clone under taskset -c 0,1, .ci/run took 23 min 18 s
-at commit 602dac2, with every divider row on the schematic, the layout and
-wiring checks and five divider faults: 847 s in the divider's rows, 212 s in
-its faults and 5 min 39 s in everything else. That run failed on one fault,
+datasheet. On a clean clone under taskset -c 0,1, .ci/run took 18 min 31 s
+at commit 06495a0, with every divider row on the schematic, the layout and
+wiring checks and five divider faults: 644 s in the divider's rows, 160 s in
+its faults and 5 min 7 s in everything else. An earlier run at commit 602dac2
+took 23 min 18 s (847 s in the rows) and failed on one fault,
 tail_source_open, whose check stopped at the wiring extraction before lvs
 printed its verdict, and the Makefile's layout-checks was mended after it.
 The whole run on the extraction will add its own drc, lvs and pex and the
-layout faults' builds, about 2 minutes, which leaves about 52 minutes for
-about 330 transient units, or 9.5 s a unit.
+layout faults' builds, about 2 minutes, which leaves about 53 minutes for
+about 330 transient units, or 9.6 s a unit.

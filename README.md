@@ -258,7 +258,7 @@ pex on it, the ring check and the wiring check:
     signoff run signoff/cmldiv2.toml -D divider_layout=build/gds/{cell}.gds --only drc,lvs,pex
 
 signoff/cmldiv2.toml names no layout by default, so the full run judges the
-rows on the schematic. One extracted transient is still several times its
+rows on the schematic. One extracted transient still takes about twice its
 budget, and the pending list says what stands in the way. `make picture`
 draws doc/cmldiv2_layout.png from the GDS with gen/picture.py.
 

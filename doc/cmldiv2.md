@@ -709,12 +709,12 @@ resistors and 484 capacitors in its netlist; the layout of commit 602dac2 is the
 The budget of one transient is what CI's 60 minutes on two cores leave after
 everything else, over the plan's count of about 330 transient units (every
 row, the project's own rows and the faults that re-run rows, at their shares
-of the two cores). The timed clean-clone run of commit 602dac2 (.ci/run under
-`taskset -c 0,1`, 23 min 18 s in all) spent 5 min 39 s outside the divider's rows
-and faults: installs, views, unit tests, rings, the layout checks and
+of the two cores). The timed clean-clone run of commit 06495a0 (.ci/run under
+`taskset -c 0,1`, 18 min 31 s in all) spent 5 min 7 s outside the divider's
+rows and faults: installs, views, unit tests, rings, the layout checks and
 fk_cells. The whole run on the extraction adds its own drc, lvs and pex and
 the layout faults' builds and checks, about 2 minutes more, so about
-52 minutes are left for the transients, 9.5 s a unit. One extracted
+53 minutes are left for the transients, 9.6 s a unit. One extracted
 transient at 10 ps takes 20.7 s at 1.6 GHz, about 2.2 times that target, so
 signoff/cmldiv2.toml still names no layout by default, and the pending list
 holds the gap as budget:extracted-transient.
