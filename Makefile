@@ -27,7 +27,7 @@ DIV_CELLS   := dp_sense dp_latch dp_clock rl_load bias latch bridges clocks cmld
 DIV_MAG     := $(foreach c,$(DIV_CELLS),build/mag/$(c).mag build/mag/$(c).pins build/mag/$(c).spice)
 DIV_GDS     := build/gds/cmldiv2.gds
 
-.PHONY: all views mag gds sch char crossings sens-curve latch-study solver-step wiring-budget picture drc lvs pex layout-checks wiring signoff test unit sim check-ring check-rings cace cace-venv
+.PHONY: all views mag gds sch char crossings sens-curve sens-extracted latch-study solver-step wiring-budget picture drc lvs pex layout-checks wiring signoff test unit sim check-ring check-rings cace cace-venv
 .DELETE_ON_ERROR:
 
 # Build the views
@@ -183,13 +183,21 @@ sens-curve: views $(PLOT_VENV)/installed
 latch-study: views $(PLOT_VENV)/installed
 	$(PLOT_VENV)/bin/python benches/char/latch_study.py
 
+# Run the sensitivity study on the extraction, outside CI
+# SENS_ARGS passes more options of the study, such as --jobs 4 or --from FILE.
+SENS_ARGS   ?=
+
+sens-extracted: views $(PLOT_VENV)/installed
+	$(PLOT_VENV)/bin/python benches/char/sens_extracted.py $(SENS_ARGS)
+
 # Compare KLU with the default solver and a 10 ps step with 5 ps, outside CI
 solver-step: views
 	python3 benches/char/solver_step.py
 
 # Find the wiring budget with every node loaded together, outside CI
+# BUDGET_ARGS passes options such as --grid 0.8,1.2,1.6,2.0,2.4.
 wiring-budget: views
-	$${PYTHON_EXE:-python3} benches/char/wiring_budget.py
+	$${PYTHON_EXE:-python3} benches/char/wiring_budget.py $(BUDGET_ARGS)
 
 # Characterize the divider with CACE
 # The venv in build/cace holds the pinned CACE. CACE_NETLIST selects the

@@ -11,7 +11,7 @@
 .param vicm=0.88
 
 * Bias reference, mirrored 1:4 into each latch's tail
-.param ibias=37.5u
+.param ibias=75u
 
 * No clock, only its common mode
 * fin sets only the run length, 68 periods of 2.08 GHz.

@@ -11,7 +11,7 @@
 .param vicm=0.88
 
 * Bias reference, mirrored 1:4 into each latch's tail
-.param ibias=37.5u
+.param ibias=75u
 
 * Clock frequency and differential peak-to-peak amplitude
 .param fin=2.08e9

@@ -41,7 +41,7 @@ pins:
     type: signal
     direction: input
   ibias:
-    description: Bias reference, 37.5 uA into the pin
+    description: Bias reference, 75 uA into the pin
     type: signal
     direction: input
   i_p:
@@ -87,7 +87,7 @@ default_conditions:
   ibias:
     description: Bias reference into ibias
     unit: uA
-    enumerate: [37.5]
+    enumerate: [75]
   frequency:
     description: Clock frequency
     unit: MHz

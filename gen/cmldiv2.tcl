@@ -41,19 +41,18 @@ if {[catch {
     }
 
     # Devices of one latch
-    # The loads are two bars of 5.27 um a side, which give the resistance of
-    # the first layout's four 2.5 um bars within 0.1 %.
-    fk::diffpair dp_sense -w 8 -l min -nf 4 -pattern ABBA -dummies 1
-    fk::diffpair dp_latch -w 9 -l min -nf 4 -pattern ABBA -dummies 1
-    fk::diffpair dp_clock -w 16 -l min -nf 8 -pattern ABBA -dummies 1
-    fk::resload rl_load -dev rppd -w 1 -l 5.27 -segments 2 -matched -heads
+    # Each load is one rppd bar of 7 um, 1868 ohm.
+    fk::diffpair dp_sense -w 14 -l min -nf 4 -pattern ABBA -dummies 1
+    fk::diffpair dp_latch -w 14 -l min -nf 4 -pattern ABBA -dummies 1
+    fk::diffpair dp_clock -w 28 -l min -nf 8 -pattern ABBA -dummies 1
+    fk::resload rl_load -dev rppd -w 1 -l 7 -segments 1 -matched -heads
 
     # Place the latch as one column
     # The sense and latch pairs share one row, turned over so that their
     # drains face the clock pair below and their gates the load above. The
     # latch pair stands on the left, the sense pair on the right where the
-    # other column faces it. The latch pair's fingers are longer, so it sits
-    # that much higher and the drain straps of both line up.
+    # other column faces it. Where the latch pair's fingers are longer, it
+    # sits that much higher, so that the drain straps of both line up.
     set lift [expr {[lindex [cell_pin dp_latch da] 2] - [lindex [cell_pin dp_sense da] 2]}]
     fk::begin latch
     fk::place pair dp_latch -at [list [expr {-[lindex [fk::bbox dp_latch] 0]}] $lift] -mirror x
@@ -63,10 +62,15 @@ if {[catch {
     fk::place clock dp_clock -at [list [centred dp_clock $row_middle] [below sense dp_clock]]
 
     # Put the load's output heads over the latch pair
-    # The load is turned about its vertical axis, which brings its output
-    # heads to its left half.
-    set lx2 [lindex [fk::bbox rl_load] 2]
-    fk::place load rl_load -at [list [expr {[lindex [fk::inst_bbox pair] 0] + $lx2}] [above pair rl_load]] -mirror y
+    # The load is turned about its horizontal axis, which brings its output
+    # heads down to face the latch pair. It stands right of the pair's left
+    # edge, so that nb's head ends over the pair's right edge and its vss
+    # strap reaches over the sense pair.
+    lassign [fk::bbox rl_load] - - - ly2
+    lassign [cell_pin rl_load nb] - - - nb_x2
+    set load_x [expr {[lindex [fk::inst_bbox pair] 2] - $nb_x2}]
+    set load_y [expr {[lindex [fk::inst_bbox pair] 3] + $gap + $ly2}]
+    fk::place load rl_load -at [list $load_x $load_y] -mirror x
 
     # Join the drains and the outputs of the two pairs
     # Device A of the latch pair is MLN, drain q_n and gate q_p, so that its
@@ -101,7 +105,7 @@ if {[catch {
     fk::write_views {vdd vss vss_clock ck ckb tail d_p d_n q_p q_n} {}
 
     # Bias mirror, the reference between the two tails
-    fk::mirror bias -ratio 1:4:4 -w 4 -l 0.3 -nf 2 -dummies 1 -split
+    fk::mirror bias -ratio 1:3:3 -w 7 -l 0.3 -nf 2 -dummies 1 -split
 
     # Size the bridges between the sense pairs
     # The four outputs cross from one column to the other on metal2 straps in

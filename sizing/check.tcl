@@ -17,22 +17,16 @@ set compared {load_ohm swing_mvpp sense_gain latch_gain clock_steered tail_node_
 set deck_checks {full_bias full_current full_steering balance_bias balance_current
     balance_outputs balance_pairs balance_sides peak_bias peak_current}
 
-# Devices of cml_latch, the pair each belongs to and the script's width
+# Devices of cml_latch, the pair each belongs to, the script's width and fingers
 set devices {
-    XMSP {sense pair} sense_w_um
-    XMSN {sense pair} sense_w_um
-    XMLP {latch pair} latch_w_um
-    XMLN {latch pair} latch_w_um
-    XMCS {clock pair} clock_w_um
-    XMCH {clock pair} clock_w_um
-    XMT  tail         tail_w_um
+    XMSP {sense pair} sense_w_um sense_fingers
+    XMSN {sense pair} sense_w_um sense_fingers
+    XMLP {latch pair} latch_w_um latch_fingers
+    XMLN {latch pair} latch_w_um latch_fingers
+    XMCS {clock pair} clock_w_um clock_fingers
+    XMCH {clock pair} clock_w_um clock_fingers
+    XMT  tail         tail_w_um  tail_fingers
 }
-
-# Finger width of the table the script reads, um, and how far a drawn finger
-# may stray from it. A 2.25 um finger carries about 5 % more current per um
-# than the table's 2 um finger, inside the comparison's 10 %.
-set finger_um 2
-set finger_tolerance 0.25
 
 # Stop at once with a message
 proc fail {message} {
@@ -80,7 +74,7 @@ proc read_latch {netlist} {
     if {$end < 0} {fail "$netlist: .subckt cml_latch has no .ends"}
 
     # Read each device's parameters
-    set names [lmap {name pair figure} $devices {set name}]
+    set names [lmap {name pair figure fingers} $devices {set name}]
     set found [dict create]
     foreach line [lrange $lines $start+1 $end-1] {
         set name [string toupper [lindex [split [string trim $line]] 0]]
@@ -94,9 +88,9 @@ proc read_latch {netlist} {
         }
         if {[dict exists $found $name]} {fail "$netlist: $name appears twice in cml_latch"}
         dict set found $name [list [expr {[dict get $values w] * 1e6}] [expr {[dict get $values l] * 1e6}] \
-            [dict get $values ng] [dict get $values m]]
+            [expr {round([dict get $values ng])}] [expr {round([dict get $values m])}]]
     }
-    foreach {name pair figure} $devices {
+    foreach {name pair figure fingers} $devices {
         if {![dict exists $found $name]} {fail "$netlist: cml_latch lacks $name ($pair)"}
     }
     return $found
@@ -176,7 +170,7 @@ proc run_deck {netlist corner temp figures} {
 
 # Compare the netlist and the simulation with the script, return 0 or 1
 proc main {argv} {
-    global default_netlist devices compared tolerance finger_um finger_tolerance
+    global default_netlist devices compared tolerance
     if {[llength $argv] > 1} {fail "usage: tclsh sizing/check.tcl \[NETLIST\]"}
     set netlist [file normalize [expr {[llength $argv] ? [lindex $argv 0] : $default_netlist}]]
     if {![file readable $netlist]} {fail "$netlist: no such netlist (run make sch)"}
@@ -184,15 +178,24 @@ proc main {argv} {
     lassign [run_sizing] corner temp figures
     set failures {}
 
-    # Compare the widths
-    puts [format "%-6s %-12s %12s %12s  %s" device pair netlist_um script_um ok]
-    foreach {name pair figure} $devices {
+    # Compare the widths and fingers
+    # The finger and its tolerance are the script's, which reads the table.
+    foreach figure [list finger_um finger_tolerance_um {*}[lmap {name pair width fingers} $devices {set fingers}]] {
+        if {![dict exists $figures $figure]} {fail "sizing/cmldiv2.tcl printed no $figure"}
+    }
+    set finger_um [dict get $figures finger_um]
+    set finger_tolerance [dict get $figures finger_tolerance_um]
+    puts [format "%-6s %-12s %12s %12s %8s %8s  %s" device pair netlist_um script_um fingers script ok]
+    foreach {name pair figure fingers} $devices {
         lassign [dict get $latch $name] w l ng m
         set drawn [expr {$w * $m}]
         set sized [dict get $figures $figure]
-        set ok [expr {abs($drawn - $sized) < 1e-6}]
-        puts [format "%-6s %-12s %12.4g %12.4g  %s" $name $pair $drawn $sized [expr {$ok ? "yes" : "no"}]]
-        if {!$ok} {lappend failures "$name ($pair) is $drawn um wide, the script sizes $sized um"}
+        set count [expr {$ng * $m}]
+        set sized_count [dict get $figures $fingers]
+        set ok [expr {abs($drawn - $sized) < 1e-6 && $count == $sized_count}]
+        puts [format "%-6s %-12s %12.4g %12.4g %8g %8g  %s" $name $pair $drawn $sized $count $sized_count [expr {$ok ? "yes" : "no"}]]
+        if {abs($drawn - $sized) >= 1e-6} {lappend failures "$name ($pair) is $drawn um wide, the script sizes $sized um"}
+        if {$count != $sized_count} {lappend failures "$name ($pair) has $count fingers, the script draws $sized_count"}
         if {abs($w / $ng - $finger_um) > $finger_tolerance + 1e-6} {
             lappend failures [format "%s (%s) has fingers of %.4g um, the table describes %g um (+- %g)" $name $pair [expr {$w / $ng}] $finger_um $finger_tolerance]
         }

@@ -4,13 +4,17 @@ set script_dir [file dirname [info script]]
 
 # Options and their defaults
 set defaults [dict create]
-dict set defaults itail 150u
+# Tail current 225 uA
+# The least current whose extraction divides across the band and needs at
+# most 150 mVpp at each band edge, chosen in the datasheet's section on the
+# tail current.
+dict set defaults itail 225u
 
-# Swing 0.86 V
-# The swing is the full-steering differential swing, 2 itail R. 0.86 V gives
-# the schematic's load, two rppd bars of 1424 ohm, and keeps the 9 um latch
-# inside its headroom limit of 872 mVpp.
-dict set defaults swing 0.86
+# Swing 0.84 V
+# The swing is the full-steering differential swing, 2 itail R. 0.84 V gives
+# the schematic's load, one rppd bar of 1868 ohm, and keeps the 14 um pairs
+# inside their headroom limit of 842 mVpp.
+dict set defaults swing 0.84
 
 # Load, point, corner, table and lengths
 dict set defaults cload 20f
@@ -26,9 +30,11 @@ dict set defaults lclock 0.13
 dict set defaults ltail 0.3
 
 # Sense gain target 1.55
-# The probes that did not toggle had sense gains of 0.75 (4 um, 1.67 kohm) and
-# 1.12 (6 um, 2.2 kohm). An 8 um pair with 2917 ohm has 1.62 and divides in
-# all 90 transients of row 1. No probe varied the sense pair alone.
+# The targets come from probes at 150 uA a tail with 2 um fingers, and the
+# gains quoted are those of the 2 um table. The probes that did not toggle had
+# sense gains of 0.75 (4 um, 1.67 kohm) and 1.12 (6 um, 2.2 kohm). An 8 um
+# pair with 2917 ohm has 1.62 and divides in all 90 transients of row 1. No
+# probe varied the sense pair alone.
 dict set defaults sense_gain 1.55
 
 # Latch gain target 1.63
@@ -37,35 +43,53 @@ dict set defaults sense_gain 1.55
 # only 4 of 15, a 10 um latch (1.70) lost 2.08 GHz at 200 mVpp with 8 fF of
 # wiring, and the 9 um latch (1.65) locked the whole set of row 1 at 200 and
 # 800 mVpp with and without that wiring. A 6.4 um latch (1.50) missed ff 85 C
-# at 1.6 GHz. Gains are taken at the default point.
+# at 1.6 GHz.
 dict set defaults latch_gain 1.63
 
 # Clock steering floor 0.65
-# The schematic's 16 um clock pair steers 0.67 of the tail at the 100 mV peak
-# of a 200 mVpp clock. The pair is a switch in triode and steers less as it
-# widens, so the floor caps its width.
+# The 150 uA schematic's 16 um clock pair steered 0.67 of the tail at the
+# 100 mV peak of a 200 mVpp clock, and the 225 uA schematic's 28 um pair
+# steers 0.69. The pair is a switch in triode and steers less as it widens,
+# so the floor caps its width.
 dict set defaults clock_steer 0.65
 
-# Tail node floor 0.27 V
-# The schematic's 16 um clock pair holds the tail node at 0.274 V in
-# simulation at the default point (0.272 V in this model). A 14 um pair leaves
-# 0.265 V and has not been simulated.
-dict set defaults tail_node_min 0.27
+# Tail node floor 0.29 V
+# The 150 uA schematic's 16 um clock pair held the tail node at 0.274 V in
+# simulation, against a floor of 0.27 V. At 225 uA that floor gives a 16 um
+# pair, whose tail node falls to 0.217 V at ss -40 C and leaves the tail
+# 24 mV short of its margin there. At 0.29 V the pair is 28 um, the tail node
+# 0.239 V at ss -40 C and the tail 2 mV short.
+dict set defaults tail_node_min 0.29
 
 # Tail margin 60 mV
-# The schematic's 16 um tail keeps this under that node (edge 0.206 V, a 14 um
-# tail's is 0.210 V). It also covers the rppd wcs sheet, 10 % above typical,
-# which lowers the tail node by 11 mV.
+# The 150 uA schematic's 16 um tail kept this under that node (edge 0.206 V).
+# It also covers the rppd wcs sheet, 10 % above typical, which lowers the tail
+# node by 11 mV.
 dict set defaults tail_margin 60m
 
 # Width step 1 um
-# The pairs keep four fingers, so the 9 um latch has 2.25 um fingers against
-# the table's 2 um, a few percent more current per um from the narrow-width
-# effect.
 dict set defaults grid 1
 
-# Tail step 4 um, one mirror unit of the reference device's width
-dict set defaults tail_grid 4
+# Finger width 4 um, the table's
+# A drawn finger may lie 0.5 um either side of it: a 3.5 um finger carries
+# 4 % less current per um than the table's and a 4.5 um finger 4 % more, from
+# the narrow-width effect (benches/char/nmos.sp).
+dict set defaults finger 4
+dict set defaults finger_tolerance 0.5
+
+# Pair fingers in fours, ABBA
+dict set defaults pair_fingers 4
+
+# Mirror unit current 75 uA
+# The benches' reference current, which one unit of the bias mirror carries.
+# Each tail is a whole number of units.
+dict set defaults ibias 75u
+
+# Mirror units in twos of fingers, the least fk::mirror draws
+dict set defaults unit_fingers 2
+
+# Tail finger step 0.5 um
+dict set defaults tail_grid 0.5
 
 # Widest device, um
 dict set defaults wmax 100
@@ -138,7 +162,8 @@ proc parse_options {argv} {
 
     # Check their ranges
     dict with options {}
-    foreach name {itail swing vdd vicm clock grid tail_grid wmax sense_gain latch_gain tail_node_min} {
+    foreach name {itail swing vdd vicm clock grid tail_grid wmax sense_gain latch_gain tail_node_min
+        finger finger_tolerance pair_fingers ibias unit_fingers} {
         if {[set $name] <= 0} {refuse "option -$name must be positive"}
     }
     if {$cload < 0} {refuse "option -cload must not be negative"}
@@ -146,6 +171,14 @@ proc parse_options {argv} {
     if {$tail_margin < 0} {refuse "option -tail_margin must not be negative"}
     if {$vicm >= $vdd} {refuse "option -vicm must lie below -vdd"}
     if {$wmax < $grid} {refuse "option -wmax must be at least -grid"}
+    if {$finger_tolerance >= $finger} {refuse "option -finger_tolerance must lie below -finger"}
+    foreach name {pair_fingers unit_fingers} {
+        if {[set $name] != round([set $name])} {refuse "option -$name must be a whole number"}
+    }
+    set units [expr {$itail / $ibias}]
+    if {abs($units - round($units)) > 1e-6} {
+        refuse [format "itail %g uA is not a whole number of mirror units of %g uA" [expr {$itail * 1e6}] [expr {$ibias * 1e6}]]
+    }
     set fixed 0
     foreach name {sense_w latch_w clock_w tail_w} {
         if {[set $name] < 0} {refuse "option -$name must not be negative"}
@@ -472,6 +505,46 @@ proc clock_width {o pair clock ws wl} {
     return [expr {$high * $::grid_step}]
 }
 
+# Return the fingers of a pair device w um wide, or "" if none fits
+# The count is the least multiple of pair_fingers whose finger lies within
+# the tolerance of the table's.
+proc pair_fingers {o w} {
+    dict with o {}
+    for {set nf $pair_fingers} {$w / $nf >= $finger - $finger_tolerance - 1e-9} {set nf [expr {$nf + $pair_fingers}]} {
+        if {abs($w / $nf - $finger) <= $finger_tolerance + 1e-9} {return [expr {int($nf)}]}
+    }
+    return ""
+}
+
+# Return {w nf} of the least drawable pair width at or above w
+proc drawable_pair {o w what} {
+    for {} {$w <= $::width_max + 1e-9} {set w [expr {$w + $::grid_step}]} {
+        set nf [pair_fingers $o $w]
+        if {$nf ne ""} {return [list $w $nf]}
+    }
+    refuse [format "no %s width up to %g um splits into fingers of %g +- %g um" $what $::width_max \
+        [dict get $o finger] [dict get $o finger_tolerance]]
+}
+
+# Return the tail's drawable widths as a sorted list of {w unit_fingers finger}
+# Each of the tail's units is a multiple of unit_fingers fingers of finger
+# um, on the tail finger step within the tolerance of the table's finger.
+proc tail_widths {o} {
+    dict with o {}
+    set units [expr {round($itail / $ibias)}]
+    set widths {}
+    set low [expr {ceil(($finger - $finger_tolerance) / $tail_grid - 1e-9)}]
+    set high [expr {floor(($finger + $finger_tolerance) / $tail_grid + 1e-9)}]
+    for {set k [expr {int($unit_fingers)}]} {$units * $k * ($finger - $finger_tolerance) <= $::width_max + 1e-9} {incr k [expr {int($unit_fingers)}]} {
+        for {set step $low} {$step <= $high} {set step [expr {$step + 1}]} {
+            set f [expr {$step * $tail_grid}]
+            set w [expr {$units * $k * $f}]
+            if {$w <= $::width_max + 1e-9} {lappend widths [list $w $k $f]}
+        }
+    }
+    return [lsort -real -index 0 $widths]
+}
+
 # Return {limit vds vdsat95} of the on device of a pair of width w at full
 # steering: gate at vdd, drain at vdd - itail R, the whole tail through it
 # Its Vgs does not depend on the load, so its Vds, Vgs - itail R, stays at
@@ -510,8 +583,20 @@ proc size {o} {
         set w_sense $sense_w
         set w_latch $latch_w
     } else {
-        set w_sense [gain_width $sense $vocm $itail_ua $load $sense_gain sense]
-        set w_latch [gain_width $latch $vocm $itail_ua $load $latch_gain latch]
+        set w_sense [lindex [drawable_pair $o [gain_width $sense $vocm $itail_ua $load $sense_gain sense] sense] 0]
+        set w_latch [lindex [drawable_pair $o [gain_width $latch $vocm $itail_ua $load $latch_gain latch] latch] 0]
+    }
+
+    # Split each pair into fingers
+    # A given width that splits into no fingers of the table's is a broken
+    # rule, and the figures name 0 fingers.
+    foreach what {sense latch} {
+        set nf_$what [pair_fingers $o [set w_$what]]
+        if {[set nf_$what] eq ""} {
+            set nf_$what 0
+            lappend broken [format "the %g um %s pair splits into no multiple of %g fingers of %g +- %g um" \
+                [set w_$what] $what $pair_fingers $finger $finger_tolerance]
+        }
     }
     lassign [pair_gain $sense $vocm $itail_ua $load $w_sense sense] sense_gain_real
     lassign [pair_gain $latch $vocm $itail_ua $load $w_latch latch] latch_gain_real latch_source latch_vgs
@@ -545,7 +630,13 @@ proc size {o} {
     if {$checking} {
         set w_clock $clock_w
     } else {
-        set w_clock [clock_width $o $sense $clk $w_sense $w_latch]
+        set w_clock [lindex [drawable_pair $o [clock_width $o $sense $clk $w_sense $w_latch] clock] 0]
+    }
+    set nf_clock [pair_fingers $o $w_clock]
+    if {$nf_clock eq ""} {
+        set nf_clock 0
+        lappend broken [format "the %g um clock pair splits into no multiple of %g fingers of %g +- %g um" \
+            $w_clock $pair_fingers $finger $finger_tolerance]
     }
     lassign [stack $o $sense $clk $w_sense $w_latch $w_clock $vicm $vicm] tail_node pair_source
     if {$tail_node < $tail_node_min} {
@@ -562,7 +653,10 @@ proc size {o} {
     }
 
     # Size the tail for its saturation edge below the tail node
+    # The tail is a whole number of mirror units, each of unit_fingers
+    # fingers, so the least drawable width that keeps the margin is taken.
     set room [expr {$tail_node - $tail_margin}]
+    set units [expr {round($itail / $ibias)}]
     set w_tail ""
     if {$checking} {
         set tail_vgs [vgs_at $tail [expr {$itail_ua / $tail_w}] 0.0]
@@ -575,13 +669,27 @@ proc size {o} {
             lappend broken [format "the %g um tail's saturation edge %.3f V sits above %.3f V\
                 (tail node %.3f V less the %.0f mV margin)" $tail_w $tail_vdsat $room $tail_node [expr {$tail_margin * 1000}]]
         }
+        set unit_fingers 0
+        foreach candidate [tail_widths $o] {
+            lassign $candidate w k
+            if {abs($w - $tail_w) < 1e-6} {
+                set unit_fingers $k
+                break
+            }
+        }
+        if {!$unit_fingers} {
+            lappend broken [format "the %g um tail splits into no %d units of fingers of %g +- %g um" \
+                $tail_w $units $finger $finger_tolerance]
+        }
     }
-    for {set w $::tail_step} {!$checking && $w <= $::width_max + 1e-9} {set w [expr {$w + $::tail_step}]} {
+    foreach candidate [expr {$checking ? {} : [tail_widths $o]}] {
+        lassign $candidate w k
         set tail_vgs [vgs_at $tail [expr {$itail_ua / $w}] 0.0]
         if {$tail_vgs > [lindex $::grids($tail) 1 end]} continue
         set tail_vdsat [value_at $tail vdsat95 $tail_vgs 0.0]
         if {$tail_vdsat <= $room} {
             set w_tail $w
+            set unit_fingers $k
             break
         }
     }
@@ -591,7 +699,7 @@ proc size {o} {
     }
 
     # Sum the output node capacitance
-    # The table's capacitances are taken at Vds 0.6 V on one 2 um finger,
+    # The table's capacitances are taken at Vds 0.6 V on one finger,
     # whose drain junction is larger than a shared drain's.
     set node_ff [expr {$cload * 1e15}]
     if {$::has_capacitance} {
@@ -623,21 +731,29 @@ proc size {o} {
         swing_mvpp [format %.4g [expr {$swing * 1000}]] \
         vocm_v [format %.4f $vocm] \
         headroom_swing_mvpp [format %.2f [expr {$limit * 1000}]] \
+        finger_um [format %.4g $finger] \
+        finger_tolerance_um [format %.4g $finger_tolerance] \
         sense_w_um [format %.4g $w_sense] \
+        sense_fingers $nf_sense \
         sense_gain [format %.3f $sense_gain_real] \
         sense_on_vds_v [format %.4f $sense_on_vds] \
         sense_on_vdsat95_v [format %.4f $sense_on_vdsat] \
         latch_w_um [format %.4g $w_latch] \
+        latch_fingers $nf_latch \
         latch_gain [format %.3f $latch_gain_real] \
         latch_ratio [format %.3f [expr {$w_latch / $w_sense}]] \
         latch_on_vds_v [format %.4f $latch_on_vds] \
         latch_on_vdsat95_v [format %.4f $latch_on_vdsat] \
         pair_source_v [format %.4f $pair_source] \
         clock_w_um [format %.4g $w_clock] \
+        clock_fingers $nf_clock \
         clock_steered [format %.4f $clock_fraction] \
         tail_node_v [format %.4f $tail_node] \
         clock_vds_v [format %.4f [expr {$pair_source - $tail_node}]] \
         tail_w_um [format %.4g $w_tail] \
+        tail_units $units \
+        tail_fingers [expr {$units * $unit_fingers}] \
+        ibias_ua [format %.4g [expr {$ibias * 1e6}]] \
         tail_l_um [format %.4g $ltail] \
         tail_vdsat95_v [format %.4f $tail_vdsat] \
         node_cap_ff [format %.2f $node_ff] \
@@ -651,7 +767,6 @@ proc main {argv} {
     if {[catch {
         set o [parse_options $argv]
         set ::grid_step [dict get $o grid]
-        set ::tail_step [dict get $o tail_grid]
         set ::width_max [dict get $o wmax]
         load_table [dict get $o table]
         lassign [size $o] figures broken

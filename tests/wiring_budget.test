@@ -156,6 +156,30 @@ test search-all-pass {a grid that passes throughout has no failing k} -body {
     py "print(w.search(lambda k: True))"
 } -result {0 {(1.4, None, [0.6, 0.8, 1.0, 1.2, 1.4])}}
 
+test search-other-grid {a grid given on the command line climbs from its own first k} -body {
+    py "print(w.search(lambda k: k <= 2.5, w.parse_grid('1.4,1.8,2.2,2.6,3')))"
+} -result {0 {(2.5, 2.6, [1.4, 1.8, 2.2, 2.6, 2.4, 2.5])}}
+
+test grid-read {an ascending grid is read as numbers} -body {
+    py "print(w.parse_grid('1.4,1.8,2'))"
+} -result {0 {[1.4, 1.8, 2.0]}}
+
+test grid-garbled {a grid with a word in it is refused} -body {
+    py "w.parse_grid('1.4,x')"
+} -result {1 {wiring_budget: --grid '1.4,x' is not a list of numbers}}
+
+test grid-one {a grid of one k is refused} -body {
+    py "w.parse_grid('1.4')"
+} -result {1 {wiring_budget: --grid '1.4' needs at least two values}}
+
+test grid-descending {a grid out of order is refused} -body {
+    py "w.parse_grid('1.8,1.4')"
+} -result {1 {wiring_budget: --grid '1.8,1.4' must be positive and ascending}}
+
+test grid-zero {a grid starting at 0 is refused} -body {
+    py "w.parse_grid('0,1')"
+} -result {1 {wiring_budget: --grid '0,1' must be positive and ascending}}
+
 test search-greatest {k_max is the greatest passing k tried, not the last} -body {
     py "print(w.search(lambda k: k in (0.6, 0.65)))"
 } -result {0 {(0.65, 0.7, [0.6, 0.8, 0.7, 0.65])}}

@@ -52,7 +52,7 @@ N 500 -40 530 -40 {lab=q_p}
 C {lab_pin.sym} 530 -40 2 0 {name=l17 sig_type=std_logic lab=q_p}
 N 500 -20 530 -20 {lab=q_n}
 C {lab_pin.sym} 530 -20 2 0 {name=l18 sig_type=std_logic lab=q_n}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 250 0 0 {name=MREF l=0.3u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 250 0 0 {name=MREF l=0.3u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -280 220 -280 200 {lab=ibias}
 C {lab_pin.sym} -280 200 3 0 {name=l19 sig_type=std_logic lab=ibias}
 N -280 280 -280 300 {lab=vss}
@@ -63,7 +63,7 @@ N -280 250 -260 250 {lab=vss}
 C {lab_pin.sym} -260 250 2 0 {name=l22 sig_type=std_logic lab=vss}
 T {CML divide-by-2 (cmldiv2)} -600 -450 0 0 0.6 0.6 {}
 T {master senses on clk_p, slave on clk_n; the slave output returns inverted} -600 -400 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 400 0 0 {name=MDM1 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 400 0 0 {name=MDM1 l=0.3u w=3.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -280 370 -280 350 {lab=vss}
 C {lab_pin.sym} -280 350 3 0 {name=l23 sig_type=std_logic lab=vss}
 N -280 430 -280 450 {lab=vss}
@@ -72,7 +72,7 @@ N -320 400 -350 400 {lab=vss}
 C {lab_pin.sym} -350 400 0 0 {name=l25 sig_type=std_logic lab=vss}
 N -280 400 -260 400 {lab=vss}
 C {lab_pin.sym} -260 400 2 0 {name=l26 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 400 0 0 {name=MDM2 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 400 0 0 {name=MDM2 l=0.3u w=3.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -80 370 -80 350 {lab=vss}
 C {lab_pin.sym} -80 350 3 0 {name=l27 sig_type=std_logic lab=vss}
 N -80 430 -80 450 {lab=vss}

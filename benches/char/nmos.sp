@@ -6,11 +6,12 @@
 .temp 27
 .param lch=0.13u
 
-* One 2 um finger, the finger of every device in the divider. Per-um figures
-* hold for 2 um fingers only, because of the narrow-width effect: at tt 27 C
-* a 6 um finger carries 1.2 to 1.4 times the current per um, a 1 um finger
-* 0.84 to 0.90 times. Four 2 um fingers (w=8u ng=4) match it exactly.
-XM1 d g s b sg13_lv_nmos w=2u l={lch} ng=1 m=1
+* One 4 um finger, the finger of every device in the divider. Per-um figures
+* hold for 4 um fingers only, because of the narrow-width effect: at ss 85 C,
+* Vgs 0.6 V and Vsb 0.3 V a 2 um finger carries 0.81 times the current per
+* um, a 6 um finger 1.14 times, a 3.5 um finger 0.96 times and a 4.5 um
+* finger 1.04 times. Four 4 um fingers (w=16u ng=4) match it exactly.
+XM1 d g s b sg13_lv_nmos w=4u l={lch} ng=1 m=1
 
 * Bias sources
 Vd d 0 dc 0.6 ac 0

@@ -287,6 +287,19 @@ def search(passes, grid=GRID, halvings=HALVINGS):
     return last_pass, first_fail, tried
 
 
+def parse_grid(text):
+    """Read an ascending grid of k such as 1.6,2,2.4, or stop naming what is wrong."""
+    try:
+        grid = [float(item) for item in text.split(",")]
+    except ValueError:
+        sys.exit("wiring_budget: --grid '%s' is not a list of numbers" % text)
+    if len(grid) < 2:
+        sys.exit("wiring_budget: --grid '%s' needs at least two values" % text)
+    if any(k <= 0 for k in grid) or any(b <= a for a, b in zip(grid, grid[1:])):
+        sys.exit("wiring_budget: --grid '%s' must be positive and ascending" % text)
+    return grid
+
+
 def fmt_point(point):
     return "%s %gC %gGHz %dmVpp" % (point[0], point[1], point[2] / 1000, point[3])
 
@@ -351,8 +364,11 @@ def main():
                         help="run only the sensitivity search at k = K at every row-1 condition")
     parser.add_argument("--netlist", default=NETLIST, help="the schematic's netlist (default build/sch/cmldiv2.spice)")
     parser.add_argument("--table", default=TABLE, help="the table to write (default doc/cmldiv2_wiring_budget.csv)")
+    parser.add_argument("--grid", default=",".join("%g" % k for k in GRID),
+                        help="k to climb, ascending, commas between them (default %(default)s)")
     args = parser.parse_args()
     row = load_row()
+    grid = parse_grid(args.grid)
 
     # Run the margins on the search's own netlist
     if args.margins is not None:
@@ -379,7 +395,7 @@ def main():
         results[k] = run_k(k, row)
         return not results[k]["fails"]
 
-    k_max, first_fail, tried = search(passes)
+    k_max, first_fail, tried = search(passes, grid)
     write_table(results, args.table)
 
     # Print the tolerance and the targets

@@ -243,7 +243,7 @@ check that cannot run is an error too.
 cmldiv2 is two CML latches and a bias mirror, drawn in xschem
 (xschem/cmldiv2.sch, xschem/cml_latch.sch) with the kit's symbols. `make views`
 netlists it to build/sch/cmldiv2.spice for signoff. Its pins are vdd, vss,
-clk_p, clk_n, ibias, i_p, i_n, q_p and q_n, and it takes 37.5 uA at ibias.
+clk_p, clk_n, ibias, i_p, i_n, q_p and q_n, and it takes 75 uA at ibias.
 
 gen/cmldiv2.tcl draws the layout from the primitives, one column a latch:
 the fk::resload loads on top, the latch and sense pairs (fk::diffpair) in one
@@ -258,7 +258,7 @@ pex on it, the ring check and the wiring check:
     signoff run signoff/cmldiv2.toml -D divider_layout=build/gds/{cell}.gds --only drc,lvs,pex
 
 signoff/cmldiv2.toml names no layout by default, so the full run judges the
-rows on the schematic. One extracted transient still takes about twice its
+rows on the schematic. One extracted transient still takes more than its
 budget, and the pending list says what stands in the way. `make picture`
 draws doc/cmldiv2_layout.png from the GDS with gen/picture.py.
 
@@ -281,7 +281,8 @@ only while signoff/pending lists the miss as layout:cmldiv2-wiring.
 Each target is 80 % of what the block tolerates on that node with every node
 loaded together. `make wiring-budget` measures that tolerance on the
 schematic (benches/char/wiring_budget.py, outside CI) and writes
-doc/cmldiv2_wiring_budget.csv.
+doc/cmldiv2_wiring_budget.csv. `BUDGET_ARGS="--grid 0.8,1.2,1.6"` gives the
+k it climbs, when the block tolerates more than the default grid reaches.
 
 ### Solver and time step
 
@@ -304,7 +305,7 @@ corner its row names:
     signoff sim signoff/cmldiv2.toml sens --schematic
 
 benches/mc.sp runs one mismatch sample a run for row 5 and for the project's
-own row at 1.6 GHz, and benches/iq.sp gives the I/Q phase error of the
+own rows at both band edges, and benches/iq.sp gives the I/Q phase error of the
 stretch rows. benches/free.sp runs the divider with no clock and prints its
 free-running frequency.
 
@@ -314,6 +315,13 @@ latch-study` sweeps the latch-to-sense width ratio from 0.4 to 1.2 with the
 same curves, the free-running frequency and the swing
 (doc/cmldiv2_latch.png). Both install matplotlib 3.9.2 into a venv in
 build/plot-venv first.
+
+`make sens-extracted` runs the sensitivity search on the extracted divider
+at every row-1 corner and temperature at 1.6, 1.84 and 2.08 GHz. It writes
+doc/cmldiv2_sens_extracted.csv and prints the worst condition at each band
+edge against 150 and 200 mVpp. It then draws the curve at those conditions
+from 1.4 to 2.3 GHz (doc/cmldiv2_sens_extracted.png).
+`SENS_ARGS="--from build/sens_extracted/table.txt"` reuses a saved run.
 
 ### The CACE datasheet
 
@@ -403,6 +411,8 @@ The generators run in Magic batch mode with the kit's rc file, for example:
     make sens-curve the divider's sensitivity curves from 0.5 to 4 GHz, outside CI
     make latch-study
                     the divider's latch-ratio sweep, outside CI
+    make sens-extracted
+                    the divider's sensitivity on its extraction, 45 table points and the curves at the worst conditions, outside CI
     tclsh tests/run.tcl [FILE ...]
                     the unit tests, or the named test files, from the project's root, ending with
                     "N passed, N failed" and keeps each file's log in build/test/
