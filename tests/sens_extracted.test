@@ -229,4 +229,21 @@ test study-from-curves-missing {a missing --from-curves file fails naming it} -b
         --curves-table [file join $work curves.csv] --picture [file join $work curves.png]
 } -result [list 1 "sens_extracted: no saved output [file join $work no_curves.txt]"]
 
+
+# Echoed runs
+
+test echo-output {a run's output comes back whole, and is echoed indented} -body {
+    py {out, err, rc = s.run_echoed(["printf", "a\\nb\\n"], ".")
+print(repr(out), repr(err), rc)}
+} -result {0 {running: printf a\nb\n
+  a
+  b
+'a\nb\n' '' 0}}
+
+test echo-failure {a failing command's exit and stderr come back} -body {
+    py {out, err, rc = s.run_echoed(["sh", "-c", "echo no >&2; exit 3"], ".")
+print(repr(out), repr(err), rc)}
+} -result {0 {running: sh -c echo no >&2; exit 3
+'' 'no\n' 3}}
+
 cleanupTests

@@ -9,6 +9,9 @@ import re
 import subprocess
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from echo import run_echoed
+
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
 CONFIG = "signoff/cmldiv2.toml"
 LAYOUT = os.path.join(ROOT, "build", "gds", "cmldiv2.gds")
@@ -193,17 +196,10 @@ def run_signoff(extra, out, jobs):
     """Run the sens bench on the extraction, echo and return its output and exit."""
     command = ["signoff", "sim", CONFIG, "sens", "-D", "divider_layout=build/gds/{cell}.gds"] + extra \
         + ["-j", str(jobs), "--out", out]
-    print("running: " + " ".join(command), flush=True)
-    process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
-    stdout = []
-    for line in process.stdout:
-        print("  " + line, end="", flush=True)
-        stdout.append(line)
-    stderr = process.stderr.read()
-    rc = process.wait()
+    stdout, stderr, rc = run_echoed(command, ROOT)
     if rc not in (0, 1):
         print(stderr, end="", file=sys.stderr)
-    return "".join(stdout), rc
+    return stdout, rc
 
 
 def run_table(jobs, layout):
@@ -330,13 +326,15 @@ def study(args):
 
     # Take the table's output
     layout = None
+    commit = None
     if args.from_file:
         text = read_saved(args.from_file)
         check_run(text, None)
         source = "From the saved output %s." % args.from_file
     else:
         layout = digest(LAYOUT)
-        source = "Commit %s, layout sha256 %s." % (describe_commit(), layout)
+        commit = describe_commit()
+        source = "Commit %s, layout sha256 %s." % (commit, layout)
         print(source, flush=True)
         text = run_table(args.jobs, layout)
     points = read_points(text, conditions, BAND_GHZ)
@@ -364,8 +362,12 @@ def study(args):
         curves = read_curves(read_saved(args.from_curves), distinct)
         curve_source = "From the saved output %s." % args.from_curves
     else:
-        layout = layout or digest(LAYOUT)
-        curve_source = "Commit %s, layout sha256 %s." % (describe_commit(), layout)
+        # Name the commit the study began at, since the table it has just
+        # written leaves the tree changed.
+        if layout is None:
+            layout = digest(LAYOUT)
+            commit = describe_commit()
+        curve_source = "Commit %s, layout sha256 %s." % (commit, layout)
         curves = read_curves(run_curves(distinct, args.jobs, layout), distinct)
     print("read %d curve points" % len(curves))
 

@@ -8,9 +8,11 @@ import json
 import os
 import re
 import shutil
-import subprocess
 import sys
 import tomllib
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from echo import run_echoed
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
 NETLIST = os.path.join(ROOT, "build", "sch", "cmldiv2.spice")
@@ -197,21 +199,14 @@ def run_signoff(config, bench, row, out, extra=()):
                "--corner", ",".join(row["corners"]),
                "--at", "temp=" + ",".join("%g" % t for t in row["temps"]),
                "-j", str(JOBS), "--out", out] + list(extra)
-    print("running: " + " ".join(command), flush=True)
     benches = bench_files()
-    process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
-    stdout = []
-    for line in process.stdout:
-        print("  " + line, end="", flush=True)
-        stdout.append(line)
-    stderr = process.stderr.read()
-    rc = process.wait()
+    stdout, stderr, rc = run_echoed(command, ROOT)
 
     # Accept 1 only as a missed row, with every figure printed
     if rc not in (0, 1):
         raise RuntimeError("signoff sim exited %d\n%s" % (rc, stderr))
     require_unchanged(benches)
-    return "".join(stdout)
+    return stdout
 
 
 def run_k(k, row):
