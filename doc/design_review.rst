@@ -6,8 +6,8 @@ This table keeps every finding of the design reviews of fukuro-cells: R1 to
 R13 from the first round on the plan, R14 from schematic probes after it, S1
 and S2 from the second review, R15 to R19 from the review of the changed
 plan, and R20 to R29 from the review after the first layout and the review of
-the plan that followed it. R21, R23, R24 and R26 join the table with the
-steps that cover them. Severity is high for a wrong sign-off verdict or a row missed in
+the plan that followed it. R21, R23 and R24 join the table with the steps
+that cover them. Severity is high for a wrong sign-off verdict or a row missed in
 silicon, medium for a budget or a flow broken, and low for cost or clarity.
 A row closes only when the test or run named beside it exists and passes.
 What is still open also stands on the pending list (signoff/pending).
@@ -255,10 +255,10 @@ What is still open also stands on the pending list (signoff/pending).
        signoff/cmldiv2.toml divide -D divider_layout=build/gds/{cell}.gds``
        at all five row-1 corners, both in the divider's datasheet, section
        After extraction
-     - open: the outputs carry 19 fF effective against an 11.0 fF target
-       at 150 uA a tail (49 fF on the first layout), and 4 of the 90 row-1
-       points fail on the extraction, all at 2.08 GHz and 200 mVpp with
-       high-sheet rppd, where the first layout failed at tt already
+     - done at 225 uA a tail (commit e3e63cb): every node within its
+       target (outputs 19.7 to 20.6 fF effective against 30.0 fF), and all 90
+       row-1 points divide on the extraction (150 uA: 19 fF against 11.0 fF
+       and 86 of 90)
    * - R22
      - One extracted transient costs many times its budget: 119 s with the
        default solver on the first layout, 37 s with KLU.
@@ -268,8 +268,10 @@ What is still open also stands on the pending list (signoff/pending).
        merged-finger extraction (R25), in that order.
      - the timed extracted transient and ``make solver-step`` in the
        divider's datasheet, section Simulation cost
-     - open: 20.7 s a transient on one core at 10 ps with KLU (40.4 s at
-       5 ps, 334 s with the default solver) against a target of about 9.6 s
+     - open: the 225 uA layout's 4 um fingers kept the extraction's cost
+       where it was, 31.1 s a transient against 32.2 s for the 150 uA layout
+       in one session (20.7 s when first timed, 334 s with the default
+       solver), about twice the target of about 9.6 s
    * - R25
      - A merged-finger extraction could drop half the wiring and still pass
        signoff, which asks for half of Magic's capacitance.
@@ -280,6 +282,22 @@ What is still open also stands on the pending list (signoff/pending).
      - signoff/cmldiv2.toml gives no ``extracted =``: every row is judged on
        Magic's full extraction
      - not used
+   * - R26
+     - After extraction 2.08 GHz is weakest at tt, where no gated mismatch
+       runs, and the current rule looked at one corner for both band edges.
+     - high
+     - Sensitivity curves of the extraction at all 15 row-1 conditions, the
+       tail current chosen so that each band edge needs at most 150 mVpp at
+       its own worst corner, and the project's Monte Carlo rows at those
+       corners beside row 5's condition.
+     - ``make sens-extracted`` (doc/cmldiv2_sens_extracted.csv), the tail
+       current's attempts and the rows mc_divides_low_band and
+       mc_divides_high_band, all in the divider's datasheet, sections The
+       tail current and Monte Carlo at the band edges
+     - done at 225 uA a tail (make sens-extracted at commit 08c1fe6): worst
+       137.5 mVpp at 1.6 GHz (ff_1v08_rlo, 85 C) and 100 mVpp at 2.08 GHz
+       (ff_1v08_rhi, 85 C), where the project's rows run and divide in
+       every sample on the extraction
    * - R27
      - The wiring targets had no margin and did not scale with current.
      - medium
@@ -287,8 +305,9 @@ What is still open also stands on the pending list (signoff/pending).
        node loaded together, measured again at any new current.
      - ``make wiring-budget`` (doc/cmldiv2_wiring_budget.csv) and
        benches/cmldiv2_wiring.txt, with tests/wiring.test for the script
-     - done at 150 uA a tail: 13.75, 11 and 7.7 fF tolerated, targets
-       11.0, 8.8 and 6.2 fF, to be measured again at the chosen current
+     - done at 225 uA a tail (commit e3e63cb): 37.5, 30 and 21 fF
+       tolerated, targets 30.0, 24.0 and 16.8 fF (13.75, 11 and 7.7 fF at
+       150 uA)
    * - R28
      - The CI budget left out terms, and naming the layout before the
        speed-up would make CI run for hours.
@@ -368,3 +387,10 @@ printed its verdict, and the Makefile's layout-checks was mended after it.
 The whole run on the extraction will add its own drc, lvs and pex and the
 layout faults' builds, about 2 minutes, which leaves about 53 minutes for
 about 330 transient units, or 9.6 s a unit.
+
+The 225 uA layout of commit e3e63cb, in 4 um fingers, holds 100 devices, 757
+resistors and 390 capacitors in its extraction. In one session on an otherwise
+idle machine its transient at the same point took 30.7 and 31.5 s, the 150 uA
+layout's extraction 32.2 s and the 225 uA schematic 5.1 s, so that machine
+ran about 1.5 times slower than in the timing above and the wider fingers
+kept the extraction's cost where it was, about twice the 9.6 s target.

@@ -258,30 +258,30 @@ def print_table(points, conditions):
     print("least dividing input in mVpp, %d where nothing up to %d mVpp divides" % (NOTHING_DIVIDES, SEARCH_MAX_MVPP))
 
 
-def write_table(points, conditions, path, source):
-    """Write the committed table, a row for each corner and temperature."""
+def write_csv(path, source, header, rows):
+    """Write a committed table with its generator and source lines."""
     with open(path, "w", newline="") as f:
         f.write(GENERATED)
         f.write("# Least dividing input in mVpp, %d where nothing up to %d mVpp divides. %s\n"
                 % (NOTHING_DIVIDES, SEARCH_MAX_MVPP, source))
         writer = csv.writer(f)
-        writer.writerow(["corner", "temp_c"] + ["%g_ghz_mvpp" % ghz for ghz in BAND_GHZ])
-        for corner, temp in conditions:
-            writer.writerow([corner, "%g" % temp] + ["%g" % points[(corner, temp, ghz)] for ghz in BAND_GHZ])
+        writer.writerow(header)
+        writer.writerows(rows)
     print("wrote " + os.path.relpath(path))
+
+
+def write_table(points, conditions, path, source):
+    """Write the committed table, a row for each corner and temperature."""
+    write_csv(path, source, ["corner", "temp_c"] + ["%g_ghz_mvpp" % ghz for ghz in BAND_GHZ],
+              [[corner, "%g" % temp] + ["%g" % points[(corner, temp, ghz)] for ghz in BAND_GHZ]
+               for corner, temp in conditions])
 
 
 def write_curves(curves, conditions, path, source):
     """Write the committed table of the curves, a column for each condition."""
-    with open(path, "w", newline="") as f:
-        f.write(GENERATED)
-        f.write("# Least dividing input in mVpp, %d where nothing up to %d mVpp divides. %s\n"
-                % (NOTHING_DIVIDES, SEARCH_MAX_MVPP, source))
-        writer = csv.writer(f)
-        writer.writerow(["fin_ghz"] + ["%s_%gC_mvpp" % condition for condition in conditions])
-        for ghz in CURVE_GHZ:
-            writer.writerow(["%g" % ghz] + ["%g" % curves[condition + (ghz,)] for condition in conditions])
-    print("wrote " + os.path.relpath(path))
+    write_csv(path, source, ["fin_ghz"] + ["%s_%gC_mvpp" % condition for condition in conditions],
+              [["%g" % ghz] + ["%g" % curves[condition + (ghz,)] for condition in conditions]
+               for ghz in CURVE_GHZ])
 
 
 def draw(curves, labels, path):

@@ -2,11 +2,14 @@
 
 cmldiv2 divides the synthesizer's VCO signal, 1.6 to 2.08 GHz, by two and gives
 the I and Q carriers of the reader, after "Design of a Frequency Synthesizer for
-UHF RFID Reader Application", section 2.1.2. This draft covers the schematic and the layout.
-The layout is drawn in one column a latch and is clean in DRC and LVS. After
-extraction it divides at 86 of the 90 points of row 1 at 150 uA a tail, and
-its wiring is over the budget of that current, so the tail current is chosen
-on the extraction next. The pending list holds what is open.
+UHF RFID Reader Application", section 2.1.2. This draft covers the schematic,
+the layout and its extraction. The block runs 225 uA a tail, the least
+current whose extraction divides at every point of row 1 and needs at most
+137.5 mVpp at either band edge. The layout is drawn in one column a latch, is
+clean in DRC and LVS, and keeps every node's wiring within its target. The
+full sign-off run still judges the rows on the schematic, which lacks the
+layout's wiring and misses the bottom of the band at one corner. The pending
+list holds what is open.
 
 ## Circuit
 
@@ -37,120 +40,133 @@ build/sch/cmldiv2.spice.
 
 ### Devices
 
-Every transistor is sg13_lv_nmos. The pairs and the clock pair have four and
-eight fingers, so all fingers are 2 um wide except the latch pair's 2.25 um.
+Every transistor is sg13_lv_nmos, drawn in fingers near 4 um wide, the finger
+of the sizing table. Each pair device has four fingers (ABBA) or eight.
 
 | device | W | L | fingers | note |
 |---|---|---|---|---|
-| sense pair (MSP, MSN) | 8 um | 0.13 um | 4 | |
-| latch pair (MLP, MLN) | 9 um | 0.13 um | 4 | latch ratio 1.125 |
-| clock pair (MCS, MCH) | 16 um | 0.13 um | 8 | a switch in triode at the clock's common mode |
-| tail (MT) | 16 um | 0.3 um | 8 | four units of the reference |
-| reference (MREF) | 4 um | 0.3 um | 2 | one per block |
-| load (RP1, RP2, RN1, RN2) | 1 um | 5.27 um a bar | | two rppd bars in series, 2848 ohm at the typical sheet |
+| sense pair (MSP, MSN) | 14 um | 0.13 um | 4 of 3.5 um | |
+| latch pair (MLP, MLN) | 14 um | 0.13 um | 4 of 3.5 um | latch ratio 1.0 |
+| clock pair (MCS, MCH) | 28 um | 0.13 um | 8 of 3.5 um | a switch in triode at the clock's common mode |
+| tail (MT) | 21 um | 0.3 um | 6 of 3.5 um | three units of the reference |
+| reference (MREF) | 7 um | 0.3 um | 2 of 3.5 um | one per block |
+| load (RP1, RN1) | 1 um | 7.0 um | | one rppd bar, 1868.5 ohm at the typical sheet |
 
-The loads were four 2.5 um bars a side before the column layout. In an
-operating-point run of the kit's rppd model at res_typ and 27 C, two 5.27 um
-bars give 2847.9 ohm against 2849.2 ohm for the four, with half the heads and
-a narrower load.
+The design runs 225 uA a tail, the least current whose extraction divides
+across the band with at most 150 mVpp at each band edge (The tail current,
+below). Until commit 26b8f52 it ran 150 uA with 2 um fingers (sense 8 um,
+latch 9 um, clock 16 um, tail 16 um, two 5.27 um bars a load), and that
+design divided at only 86 of the 90 points of row 1 after extraction.
 
 ### Bias
 
-Drive ibias with 37.5 uA from a source tied to vdd. The mirror gives each
-latch 150 uA nominal. At ss 85 C the tail gives about 132 uA, because the tail
-runs at a lower drain voltage than the diode. The benches set the reference
-with `.param ibias=37.5u`.
+Drive ibias with 75 uA from a source tied to vdd. The mirror (1:3:3) gives
+each latch 225 uA nominal. The benches set the reference with
+`.param ibias=75u`.
 
 ## Sizing
 
 The sizing script prints the design from the tail current, the designed swing
 and the load, at one corner and temperature:
 
-    tclsh sizing/cmldiv2.tcl [-itail 150u] [-swing 0.86] [-corner ss] [-temp 85] ...
+    tclsh sizing/cmldiv2.tcl [-itail 225u] [-swing 0.84] [-corner ss] [-temp 85] ...
 
-It reads sizing/nmos_table.txt, a characterisation of one 2 um finger of
+It reads sizing/nmos_table.txt, a characterisation of one 4 um finger of
 sg13_lv_nmos at tt, ss and ff, -40, 27 and 85 C, L 0.13 and 0.3 um. `make char`
-runs benches/char/nmos.sp and writes that table again.
+runs benches/char/nmos.sp and writes that table again. The per-um figures hold
+for that finger only. At ss 85 C a 3.5 um finger carries 4 % less current per
+um and a 4.5 um finger 4 % more, so a drawn finger may lie 0.5 um either side
+of 4 um.
 
 | step | rule |
 |---|---|
 | load | R = swing / (2 itail), the swing being the full-steering differential swing |
 | sense pair | the least width whose gm R reaches 1.55 at balance (each pair device at itail/4) |
 | latch pair | the least width whose gm R reaches 1.63 at balance |
-| clock pair | the least width that holds the tail node at 0.27 V and still steers 0.65 of the tail at the clock's 100 mV peak |
-| tail | the least number of 4 um units whose saturation edge (vdsat95) sits 60 mV under the tail node |
+| clock pair | the least width that holds the tail node at 0.29 V and still steers 0.65 of the tail at the clock's 100 mV peak |
+| fingers | each pair width rounds up to the least that splits into a multiple of four fingers of 3.5 to 4.5 um |
+| tail | itail / ibias units of the reference, each a multiple of two fingers; the least such width whose saturation edge (vdsat95) sits 60 mV under the tail node |
 | headroom | a swing is refused when the on device of either pair, gate at vdd and drain at vdd - itail R, falls below its saturation edge |
 
-The gain targets come from simulation. Designs with sense gains of 0.75 and
-1.12 did not toggle at all at 200 mVpp. The latch sets where the lock range sits
-in the band: an 8 um latch locked 1.6 GHz at 100 mVpp in only 4 of the 15 row-1
-corners, a 10 um latch lost 2.08 GHz at 200 mVpp once 8 fF of wiring was added,
-and the 9 um latch held both. Those figures are from probe runs on a scratch
-netlist of the same devices with each load as one rppd bar, kept only as the
-reason for the targets. The latch-ratio sweep of the plan comes in a later step.
+The gain targets come from simulation of the 150 uA design with 2 um fingers.
+Designs with sense gains of 0.75 and 1.12 did not toggle at all at 200 mVpp.
+The latch sets where the lock range sits in the band: an 8 um latch locked
+1.6 GHz at 100 mVpp in only 4 of the 15 row-1 corners, a 10 um latch lost
+2.08 GHz at 200 mVpp once 8 fF of wiring was added, and the 9 um latch held
+both. Those figures are from probe runs on a scratch netlist of the same
+devices with each load as one rppd bar, kept only as the reason for the
+targets.
 
-At its default point (ss 85 C, 1.08 V, vicm 0.88 V, 150 uA, 860 mVpp) the script
-prints load 2866.7 ohm, sense 8 um, latch 9 um, clock 16 um, tail 16 um, tail
-node 0.272 V and a headroom limit of 872.4 mVpp, the widths of the schematic.
+At its default point (ss 85 C, 1.08 V, vicm 0.88 V, 225 uA, 840 mVpp, ibias
+75 uA) the script prints load 1866.7 ohm, sense 14 um, latch 14 um, clock
+28 um, tail 21 um, tail node 0.296 V and a headroom limit of 842.0 mVpp, the
+widths of the schematic. The tail-node floor was 0.27 V for the 150 uA
+design. At 225 uA that floor gives a 16 um clock pair, whose tail node falls
+to 0.217 V at ss -40 C and leaves the tail 24 mV short of its margin there.
+At 0.29 V the pair is 28 um, the tail node 0.239 V at ss -40 C and the tail
+2 mV short, and the pair still steers 0.69 of the tail.
 
 The script sizes at that point. To see the design at another corner, give
 all four widths, and the script checks them there instead of sizing:
 
-    tclsh sizing/cmldiv2.tcl -corner tt -temp 27 -sense_w 8 -latch_w 9 -clock_w 16 -tail_w 16
+    tclsh sizing/cmldiv2.tcl -corner tt -temp 27 -sense_w 14 -latch_w 14 -clock_w 28 -tail_w 21
 
 It prints the same figures, `rules_broken` among them, and names each broken
 rule on stderr. With the schematic's widths at 1.08 V it breaks none at ss
-85 C. At tt 27 C, ff -40 C and ff 27 C it breaks the headroom rule, at tt 85 C
-and ff 85 C also both gain targets, at tt -40 C the tail-node floor, and at ss
--40 C and ss 27 C the tail-node floor and the tail margin. These rules are
-conservative away from ss 85 C. The headroom rule assumes full steering, while
-a 200 mVpp clock steers only about two thirds of the tail, and the schematic
-divides at every one of those corners (Results).
+85 C. At tt 27 C, ff -40 C and ff 27 C it breaks the headroom rule, at tt
+85 C also the latch gain target and at ff 85 C both gain targets, at ss 27 C
+and tt -40 C the tail-node floor, and at ss -40 C the tail-node floor and the
+tail margin. These rules are conservative away from ss 85 C. The headroom rule assumes full steering,
+while a 200 mVpp clock steers only about two thirds of the tail, and the
+extraction divides at every one of those corners (The tail current).
 
 The script also estimates the free-running frequency, `f_free_ghz`. In the
 half circuit at balance the two latch outputs turn in quadrature at
 gm_sense / C. The large swing of the real oscillation lowers the mean gm, so
-the script scales that figure by 0.725, the ratio that matches the schematic
-at ss 85 C. Against free-running transients of the schematic with 150 uA tails
-(ibias 42.5 uA, typical rppd, clock amplitude 0, run here on the committed
-netlist with a copy of the divide deck):
+the script scales that figure by 0.725, the ratio that matched the 150 uA
+schematic at ss 85 C. The script takes the typical sheet, so it is compared
+with the mean of the low-sheet and high-sheet corners. Free-running output
+frequency of the 225 uA schematic, clock amplitude 0 (`signoff sim
+signoff/cmldiv2.toml free --schematic` at commit e3e63cb):
 
-| corner | script | simulation | ratio |
-|---|---|---|---|
-| ss 85 C | 1.073 GHz | 1.073 GHz | 1.00, the fitted point |
-| ss -40 C | 1.236 GHz | 1.050 GHz | 1.18 |
-| tt 27 C | 1.103 GHz | 1.058 GHz | 1.04 |
-| ff 85 C | 1.000 GHz | 1.062 GHz | 0.94 |
-| ff -40 C | 1.136 GHz | 1.024 GHz | 1.11 |
+| corner | script | simulation, low sheet | simulation, high sheet | script over the mean |
+|---|---|---|---|---|
+| ss 85 C | 1.203 GHz | 1.391 GHz | 1.182 GHz | 0.93 |
+| ss -40 C | 1.395 GHz | 1.363 GHz | 1.174 GHz | 1.10 |
+| tt 27 C | 1.221 GHz | 1.264 GHz (typical sheet) | | 0.97 |
+| ff 85 C | 1.118 GHz | 1.385 GHz | 1.167 GHz | 0.88 |
+| ff -40 C | 1.267 GHz | 1.334 GHz | 1.134 GHz | 1.03 |
 
-The estimate follows the simulation within 18 %, but it does not follow its
-trend over temperature, which is almost flat in simulation.
+The estimate follows the simulation within 13 %, and not its trend over
+temperature, which is almost flat in simulation. The divider free-runs at
+1.13 to 1.39 GHz at its output, above the 0.8 to 1.04 GHz it must lock to,
+so the bottom of the band needs the most pull.
 
 ### Comparison with the schematic
 
 `tclsh sizing/check.tcl` runs the script at its default point, checks that the
-netlist's widths are the script's, and simulates one cml_latch from
-build/sch/cmldiv2.spice at the same point (benches/char/latch_dc.sp, tail set to
-150 uA). Every figure must lie within 10 % of the script's, and tests/sizing.test
-runs it. Result at commit 502f639:
+netlist's widths and finger counts are the script's, and simulates one
+cml_latch from build/sch/cmldiv2.spice at the same point
+(benches/char/latch_dc.sp, tail set to 225 uA). Every figure must lie within
+10 % of the script's, and tests/sizing.test runs it. Result at commit e3e63cb:
 
 | figure | script | simulation | ratio |
 |---|---|---|---|
-| load_ohm | 2866.7 | 2862.5 | 0.999 |
-| swing_mvpp | 860 | 858.2 | 0.998 |
-| sense gain gm R | 1.591 | 1.573 | 0.989 |
-| latch gain gm R | 1.650 | 1.706 | 1.034 |
-| clock steering at the clock peak | 0.668 | 0.667 | 0.999 |
-| tail node, V | 0.272 | 0.274 | 1.008 |
-| pair source, V | 0.325 | 0.326 | 1.005 |
+| load_ohm | 1866.7 | 1884.7 | 1.010 |
+| swing_mvpp | 840 | 847.6 | 1.009 |
+| sense gain gm R | 1.650 | 1.687 | 1.022 |
+| latch gain gm R | 1.650 | 1.687 | 1.022 |
+| clock steering at the clock peak | 0.691 | 0.691 | 1.000 |
+| tail node, V | 0.296 | 0.294 | 0.994 |
+| pair source, V | 0.349 | 0.346 | 0.991 |
 
 The gains stand for the pair widths: with the sense width doubled, the check
-fails on the widths and on the sense gain (ratio 1.34).
+fails on the widths and on the sense gain.
 
 ## Benches
 
 benches/divide.sp, idd.sp and swing.sp drive the block with a differential
-sine around vicm, 20 fF on each output and 37.5 uA at ibias. Each transient runs
+sine around vicm, 20 fF on each output and 75 uA at ibias. Each transient runs
 68 input periods, one thread: 8 output periods to settle, 24 measured and 2
 spare. The step and ngspice's solver come from benches/solver.spi, which every
 bench includes (Simulation cost, below). The step is 10 ps since commit
@@ -217,51 +233,61 @@ at sign-off, where the extraction carries the wiring.
 
 ## Results at schematic level
 
-Commands run at commit 502f639, on build/sch/cmldiv2.spice:
+The design is chosen on its extraction (Layout, below), and the schematic
+carries none of the layout's wiring, about 20 fF effective on each output.
+Without it the block free-runs faster, at 1.13 to 1.39 GHz, and the bottom of
+the band is harder to reach on the schematic than on the extraction. The full
+run still judges the rows on the schematic, since it names no layout yet.
 
-    signoff sim signoff/cmldiv2.toml divide --schematic
-    signoff sim signoff/cmldiv2.toml swing --schematic
-    signoff sim signoff/cmldiv2.toml idd --schematic
+From `signoff run signoff/cmldiv2.toml --only spec` at commit e3e63cb, on
+build/sch/cmldiv2.spice:
 
 | row | condition | result | limit |
 |---|---|---|---|
-| 1 divides | 5 corners at 1.08 V, -40, 27 and 85 C, 1.6, 1.84 and 2.08 GHz, 200 and 800 mVpp | ratio 2.0000 in all 90 points, delay spread 0.0 ps | 1.99 to 2.01 |
-| 2 supply current | tt, 1.2 V, 27 C, 2.08 GHz, 200 mVpp | 333.1 uA, reference included | at most 750 uA |
-| 3 swing | ss, 1.08 V, rppd bcs and wcs, -40 and 85 C, 2.08 GHz | least 482.9 mVpp | at least 300 mVpp |
+| 1 divides | 5 corners at 1.08 V, -40, 27 and 85 C, 1.6, 1.84 and 2.08 GHz, 200 and 800 mVpp | ratio 2.0000 at 89 of 90 points; 0 at 1.6 GHz, 200 mVpp, ff_1v08_rlo, 85 C | 1.99 to 2.01 |
+| 2 supply current | tt, 1.2 V, 27 C, 2.08 GHz, 200 mVpp | 523.4 uA, reference included | at most 750 uA |
+| 3 swing | ss, 1.08 V, rppd bcs and wcs, -40 and 85 C, 2.08 GHz | least 489.7 mVpp | at least 300 mVpp |
+
+The point that fails is the one the extraction's wiring brings into reach: at
+ff_1v08_rlo, 85 C the schematic free-runs at 1.39 GHz at its output and
+cannot be pulled down to 0.8 GHz with 200 mVpp, while the extraction divides
+there (After extraction, below). The pending list holds the miss.
 
 Swing at each point, mVpp:
 
 | corner | temp | 200 mVpp in | 800 mVpp in |
 |---|---|---|---|
-| ss_1v08_rlo | -40 C | 490.8 | 612.6 |
-| ss_1v08_rlo | 85 C | 482.9 | 629.3 |
-| ss_1v08_rhi | -40 C | 557.3 | 686.0 |
-| ss_1v08_rhi | 85 C | 557.2 | 711.2 |
+| ss_1v08_rlo | -40 C | 498.2 | 618.8 |
+| ss_1v08_rlo | 85 C | 489.7 | 632.3 |
+| ss_1v08_rhi | -40 C | 583.6 | 711.0 |
+| ss_1v08_rhi | 85 C | 585.2 | 735.9 |
 
 The low-sheet rppd at 85 C gives the least swing, as the specification's row 5
 condition assumes.
 
 ### Sensitivity (row 4)
 
-From `signoff sim signoff/cmldiv2.toml sens --schematic` at commit e49230a,
-5 transients at each point, 62 s on eight cores. The limit is 200 mVpp.
+From the same run, in mVpp at 2.08 GHz, with the 12.5 mVpp resolution of the
+search. The limit is 200 mVpp.
 
 | corner | -40 C | 27 C | 85 C | margin |
 |---|---|---|---|---|
-| tt_1v20 | 25 | 25 | 25 | 175 mVpp |
-| tt_1v08 | 25 | 25 | 25 | 175 mVpp |
-| ss_1v08_rlo | 37.5 | 37.5 | 50 | 150 mVpp |
-| ss_1v08_rhi | 25 | 25 | 25 | 175 mVpp |
-| ff_1v08_rlo | 25 | 50 | 62.5 | 137.5 mVpp |
-| ff_1v08_rhi | 50 | 37.5 | 37.5 | 150 mVpp |
+| tt_1v20 | 62.5 | 87.5 | 100 | 100 mVpp |
+| tt_1v08 | 62.5 | 75 | 100 | 100 mVpp |
+| ss_1v08_rlo | 75 | 87.5 | 112.5 | 87.5 mVpp |
+| ss_1v08_rhi | 37.5 | 50 | 62.5 | 137.5 mVpp |
+| ff_1v08_rlo | 87.5 | 100 | 137.5 | 62.5 mVpp |
+| ff_1v08_rhi | 37.5 | 50 | 75 | 125 mVpp |
 
-Figures are in mVpp, with the 12.5 mVpp resolution of the search. The worst
-point, ff_1v08_rlo at 85 C, needs 62.5 mVpp. This agrees with the margin study
-below, where 50 mVpp at 2.08 GHz locked 14 of 15 corners.
+On the schematic 2.08 GHz lies well below twice the free-running frequency,
+so the low-sheet corners need the most. On the extraction the same row needs
+at most 100 mVpp, at ff_1v08_rhi (The tail current, below).
 
-The curves run the same search from 0.5 to 4 GHz at tt_1v08, 27 C and at the
-worst corner. They come from `make sens-curve` (benches/char/sens_curve.py) at
-commit e49230a, and their table is doc/cmldiv2_sens.csv.
+The curves below are those of the 150 uA design with 2 um fingers. They run
+the same search from 0.5 to 4 GHz at tt_1v08, 27 C and at that design's
+worst corner, and come from `make sens-curve` (benches/char/sens_curve.py) at
+commit e49230a. Their table is doc/cmldiv2_sens.csv. The extraction's curves
+of the 225 uA design are in The tail current, below.
 
 ![Least input amplitude against input frequency](cmldiv2_sens.png)
 
@@ -284,49 +310,48 @@ leaves 37.5 mVpp against the 200 mVpp of row 1, against 137.5 mVpp at the
 2.08 GHz point that row 4 judges. signoff/pending carries this for the
 specification's owner.
 
-### Mismatch (row 5 and the low band)
+### Mismatch (row 5 and the band edges)
 
-From `signoff sim signoff/cmldiv2.toml mc --schematic` at commit 260db12, 50
-fixed-seed samples for each condition, 150 transients in 102 s on eight cores.
+From the same run, 50 fixed-seed samples for each condition:
 
 | row | condition | ratio | swing, least / greatest | limit |
 |---|---|---|---|---|
-| mc_divides, mc_swing (row 5) | ss_1v08_rlo, 85 C, 2.08 GHz, 200 mVpp | 2.0000 in all 50 | 430.6 / 529.9 mVpp, sigma 23.0 | 1.99 to 2.01, at least 300 mVpp |
-| mc_divides_low_band (project) | ff_1v08_rlo, 85 C, 1.6 GHz, 200 mVpp | 2.0000 in all 50 | 500.9 / 625.1 mVpp | 1.99 to 2.01 |
-| mc_divides_low_band (project) | ss_1v08_rlo, 85 C, 1.6 GHz, 200 mVpp | 2.0000 in all 50 | 457.5 / 572.7 mVpp | 1.99 to 2.01 |
+| mc_divides, mc_swing (row 5) | ss_1v08_rlo, 85 C, 2.08 GHz, 200 mVpp | 2.0000 in all 50 | 448.1 / 515.8 mVpp | 1.99 to 2.01, at least 300 mVpp |
+| mc_divides_low_band (project) | ff_1v08_rlo, 85 C, 1.6 GHz, 200 mVpp | 0 in 37 of 50 | | 1.99 to 2.01 |
+| mc_divides_low_band (project) | ss_1v08_rlo, 85 C, 1.6 GHz, 200 mVpp | 2.0000 in all 50 | | 1.99 to 2.01 |
+| mc_divides_high_band (project) | ff_1v08_rhi, 85 C, 2.08 GHz, 200 mVpp | 2.0000 in all 50 | | 1.99 to 2.01 |
 
-The project's own row runs the same seeds at 1.6 GHz, where the divider needs
-the most pull from its free-running frequency. Its first corner is where the
-sensitivity at 1.6 GHz has the least margin. `signoff sim signoff/cmldiv2.toml
-sens --schematic --at fin=1.6e9` gave 162.5 mVpp at ff_1v08_rlo 85 C, the
-greatest of the 18 points (50 to 162.5 mVpp). Its second is row 5's own
-condition, which needs 137.5 mVpp there, the second least margin. No sample
-loses lock at either. The least swing of row 5, 430.6 mVpp at seed 38, equals
-the figure of the CACE run below at the same seeds.
+The project's rows run at the worst corner of each band edge on the
+extraction (Monte Carlo at the band edges, below). On the schematic the
+samples at ff_1v08_rlo lose lock for the reason that row 1 fails there, and
+on the extraction all of them divide.
 
 ### I/Q phase (stretch)
 
-From `signoff sim signoff/cmldiv2.toml iq --schematic` at commit 260db12, 50
-samples at tt_1v08, 27 C, 2.08 GHz and 200 mVpp:
+From the same run, 50 samples at tt_1v08, 27 C, 2.08 GHz and 200 mVpp:
 
 | row | figure | limit | status |
 |---|---|---|---|
-| iq_phase_each | -4.35 to 4.15 degrees, 8 of 50 outside | -3 to 3 degrees | missed |
-| iq_phase_3sigma | 6.07 degrees (sigma 1.94) | at most 3 degrees | missed |
+| iq_phase_each | -4.33 to 4.39 degrees, 7 of 50 outside | -3 to 3 degrees | missed |
+| iq_phase_3sigma | 6.42 degrees (mean -0.07, sigma 2.16) | at most 3 degrees | missed |
 
-Without mismatch the error is 0.00 degrees. The spread comes from the clock
-pairs. A clock-pair offset moves the instant at which a latch turns
+Without mismatch the error is 0.00 degrees. The clock pairs account for most
+of the spread. A clock-pair offset moves the instant at which a latch turns
 transparent by the offset over the clock's slope, 2 pi f x 100 mV, or
-1.31 mV/ps. Each 16 um x 0.13 um device draws 2.70 mV of threshold, 0.31 mV of
-mobility and 1.86 mV of its 2 nm length term (the kit's mismatch model, as in
-the fk sample-cell guide), so a pair has 4.65 mV and moves its latch by
-3.56 ps. Two independent latches give 5.03 ps, or 1.88 degrees of the
-961.5 ps output period, against 1.94 simulated.
+1.31 mV/ps. For the 150 uA design each 16 um x 0.13 um device drew 2.70 mV of
+threshold, 0.31 mV of mobility and 1.86 mV of its 2 nm length term (the kit's
+mismatch model, as in the fk sample-cell guide), 1.88 degrees in all against
+1.94 simulated at commit 260db12. The 28 um devices of this design scale the
+first two by the square root of 16/28, to 2.04 and 0.23 mV, and keep the
+length term, so a pair has 3.92 mV and moves its latch by 3.00 ps. Two
+independent latches give 4.24 ps, or 1.59 degrees of the 961.5 ps output
+period. The run gives 2.16 degrees, so the clock pairs explain a little over
+half of the variance at 225 uA, and the rest, likely the 14 um sense and
+latch pairs, has not been broken down.
 
-The error falls with the clock amplitude. At 800 mVpp the same offsets would
-give a quarter of it, about 0.5 degrees. A wider clock pair helps less,
-because the length term does not shrink with area. These rows are stretch
-rows and gate nothing. They stay on signoff/pending.
+The error falls with the clock amplitude. At 800 mVpp the clock-pair share
+would be a quarter of it. These rows are stretch rows and gate nothing. They
+stay on signoff/pending.
 
 tests/iq_delay.test checks the sign and scale of the figure on the
 schematic. 20 ps of ideal delay added to Q must add 7.49 degrees within
@@ -359,35 +384,61 @@ which helps the bottom of the band and costs margin above 3 GHz, outside it.
 0.8 misses row 1 at 1.6 GHz (250 mVpp at ss 85 C). From 1.0 up every ratio
 meets rows 1, 3 and 4 at both corners.
 
-The design keeps 1.125. At the worst corner of the band, ff_1v08_rlo at 85 C,
-a short run of the same search at 1.6, 1.84 and 2.08 GHz gave 162.5, 112.5 and
-62.5 mVpp for 1.125, 137.5, 87.5 and 37.5 mVpp for 1.2, and 200, 162.5 and
-112.5 mVpp for 1.0. So 1.2 would add 25 mVpp at the weakest point of the
-band. Its 9.6 um latch lies off the sizing script's 1 um grid, so the change
-waits for the script and the schematic to move together, and the pending list
-holds it as design:latch-ratio-1.2.
+That sweep ran on the 150 uA schematic, whose design kept 1.125. At its
+worst corner, ff_1v08_rlo at 85 C, a short run of the same search at 1.6,
+1.84 and 2.08 GHz gave 162.5, 112.5 and 62.5 mVpp for 1.125, 137.5, 87.5 and
+37.5 mVpp for 1.2, and 200, 162.5 and 112.5 mVpp for 1.0.
+
+The ratio was decided again on the extraction, together with the tail
+current, each trial drawn, checked in LVS and extracted with wire
+resistance, and searched with the sensitivity bench at 85 C:
+
+| design | ff_1v08_rlo, 1.6 GHz | ss_1v08_rlo, 1.6 GHz | ff_1v08_rlo, 2.08 GHz | ff_1v08_rhi, 2.08 GHz |
+|---|---|---|---|---|
+| 300 uA, ratio 1.125 (16 and 18 um) | 162.5 mVpp | 137.5 mVpp | 62.5 mVpp | 37.5 mVpp |
+| 300 uA, ratio 1.2 (15 and 18 um) | 162.5 mVpp | 137.5 mVpp | 50 mVpp | not run |
+| 225 uA, ratio 1.0 (14 and 14 um, the design) | 137.5 mVpp | 112.5 mVpp | 25 mVpp | 100 mVpp |
+| 225 uA, ratio 1.21 (14 and 17 um, 840 mVpp swing lowered to 820) | 75 mVpp | 62.5 mVpp | 62.5 mVpp | 200 mVpp |
+
+At 300 uA a ratio of 1.2 in place of 1.125 left the bottom of the band where
+it was. At 225 uA a ratio of 1.21 moves the lock range down, as on the
+schematic: it halves the least input at 1.6 GHz but doubles it at 2.08 GHz
+at ff_1v08_rhi, where it reaches 200 mVpp, over the 150 mVpp that each band
+edge is held to. The 17 um latch also needs the swing lowered to 820 mVpp to
+keep its headroom. The design therefore keeps the sizing script's ratio of
+1.0, whose worst band edge needs 137.5 mVpp. The 300 uA trials ran on drafts of
+the change after commit 26b8f52 that were not committed, the 225 uA ones on
+the layout of commit e3e63cb and on a copy of it with the wider latch.
 
 ### Planted faults on the schematic
 
 | fault | patch | row it must break | result on the schematic |
 |---|---|---|---|
-| tail device width halved | tests/faults/tail_w_halved.patch, 8 um in place of 16 um | swing and mc_swing | caught: swing 0 to 219.9 mVpp, Monte Carlo swing 0.8 to 12 mVpp |
-| latch as strong as the sense pair | tests/faults/strong_latch.patch, 8 um in place of 9 um | divides or sensitivity | not caught, a listed miss |
+| tail device width halved | tests/faults/tail_w_halved.patch, 10.5 um in place of 21 um | swing and mc_swing | caught: swing 72.3 to 327.3 mVpp, 7 of 8 points under 300 mVpp |
+| latch stronger than the design's | tests/faults/strong_latch.patch, 17 um in place of 14 um | divides or sensitivity | not caught, a listed miss |
 
-The tail fault ran through `signoff run signoff/cmldiv2.toml --only faults`,
-which judges the rows on the schematic while the block has no layout. The
-strong-latch fault makes this latch weaker, ratio 1.0 in place of 1.125, and
-signoff sim of its patched netlist meets every row: ratio 2.0000 at all 90
-points of row 1, least swing 478 mVpp, and at most 112.5 mVpp in row 4 (at
-ff_1v08_rlo 85 C). The sweep above shows that only a ratio of 0.8 or less
-breaks a row, so the fault has no [[fault]] entry and stays on the pending
-list with this as its reason. The design is not weakened to make it visible.
+The tail fault's swing comes from `signoff sim signoff/cmldiv2.toml swing
+--schematic` on a copy with the patch applied, on the sources of commit
+e3e63cb. CI runs it through signoff's faults check, which judges the rows on
+the schematic while the block has no layout.
+
+The plan's fault draws the latch as strong as the sense pair, and this
+design's latch already is, at a ratio of 1.0. The patch therefore draws it
+at 17 um, a ratio of 1.21. With it the schematic meets every row: ratio
+2.0000 at all 90 points of row 1, least swing 497.9 mVpp, and at most
+62.5 mVpp in row 4 (`signoff sim signoff/cmldiv2.toml divide sens swing
+--schematic` on the patched copy). On the extraction the same latch, with the
+swing lowered to 820 mVpp, needed 200 mVpp at 2.08 GHz at ff_1v08_rhi 85 C,
+row 4's limit itself (Latch-ratio study, above). The fault has no [[fault]]
+entry and stays on the pending list. The design is not weakened to make it
+visible.
 
 ### CACE
 
 `make cace CACE_JOBS=6` ran the CACE datasheet (CACE 2.13.0) at commit
-746f589 on the same schematic netlist, 239 transients in about 3 min on six
-cores. Rows 1 to 4 give the figures of the signoff runs above.
+746f589 on the schematic netlist of the 150 uA design, 239 transients in
+about 3 min on six cores, and has not run on the 225 uA design yet. Rows 1 to
+4 gave the figures of the signoff runs of that design.
 
 | row | worst | limit | runs |
 |---|---|---|---|
@@ -415,14 +466,16 @@ same Tcl procedures.
 ### With a wiring estimate
 
 The plan estimates 6 to 10 fF of wiring on each latch output from the
-extracted fk samples. With `--at cwire=8e-15` on the same commit, row 1 again reads 2.0000 in all 90
-points, and the least swing is 450.6 mVpp (ss_1v08_rlo, 85 C, 200 mVpp).
+extracted fk samples. On the 150 uA design, with `--at cwire=8e-15` at commit
+746f589, row 1 again read 2.0000 in all 90 points, and the least swing was
+450.6 mVpp (ss_1v08_rlo, 85 C, 200 mVpp). The wiring of the layout is larger,
+and the extraction now carries it (Layout, below).
 
 ### Margin at the bottom of the band
 
-A copy of benches/divide.sp with the amplitude loop set to 100 and 50 mVpp
-ran through `signoff sim --schematic` on the same commit (15 corners, the three
-frequencies). The block locks at 100 mVpp in 15 of 15 corners at 2.08 GHz, 14
+This study ran on the 150 uA design at commit 746f589. A copy of
+benches/divide.sp with the amplitude loop set to 100 and 50 mVpp ran through
+`signoff sim --schematic` (15 corners, the three frequencies). The block locks at 100 mVpp in 15 of 15 corners at 2.08 GHz, 14
 at 1.84 GHz and 9 at 1.6 GHz. At 1.6 GHz it needs between 100 and 200 mVpp at
 ss and ff with low-sheet rppd at 27 and 85 C, at ff with high-sheet rppd at
 85 C, and at tt 85 C. The weakest corner is ff_1v08_rlo at 85 C, which also
@@ -452,23 +505,24 @@ most amplitude. At 2.08 GHz a clock of 50 mVpp locked 14 of the 15 corners.
 The specification's ranges allow corners that its locked rows do not hold.
 signoff/cmldiv2_crossings.toml names them, and `make crossings` runs the divide
 and swing benches there on the schematic, outside CI. Results at commit
-c5777cd:
+e3e63cb:
 
 | corner | process | vdd | temp | rppd | divide, 6 points | least swing, 200 / 800 mVpp in |
 |---|---|---|---|---|---|---|
-| tt_1v20 | tt | 1.2 V | 27 C | typical | 2.0000 at all | 591.2 / 747.9 mVpp |
-| tt_1v08_rlo | tt | 1.08 V | 27 C | bcs | 2.0000 at all | 508.9 / 653.9 mVpp |
-| tt_1v08_rhi | tt | 1.08 V | 27 C | wcs | 2.0000 at all | 580.4 / 734.2 mVpp |
-| ss_1v20_hot | ss | 1.2 V | 85 C | typical | 2.0000 at all | 567.9 / 724.1 mVpp |
-| ff_1v20_cold | ff | 1.2 V | -40 C | typical | 2.0000 at all | 618.3 / 773.0 mVpp |
+| tt_1v20 | tt | 1.2 V | 27 C | typical | 2.0000 at all | 602.6 / 757.9 mVpp |
+| tt_1v08_rlo | tt | 1.08 V | 27 C | bcs | 2.0000 at all | 513.6 / 655.1 mVpp |
+| tt_1v08_rhi | tt | 1.08 V | 27 C | wcs | 2.0000 at all | 605.2 / 756.6 mVpp |
+| ss_1v20_hot | ss | 1.2 V | 85 C | typical | 2.0000 at all | 581.4 / 735.4 mVpp |
+| ff_1v20_cold | ff | 1.2 V | -40 C | typical | 2.0000 at all | 628.5 / 782.7 mVpp |
 
 The six points are those of the divide bench: 1.6, 1.84 and 2.08 GHz at 200
 and 800 mVpp. No crossing needs a row of its own.
 
 ### Simulation time
 
-One schematic transient at 1.6 GHz (42.5 ns at 5 ps, one thread, tt, 1.08 V,
-27 C, 200 mVpp) took 3.6 to 4.2 s wall in three runs of ngspice-45 here. The
+On the 150 uA design, one schematic transient at 1.6 GHz (42.5 ns at 5 ps,
+one thread, tt, 1.08 V, 27 C, 200 mVpp) took 3.6 to 4.2 s wall in three runs
+of ngspice-45 here. The
 whole divide bench on the schematic, 90 transients on eight cores, took 48 s.
 With the layout's dummies and the KLU solver the same point takes 7.6 s at
 5 ps and 3.4 s at 10 ps (Simulation cost, below).
@@ -487,16 +541,17 @@ sense pairs face each other across the gap between the columns.
 From the top down, a column holds the load pair, one row with the latch and
 sense pairs, the clock pair and, shared by both columns, the bias mirror.
 
-- The loads are two rppd resistors of two 1 um by 5.27 um bars each,
-  interleaved with a dummy bar at each end (fk::resload -heads). Their output
-  pins end at the heads of the last bars, one bar wide on one strap, so that
-  no output strap runs the width of the load.
+- The loads are two rppd bars of 1 um by 7.0 um, side by side with a dummy
+  bar at each end (fk::resload -segments 1 -heads). The load is turned over
+  so that its output pins, which end at the bars' heads one bar wide, face
+  the latch pair below and no output strap runs the width of the load. It
+  stands right of the latch pair's left edge, so that its vss strap reaches
+  over the sense pair.
 - The latch pair (left) and the sense pair (right) stand in one row, turned
   over so that their gate straps face the load and their drain straps face the
   clock pair. The two drain straps of each output join across the 0.6 um gap
-  between the pairs on metal2. The latch pair's 2.25 um fingers put its drain
-  straps 0.25 um farther from its gates than the sense pair's, so it sits
-  0.25 um higher and the drain straps line up.
+  between the pairs on metal2. Both pairs have 3.5 um fingers, so their
+  drain straps line up without a lift.
 - Each output runs on one vertical metal3 track from its load head through
   the latch pair's gate strap to the drain straps. The two tracks stand
   1.4 um apart with a vss track between them, which ties the latch pair's
@@ -518,23 +573,23 @@ sense pairs, the clock pair and, shared by both columns, the bias mirror.
 
 | cell | size | holds |
 |---|---|---|
-| cmldiv2 | 26.82 x 34.47 um, 928.17 um2 | the core inside its ring |
-| latch | 11.80 x 23.84 um | loads, latch and sense pairs, clock pair |
-| bias | 14.64 x 6.05 um | the 1:4:4 mirror, 18 fingers and a dummy at each end |
+| cmldiv2 | 26.88 x 39.39 um, 1058.8 um2 | the core inside its ring |
+| latch | 11.80 x 27.20 um | loads, latch and sense pairs, clock pair |
+| bias | 11.92 x 7.55 um | the 1:3:3 mirror, 14 fingers and a dummy at each end |
 
 The area meets the specification's 10,000 um2.
 
 ### Checks
 
-From `make layout-checks` at commit aff10be:
+From `make layout-checks` at commit e3e63cb:
 
 | check | result |
 |---|---|
 | drc, the kit's KLayout deck | no violation |
-| lvs against the xschem netlist | 41 devices and 9 ports match |
-| pex, Magic with wire resistance | 144.6 fF and 770 resistors of wiring (217.3 fF and 836 on the first layout) |
-| ring check | 96 transistors inside one closed ptap loop, contacted, its metal on vss |
-| wiring | no node within its target, see below |
+| lvs against the xschem netlist | 37 devices and 9 ports match |
+| pex, Magic with wire resistance | 153.8 fF and 749 resistors of wiring (144.6 fF and 770 on the 150 uA layout) |
+| ring check | 92 transistors inside one closed ptap loop, contacted, its metal on vss |
+| wiring | every node within its target, see below |
 
 The schematic carries the layout's dummies as shorted devices, one finger
 each, so that both netlists hold the same devices.
@@ -543,115 +598,207 @@ each, so that both netlists hold the same devices.
 
 The divider locks by injection, and wiring on its inner nodes slows it.
 `make wiring-budget` (benches/char/wiring_budget.py) measures, on the
-schematic at 150 uA a tail, the wiring it tolerates with every node loaded
-together. In copies of the netlist it adds grounded capacitors inside each
-latch, k x 25 fF on q_p and on q_n, k x 20 fF on the tail and k x 14 fF on
-each clock-pair drain (sense and hold), the proportions of the earlier
-single-node sweeps. The benches' 20 fF output loads stay in place. A grounded
-capacitor stands for the effective wiring, the capacitance to everything else
-plus twice that to the complementary output. Each k runs the divide bench at
-all 15 row-1 conditions and passes when all 90 points divide. The run on the
-two-bar loads (the schematic of commit 47fb501) gave doc/cmldiv2_wiring_budget.csv:
+schematic, the wiring it tolerates with every node loaded together. In copies
+of the netlist it adds grounded capacitors inside each latch, k x 25 fF on
+q_p and on q_n, k x 20 fF on the tail and k x 14 fF on each clock-pair drain
+(sense and hold), the proportions of the earlier single-node sweeps. The
+benches' 20 fF output loads stay in place. A grounded capacitor stands for
+the effective wiring, the capacitance to everything else plus twice that to
+the complementary output. Each k runs the divide bench at all 15 row-1
+conditions and passes when all 90 points divide. It climbs a grid of k to
+its first failing k and then halves twice, and `BUDGET_ARGS="--grid ..."`
+sets another grid. The run at 225 uA a tail (`make wiring-budget
+BUDGET_ARGS="--grid 0.8,1.2,1.6,2.0,2.4"` on the schematic of commit
+e3e63cb) gave doc/cmldiv2_wiring_budget.csv:
 
 | k | output / tail / clock-pair drain | points that fail |
 |---|---|---|
-| 0.4 | 10 / 8 / 5.6 fF | none |
-| 0.5 | 12.5 / 10 / 7 fF | none |
-| 0.55 | 13.75 / 11 / 7.7 fF | none |
-| 0.6 | 15 / 12 / 8.4 fF | ff_1v08_rhi, 85 C, 2.08 GHz, 200 mVpp |
+| 0.8 | 20 / 16 / 11.2 fF | none |
+| 1.2 | 30 / 24 / 16.8 fF | none |
+| 1.4 | 35 / 28 / 19.6 fF | none |
+| 1.5 | 37.5 / 30 / 21 fF | none |
+| 1.6 | 40 / 32 / 22.4 fF | ff_1v08_rhi, 85 C, 2.08 GHz, 200 mVpp |
 
 | node, each latch | tolerated | target (80 %) |
 |---|---|---|
-| output, q_p and q_n (effective) | 13.75 fF | 11.0 fF |
-| tail | 11.0 fF | 8.8 fF |
-| clock-pair drain, sense and hold | 7.7 fF | 6.2 fF |
+| output, q_p and q_n (effective) | 37.5 fF | 30.0 fF |
+| tail | 30 fF | 24.0 fF |
+| clock-pair drain, sense and hold | 21 fF | 16.8 fF |
 
-These are about half of what the single-node sweeps at tt and ss 85 C had
-suggested (25, 20 and 14 fF). The high-sheet rppd corners at the top of the
-band set the limit. At k = 0.55 the sensitivity search (`python3
-benches/char/wiring_budget.py --margins 0.55`) needs 200 mVpp at
-ff_1v08_rhi, 85 C, 150 to 162.5 mVpp at the other ff_1v08_rhi temperatures
-and at ss_1v08_rhi, 85 C, and 87.5 to 100 mVpp at tt, all at 2.08 GHz, and at
-most 87.5 mVpp at 1.6 GHz. Loading one kind of node alone at ff_1v08_rhi,
-85 C, 25 fF on the outputs fails at 1.84 and 2.08 GHz, while 20 fF on the
-tails or 14 fF on the clock-pair drains alone still divides, so the output
-nodes bind first. The same search on the four-bar loads of the first layout
-reached k = 0.6.
+The same search tolerated k = 0.55 at 150 uA with 2 um fingers (13.75, 11
+and 7.7 fF, on the schematic of commit 47fb501) and k = 2.2 at 300 uA (55, 44
+and 30.8 fF, first failing at 2.3, on a draft of this change), so the
+tolerance grows faster than the current. At every current the first point to
+fail is 2.08 GHz at 200 mVpp with high-sheet rppd. Like the row-1 check, this
+search asks only that every point divide, and the least input at each band
+edge is judged on the extraction itself (The tail current, below).
 
 benches/cmldiv2_wiring.txt holds the targets, and `make wiring` judges each
 node against them.
 
 ### Wiring per node
 
-From `make wiring` at commit aff10be, capacitance-only extraction, in fF:
+From `make layout-checks` at commit e3e63cb, capacitance-only extraction,
+in fF:
 
 | node | to everything | to its complement | effective | target |
 |---|---|---|---|---|
-| i_p | 16.69 | 2.50 | 19.19 | 11.0 |
-| i_n | 16.42 | 2.50 | 18.91 | 11.0 |
-| q_p | 16.56 | 2.53 | 19.08 | 11.0 |
-| q_n | 16.65 | 2.53 | 19.17 | 11.0 |
-| xm_tail | 15.71 | | 15.71 | 8.8 |
-| xs_tail | 15.02 | | 15.02 | 8.8 |
-| xm_sense | 13.05 | | 13.05 | 6.2 |
-| xm_hold | 13.21 | | 13.21 | 6.2 |
-| xs_sense | 13.05 | | 13.05 | 6.2 |
-| xs_hold | 13.21 | | 13.21 | 6.2 |
+| i_p | 17.95 | 2.60 | 20.55 | 30.0 |
+| i_n | 17.05 | 2.60 | 19.65 | 30.0 |
+| q_p | 17.35 | 2.65 | 20.01 | 30.0 |
+| q_n | 17.79 | 2.65 | 20.44 | 30.0 |
+| xm_tail | 18.96 | | 18.96 | 24.0 |
+| xs_tail | 18.47 | | 18.47 | 24.0 |
+| xm_sense | 16.52 | | 16.52 | 16.8 |
+| xm_hold | 16.32 | | 16.32 | 16.8 |
+| xs_sense | 16.51 | | 16.51 | 16.8 |
+| xs_hold | 16.32 | | 16.32 | 16.8 |
 
-The first layout carried 49 fF effective on each output, 18.6 and 20.5 fF on
-the tails and 13.8 fF on the clock-pair drains. Summed apart from the
-script, with awk over the Cw lines of build/wiring/cmldiv2.spice, the 15
-capacitors on i_p give 16.693 fF, 2.496 fF of it to i_n, 19.188 fF effective,
-as the script prints. The largest shares of i_p are 5.6 fF to vss (the substrate and the vss
-metal), 3.4 and 2.8 fF to the master's hold and sense nodes, the source
-fingers beside its drain fingers, 2.5 fF to i_n and 0.9 fF to each of q_p and
-q_n.
+Every node is within its target. The clock-pair drains have the least room,
+0.3 to 0.5 fF, and most of their capacitance is the 28 um clock pair's own
+drain fingers and the pairs' source fingers. Summed apart from the script,
+with awk over the capacitor lines of build/wiring/cmldiv2.spice, the 12
+capacitors on i_p give 17.954 fF, 2.599 fF of it to i_n, 20.553 fF
+effective, as the script prints. The largest shares of i_p are 5.6 fF to vss
+(the substrate and the vss metal), 4.1 and 3.5 fF to the master's hold and
+sense nodes, the source fingers beside its drain fingers, 2.6 fF to i_n and
+1.2 and 0.7 fF to q_n and q_p.
 
-No node meets its target, and at 150 uA none can. Extracted alone, the clock
-pair of 2 um fingers puts 6.2 fF on each of its drains and the sense pair 6.2
-fF on its sources, 12.4 of the sense node's 13.05 fF before any wire and twice
-its 6.2 fF target. A trial extraction of the same pairs in 4 um fingers (the
-clock pair with four fingers a device, the sense pair with two) cut a
-clock-pair drain's share of the clock pair from 6.2 to 4.3 fF, the tail node's
-from 11.4 to 8.6 fF, and a sense drain and gate from 3.3 and 3.0 to 2.4 and
-1.8 fF. The sizing table describes 2 um fingers only, and a wider finger
-carries more current per um (1.2 to 1.4 times at 6 um, benches/char/nmos.sp),
-so wider fingers change the devices and wait for the sizing at the tail
-current chosen on the extraction. The pending list holds the miss as
-layout:cmldiv2-wiring.
+The 150 uA layout with 2 um fingers carried 19.2 fF effective on each output,
+15.7 fF on each tail and 13.1 fF on each clock-pair drain, against targets of
+11.0, 8.8 and 6.2 fF at that current, and the first layout 49 fF on each
+output.
 
 ### After extraction
 
-From `signoff sim signoff/cmldiv2.toml divide -D divider_layout=build/gds/{cell}.gds`
-at commit aff10be, row 1 on Magic's extraction with wire resistance at all
-five row-1 corners, 90 transients:
+`signoff sim signoff/cmldiv2.toml divide sens -D divider_layout=build/gds/{cell}.gds`
+at commit 08c1fe6, on the layout of commit e3e63cb and Magic's extraction
+with wire resistance, meets rows 1 and 4 at every corner. Row 1 divides at
+all 90 points, ratio 2.0000 with a delay spread of 0.0 ps, at 200 and
+800 mVpp, at 1.6, 1.84 and 2.08 GHz, at the five row-1 corners and -40, 27
+and 85 C. An earlier run of row 1 on the same sources gave the same. Row 4
+needs, at 2.08 GHz:
 
-| corner | temp | 1.6 GHz, 200 mVpp | 1.6 GHz, 800 mVpp | 1.84 GHz, 200 mVpp | 1.84 GHz, 800 mVpp | 2.08 GHz, 200 mVpp | 2.08 GHz, 800 mVpp |
-|---|---|---|---|---|---|---|---|
-| tt_1v08 | -40 C | 2.0000 | 2.0000 | 2.0000 | 2.0000 | 2.0000 | 2.0000 |
-| tt_1v08 | 27 C | 2.0000 | 2.0000 | 2.0000 | 2.0000 | 2.0000 | 2.0000 |
-| tt_1v08 | 85 C | 2.0000 | 2.0000 | 2.0000 | 2.0000 | 2.0000 | 2.0000 |
-| ss_1v08_rlo | -40 C | 2.0000 | 2.0000 | 2.0000 | 2.0000 | 2.0000 | 2.0000 |
-| ss_1v08_rlo | 27 C | 2.0000 | 2.0000 | 2.0000 | 2.0000 | 2.0000 | 2.0000 |
-| ss_1v08_rlo | 85 C | 2.0000 | 2.0000 | 2.0000 | 2.0000 | 2.0000 | 2.0000 |
-| ss_1v08_rhi | -40 C | 2.0000 | 2.0000 | 2.0000 | 2.0000 | 2.0000 | 2.0000 |
-| ss_1v08_rhi | 27 C | 2.0000 | 2.0000 | 2.0000 | 2.0000 | 2.0000 | 2.0000 |
-| ss_1v08_rhi | 85 C | 2.0000 | 2.0000 | 2.0000 | 2.0000 | **0** | 2.0000 |
-| ff_1v08_rlo | -40 C | 2.0000 | 2.0000 | 2.0000 | 2.0000 | 2.0000 | 2.0000 |
-| ff_1v08_rlo | 27 C | 2.0000 | 2.0000 | 2.0000 | 2.0000 | 2.0000 | 2.0000 |
-| ff_1v08_rlo | 85 C | 2.0000 | 2.0000 | 2.0000 | 2.0000 | 2.0000 | 2.0000 |
-| ff_1v08_rhi | -40 C | 2.0000 | 2.0000 | 2.0000 | 2.0000 | **0** | 2.0000 |
-| ff_1v08_rhi | 27 C | 2.0000 | 2.0000 | 2.0000 | 2.0000 | **0** | 2.0000 |
-| ff_1v08_rhi | 85 C | 2.0000 | 2.0000 | 2.0000 | 2.0000 | **0** | 2.0000 |
+| corner | -40 C | 27 C | 85 C | margin |
+|---|---|---|---|---|
+| tt_1v20 | 37.5 | 37.5 | 37.5 | 162.5 mVpp |
+| tt_1v08 | 37.5 | 37.5 | 37.5 | 162.5 mVpp |
+| ss_1v08_rlo | 25 | 25 | 25 | 175 mVpp |
+| ss_1v08_rhi | 50 | 62.5 | 87.5 | 112.5 mVpp |
+| ff_1v08_rlo | 25 | 25 | 25 | 175 mVpp |
+| ff_1v08_rhi | 75 | 87.5 | 100 | 100 mVpp |
 
-86 of the 90 points divide. 2.08 GHz at 200 mVpp fails at ff_1v08_rhi at all
-three temperatures and at ss_1v08_rhi at 85 C, where 19 to 21 output edges
-follow the settling time in place of 24, so the outputs run at about 0.76 to
-0.84 GHz against the 1.04 GHz they must reach. Every point at 800 mVpp and
-every point at 1.6 and 1.84 GHz divides. The first layout did not divide at
-tt_1v08, 27 C at any of the three frequencies. The failing points are those
-that the wiring budget names first, the high-sheet rppd corners at the top of
-the band, which fits the outputs' 19 fF against the 13.75 fF tolerated.
+The 150 uA layout divided at 86 of those 90 points. 2.08 GHz at 200 mVpp
+failed at ff_1v08_rhi at all three temperatures and at ss_1v08_rhi at 85 C,
+where its outputs ran at about 0.76 to 0.84 GHz, and the first layout did not
+divide at tt_1v08, 27 C at any of the three frequencies.
+
+### The tail current
+
+The tail current is the least whose extraction divides at every row-1 point
+and needs at most 150 mVpp at 1.6 GHz and at 2.08 GHz, each at its own worst
+corner, so that the extracted block keeps 50 mVpp to row 4's 200 mVpp at both
+band edges. Each tail is a whole number of 75 uA mirror units, so the
+candidates are 150, 225 and 300 uA. Each was sized by the script, drawn,
+checked in LVS, extracted with wire resistance, and run through the divide
+bench at all 90 points and the sensitivity search at all 15 row-1 conditions:
+
+| tail | design | row 1 on the extraction | worst at 1.6 GHz | worst at 2.08 GHz | rule |
+|---|---|---|---|---|---|
+| 150 uA | 2 um fingers, latch ratio 1.125, layout of commit 26b8f52 (row 1 at commit aff10be) | 86 of 90 | 62.5 mVpp, ff_1v08_rhi 27 C | 325 mVpp, ff_1v08_rhi 85 C | missed at 2.08 GHz, and rows 1 and 4 missed |
+| 225 uA | 4 um fingers, latch ratio 1.0, layout of commit e3e63cb | 90 of 90 | 137.5 mVpp, ff_1v08_rlo 85 C | 100 mVpp, ff_1v08_rhi 85 C | met |
+| 300 uA | 4 um fingers, latch ratio 1.125, a draft of this change | 90 of 90 | 162.5 mVpp, ff_1v08_rlo 85 C | 62.5 mVpp, ff_1v08_rlo 85 C | missed at 1.6 GHz |
+
+The design runs 225 uA. The current sets where the lock range sits in the
+band. At 150 uA the wiring slows the block, its lock range sits low and the
+top of the band fails first, at high-sheet rppd. At 300 uA the block is fast
+and free-runs high, so the bottom of the band fails first, at low-sheet rppd.
+225 uA holds both edges, with 12.5 mVpp of room at the bottom and 50 mVpp at
+the top, and draws 523.4 uA at row 2's condition on the schematic, against
+its 750 uA.
+
+The least dividing input of the extraction at every row-1 condition, in mVpp,
+from `make sens-extracted` at commit 08c1fe6 on the layout of commit e3e63cb
+(doc/cmldiv2_sens_extracted.csv). It runs `signoff sim signoff/cmldiv2.toml
+sens -D divider_layout=build/gds/{cell}.gds` at the five row-1 corners, at
+-40, 27 and 85 C and at 1.6, 1.84 and 2.08 GHz, 45 searches on a fresh
+extraction each time. Two earlier runs of the same searches on the same
+layout, one at commit e3e63cb and one on the sources of that commit before
+it was made, gave the same 45 figures.
+
+| corner | temp | 1.6 GHz | 1.84 GHz | 2.08 GHz |
+|---|---|---|---|---|
+| tt_1v08 | -40 C | 62.5 | 25 | 37.5 |
+| tt_1v08 | 27 C | 87.5 | 37.5 | 37.5 |
+| tt_1v08 | 85 C | 100 | 37.5 | 37.5 |
+| ss_1v08_rlo | -40 C | 75 | 50 | 25 |
+| ss_1v08_rlo | 27 C | 100 | 50 | 25 |
+| ss_1v08_rlo | 85 C | 112.5 | 62.5 | 25 |
+| ss_1v08_rhi | -40 C | 50 | 25 | 50 |
+| ss_1v08_rhi | 27 C | 50 | 25 | 62.5 |
+| ss_1v08_rhi | 85 C | 62.5 | 25 | 87.5 |
+| ff_1v08_rlo | -40 C | 87.5 | 50 | 25 |
+| ff_1v08_rlo | 27 C | 112.5 | 62.5 | 25 |
+| ff_1v08_rlo | 85 C | 137.5 | 87.5 | 25 |
+| ff_1v08_rhi | -40 C | 50 | 25 | 75 |
+| ff_1v08_rhi | 27 C | 62.5 | 25 | 87.5 |
+| ff_1v08_rhi | 85 C | 75 | 25 | 100 |
+
+The bottom of the band is weakest at low-sheet rppd and high temperature,
+ff_1v08_rlo and ss_1v08_rlo at 85 C, where the load is lowest and the block
+free-runs fastest. The top of the band is weakest at high-sheet rppd,
+ff_1v08_rhi and ss_1v08_rhi at 85 C. Typical tt_1v08 needs at most 100 mVpp.
+On the schematic of the 150 uA design the bottom of the band was weakest at
+ff_1v08_rlo 85 C too. Its study with lumped wiring had put the top edge's
+least margin at tt and ss 85 C, and on the extraction it lies at
+ff_1v08_rhi.
+
+`make sens-extracted` then runs the search from 1.4 to 2.3 GHz at the worst
+condition of each band edge (doc/cmldiv2_sens_extracted_curves.csv):
+
+![Least input against input frequency on the extraction at the worst condition of each band edge](cmldiv2_sens_extracted.png)
+
+| input | ff_1v08_rlo, 85 C | ff_1v08_rhi, 85 C |
+|---|---|---|
+| 1.4 GHz | 187.5 | 137.5 |
+| 1.5 GHz | 162.5 | 112.5 |
+| 1.6 GHz | 137.5 | 75 |
+| 1.72 GHz | 112.5 | 37.5 |
+| 1.84 GHz | 87.5 | 25 |
+| 1.96 GHz | 50 | 50 |
+| 2.08 GHz | 25 | 100 |
+| 2.2 GHz | 25 | 150 |
+| 2.3 GHz | 37.5 | 187.5 |
+
+Each curve has its floor near twice the block's free-running frequency with
+its wiring, about 2.1 to 2.2 GHz at ff_1v08_rlo and 1.84 GHz at
+ff_1v08_rhi, and the band lies between the two floors, so each corner sets
+one band edge. Past each edge the least input rises by 25 to 50 mVpp for
+each 0.1 GHz, and both curves stay under row 4's 200 mVpp from 1.4 to
+2.3 GHz.
+
+### Monte Carlo at the band edges
+
+The project's own Monte Carlo rows run at the worst corner of each band edge
+in the table above, beside row 5's own condition: mc_divides_low_band at
+ff_1v08_rlo, 85 C (137.5 mVpp at 1.6 GHz) and at ss_1v08_rlo, 85 C (row 5's
+condition, 112.5 mVpp at 1.6 GHz), and mc_divides_high_band at ff_1v08_rhi,
+85 C (100 mVpp at 2.08 GHz). Row 5 itself stays at ss_1v08_rlo, 85 C and
+2.08 GHz, where the specification puts it. On the extraction, from `signoff
+sim signoff/cmldiv2.toml mc -D divider_layout=build/gds/{cell}.gds` on the
+layout of commit e3e63cb, the same 50 seeds at each condition, 200
+transients:
+
+| row | condition | divides | swing, least / mean / sigma |
+|---|---|---|---|
+| mc_divides, mc_swing (row 5) | ss_1v08_rlo, 85 C, 2.08 GHz | 50 of 50 | 421.9 mVpp (sample 7) / 443.6 / 14.5 mVpp |
+| mc_divides_low_band | ff_1v08_rlo, 85 C, 1.6 GHz | 50 of 50 | |
+| mc_divides_low_band | ss_1v08_rlo, 85 C, 1.6 GHz | 50 of 50 | |
+| mc_divides_high_band | ff_1v08_rhi, 85 C, 2.08 GHz | 50 of 50 | |
+
+Every sample divides at both band edges. The extraction's wiring lowers row
+5's swing by about 40 mVpp against the schematic's 486.2 mVpp mean, and
+leaves 122 mVpp over the 300 mVpp limit at the least sample.
 
 ### Simulation cost
 
@@ -669,8 +816,8 @@ with the default solver (Sparse 1.3) and a 10 ps step with 5 ps, and writes
 doc/cmldiv2_solver_step.csv. It extracts the layout once and simulates that
 one netlist in every run, because signoff's rc extraction gives a slightly
 different netlist on each run of the same GDS (the pending list holds this as
-tool:cmldiv2-extraction-order). Its run at commit aff10be, 70 runs three at a
-time on a busy machine, gave:
+tool:cmldiv2-extraction-order). Its run at commit aff10be on the 150 uA
+design, 70 runs three at a time on a busy machine, gave:
 
 | comparison | points | result |
 |---|---|---|
@@ -684,13 +831,11 @@ The criteria are those of the plan: the same ratio, a swing within 1 %, a
 least amplitude within one search step (12.5 mVpp) and an I/Q error within
 0.1 degree. At ff_1v08_rhi, 85 C and 2.08 GHz the I/Q error has no figure at
 either step, because neither divides at 200 mVpp there, so that one criterion
-is not compared. It is to be compared again once the divider divides there,
-and the pending list holds it. Every other criterion holds at every point, so
-the benches run at 10 ps since commit 602dac2.
-
-The least amplitudes of the step comparison are also row 4's figure at two
-corners after extraction: at 2.08 GHz the extracted divider needs 125 mVpp at
-ff_1v08_rlo 85 C and 325 mVpp at ff_1v08_rhi 85 C, against row 4's 200 mVpp.
+is not compared. The 225 uA extraction divides there, and the comparison
+has not run on it yet, so the pending list holds it. Every other criterion
+holds at every point, so the benches run at 10 ps since commit 602dac2. The
+225 uA design's worst corners are the same two, ff_1v08_rlo and ff_1v08_rhi
+at 85 C.
 
 One extracted transient on one core, timed on an otherwise idle machine with
 `taskset -c 7` and ngspice-45: the divide bench's point at 1.6 GHz and
@@ -719,16 +864,33 @@ transient at 10 ps takes 20.7 s at 1.6 GHz, about 2.2 times that target, so
 signoff/cmldiv2.toml still names no layout by default, and the pending list
 holds the gap as budget:extracted-transient.
 
-Fewer and wider fingers, the next remedy of the plan, wait for the sizing at
-the chosen tail current (Wiring per node, above). A merged-finger extraction
-given to signoff with `extracted =` is not used, so every figure on the
-extraction is on Magic's full one.
+Fewer and wider fingers, the fourth remedy of the plan, came with the 225 uA
+design: its fingers are 3.5 um wide in place of 2 um, and its rc extraction
+holds 100 devices, 757 resistors and 390 capacitors, against 108 devices,
+782 resistors and 484 capacitors at 150 uA. The same point, timed in one
+session on an otherwise idle machine with `taskset -c 7` on signoff's run
+deck of the layout of commit e3e63cb cut to that one point:
+
+| netlist | solver, step | time |
+|---|---|---|
+| schematic of the 225 uA design | KLU, 10 ps | 5.1 s |
+| extraction of the 225 uA design | KLU, 10 ps | 30.7 and 31.5 s, two runs |
+| extraction of the 150 uA design | KLU, 10 ps | 32.2 s |
+
+The machine ran about 1.5 times slower in that session than when the table
+above was taken, where the 150 uA extraction took 20.7 s and its schematic
+3.4 s, so the figures compare within a session only. Against the schematic
+the extraction costs about six times as much at both currents: the wider
+fingers of the larger devices kept the extraction's size and cost where they
+were. One extracted transient therefore still takes about twice the 9.6 s
+target of the CI run of commit 06495a0, and the pending list holds the gap as
+budget:extracted-transient. A merged-finger extraction given to signoff with
+`extracted =` is not used, so every figure on the extraction is on Magic's
+full one.
 
 ## Not done yet
 
-- The tail current chosen on the extraction, with the wiring targets and the
-  finger width measured again at that current, and the sensitivity of the
-  extracted netlist.
-- The whole run on the extraction, within CI's 60 minutes on two cores.
+- The whole run on the extraction, within CI's 60 minutes on two cores. Until
+  then the full run judges the schematic.
 - Monte Carlo with make mc N=500 and the CACE datasheet on the extracted
   netlist.
