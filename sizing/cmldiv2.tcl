@@ -529,17 +529,19 @@ proc drawable_pair {o w what} {
 # Return the tail's drawable widths as a sorted list of {w unit_fingers finger}
 # Each of the tail's units is a multiple of unit_fingers fingers of finger
 # um, on the tail finger step within the tolerance of the table's finger.
-proc tail_widths {o} {
+# The widths end at widest, -wmax unless given.
+proc tail_widths {o {widest ""}} {
+    if {$widest eq ""} {set widest $::width_max}
     dict with o {}
     set units [expr {round($itail / $ibias)}]
     set widths {}
     set low [expr {ceil(($finger - $finger_tolerance) / $tail_grid - 1e-9)}]
     set high [expr {floor(($finger + $finger_tolerance) / $tail_grid + 1e-9)}]
-    for {set k [expr {int($unit_fingers)}]} {$units * $k * ($finger - $finger_tolerance) <= $::width_max + 1e-9} {incr k [expr {int($unit_fingers)}]} {
+    for {set k [expr {int($unit_fingers)}]} {$units * $k * ($finger - $finger_tolerance) <= $widest + 1e-9} {incr k [expr {int($unit_fingers)}]} {
         for {set step $low} {$step <= $high} {set step [expr {$step + 1}]} {
             set f [expr {$step * $tail_grid}]
             set w [expr {$units * $k * $f}]
-            if {$w <= $::width_max + 1e-9} {lappend widths [list $w $k $f]}
+            if {$w <= $widest + 1e-9} {lappend widths [list $w $k $f]}
         }
     }
     return [lsort -real -index 0 $widths]
@@ -582,6 +584,13 @@ proc size {o} {
     if {$checking} {
         set w_sense $sense_w
         set w_latch $latch_w
+
+        # Name each given width past -wmax
+        foreach {what w} [list "sense pair" $sense_w "latch pair" $latch_w "clock pair" $clock_w tail $tail_w] {
+            if {$w > $::width_max + 1e-9} {
+                lappend broken [format "the %g um %s is wider than -wmax, %g um" $w $what $::width_max]
+            }
+        }
     } else {
         set w_sense [lindex [drawable_pair $o [gain_width $sense $vocm $itail_ua $load $sense_gain sense] sense] 0]
         set w_latch [lindex [drawable_pair $o [gain_width $latch $vocm $itail_ua $load $latch_gain latch] latch] 0]
@@ -670,7 +679,7 @@ proc size {o} {
                 (tail node %.3f V less the %.0f mV margin)" $tail_w $tail_vdsat $room $tail_node [expr {$tail_margin * 1000}]]
         }
         set unit_fingers 0
-        foreach candidate [tail_widths $o] {
+        foreach candidate [tail_widths $o $tail_w] {
             lassign $candidate w k
             if {abs($w - $tail_w) < 1e-6} {
                 set unit_fingers $k

@@ -325,6 +325,20 @@ test check-tail-split {a 26 um tail names its split as the broken rule and print
         [string match "*check: the 26 um tail splits into no 3 units of fingers of 4 +- 0.5 um*" $err]
 } -result {0 1 0 1}
 
+test check-wmax-past {given widths past -wmax are named, and the tail still splits into its units} -body {
+    lassign [run_sizing -sense_w 14 -latch_w 14 -clock_w 28 -tail_w 21 -wmax 20.9] code out err
+    set checked [figures [list $code $out $err]]
+    list $code [dict get $checked rules_broken] [dict get $checked tail_fingers] \
+        [string match "*check: the 28 um clock pair is wider than -wmax, 20.9 um*" $err] \
+        [string match "*check: the 21 um tail is wider than -wmax, 20.9 um*" $err] \
+        [string match "*splits into no*" $err]
+} -result {0 2 6 1 1 0}
+
+test check-wmax-at {a given width equal to -wmax is no broken rule} -body {
+    lassign [run_sizing -sense_w 14 -latch_w 14 -clock_w 28 -tail_w 21 -wmax 28] code out err
+    list $code [dict get [figures [list $code $out $err]] rules_broken]
+} -result {0 0}
+
 test check-partial {giving some widths but not all is refused} -body {
     lassign [refusal [run_sizing -sense_w 14 -latch_w 14]] code message out
     list $code [string match "*give all four of -sense_w -latch_w -clock_w -tail_w*" $message] $out
