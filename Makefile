@@ -8,10 +8,6 @@ MAGIC       := magic -dnull -noconsole -rcfile $(MAGICRC)
 SIGNOFF     := signoff
 CONFIGS     := signoff/fk_cells.toml signoff/cmldiv2.toml
 
-# Layout of each configuration
-# The divider's configuration judges its rows on the schematic unless its
-# layout is named, since its extracted transient is far over budget.
-LAYOUT_ARGS := signoff/fk_cells.toml:none signoff/cmldiv2.toml:divider_layout=build/gds/{cell}.gds
 
 FK_SRC      := $(wildcard fk/*.tcl)
 
@@ -27,7 +23,7 @@ DIV_CELLS   := dp_sense dp_latch dp_clock rl_load bias latch bridges clocks cmld
 DIV_MAG     := $(foreach c,$(DIV_CELLS),build/mag/$(c).mag build/mag/$(c).pins build/mag/$(c).spice)
 DIV_GDS     := build/gds/cmldiv2.gds
 
-.PHONY: all views mag gds sch char crossings sens-curve sens-extracted latch-study solver-step wiring-budget picture drc lvs pex layout-checks wiring signoff test unit sim check-ring check-rings cace cace-venv
+.PHONY: all views mag gds sch extracted char crossings sens-curve sens-extracted latch-study solver-step wiring-budget picture drc lvs pex layout-checks wiring signoff test unit sim check-ring check-rings cace cace-venv
 .DELETE_ON_ERROR:
 
 # Build the views
@@ -97,12 +93,36 @@ $(SCH_NET): $(SCH_SRC)
 char:
 	PDK_ROOT=$(PDK_ROOT) tclsh benches/char/table.tcl
 
+# Extract the divider and merge its fingers
+# signoff's rc extraction gives each finger its own device and nodes, and one
+# transient on it took about 3.5 times as long as on the merged netlist. Write
+# the merged netlist under another name first and keep it only when every
+# node's capacitance matches.
+FULL_NET       := build/extracted/cmldiv2.spice
+MERGED_NET     := build/merged/cmldiv2.spice
+WIRING_NET     := build/wiring/cmldiv2.spice
+WIRING_TARGETS := benches/cmldiv2_wiring.txt
+
+extracted: $(MERGED_NET)
+
+$(FULL_NET): $(DIV_GDS) $(SCH_NET)
+	@rm -f $@
+	$(SIGNOFF) extract signoff/cmldiv2.toml cmldiv2 -D divider_extracted= --out build/extracted/signoff --to build/extracted
+	@test -s $@ || { echo "make: signoff extract wrote no $@" >&2; exit 1; }
+
+$(MERGED_NET): $(FULL_NET) gen/merge_fingers.py gen/merge_check.py $(WIRING_TARGETS)
+	@rm -f $@ $@.new
+	@mkdir -p $(dir $@)
+	$${PYTHON_EXE:-python3} gen/merge_fingers.py $(FULL_NET) $@.new
+	$${PYTHON_EXE:-python3} gen/merge_check.py $(FULL_NET) $@.new $(WIRING_TARGETS) || { rm -f $@.new; exit 1; }
+	@mv $@.new $@
+
 # Judge the layouts
-drc lvs pex: views
-	@rc=0; for c in $(LAYOUT_ARGS); do \
-		set -- $${c%%:*}; [ "$${c##*:}" = none ] || set -- $$1 -D $${c##*:}; \
-		$(SIGNOFF) run $$@ --only $@ || rc=1; \
-	done; exit $$rc
+drc lvs: views
+	@rc=0; for c in $(CONFIGS); do $(SIGNOFF) run $$c --only $@ || rc=1; done; exit $$rc
+
+pex: views extracted
+	@rc=0; for c in $(CONFIGS); do $(SIGNOFF) run $$c --only $@ || rc=1; done; exit $$rc
 
 # Draw the divider's layout picture from its GDS
 picture: $(DIV_GDS)
@@ -112,12 +132,12 @@ picture: $(DIV_GDS)
 # A node over its wiring target fails only while signoff/pending lists the
 # miss as layout:cmldiv2-wiring. A wiring check that cannot run always fails,
 # and so does one whose extraction fails, as it does on a layout that does not
-# match the schematic, after drc, lvs and pex have printed their verdicts.
-WIRING_NET     := build/wiring/cmldiv2.spice
-WIRING_TARGETS := benches/cmldiv2_wiring.txt
-
+# match the schematic, after drc and lvs have printed their verdicts. pex
+# judges the merged netlist, so it runs only once make extracted has written
+# one.
 layout-checks: views
-	@rc=0; $(SIGNOFF) run signoff/cmldiv2.toml -D divider_layout=build/gds/{cell}.gds --only drc,lvs,pex || rc=1; \
+	@rc=0; $(SIGNOFF) run signoff/cmldiv2.toml --only drc,lvs || rc=1; \
+	{ $(MAKE) --no-print-directory extracted && $(SIGNOFF) run signoff/cmldiv2.toml --only pex; } || rc=1; \
 	$(MAKE) --no-print-directory check-ring CELL=cmldiv2 TAP=ptap PORT=vss || rc=1; \
 	w=2; $(MAKE) --no-print-directory $(WIRING_NET) && { w=0; tclsh benches/meas/wiring.tcl $(WIRING_NET) $(WIRING_TARGETS) || w=$$?; }; \
 	if [ $$w -eq 1 ] && grep -q '^layout:cmldiv2-wiring ' signoff/pending; then \
@@ -129,7 +149,7 @@ layout-checks: views
 # Delete the netlist first, so that a failed extraction leaves none to judge.
 $(WIRING_NET): $(DIV_GDS) $(SCH_NET)
 	@rm -f $@
-	$(SIGNOFF) extract signoff/cmldiv2.toml cmldiv2 -D divider_layout=build/gds/{cell}.gds -D divider_parasitics=c --out build/wiring/signoff --to build/wiring
+	$(SIGNOFF) extract signoff/cmldiv2.toml cmldiv2 -D divider_extracted= -D divider_parasitics=c --out build/wiring/signoff --to build/wiring
 	@test -s $@ || { echo "make: signoff extract wrote no $@" >&2; exit 1; }
 
 # Print the divider's wiring against its targets
@@ -153,7 +173,7 @@ check-rings: mag
 	done; exit $$rc
 
 # Sign off every configuration
-signoff: views
+signoff: views extracted
 	@rc=0; for c in $(CONFIGS); do $(SIGNOFF) run $$c || rc=1; done; exit $$rc
 
 # Run the crossings study, outside CI
@@ -190,9 +210,13 @@ SENS_ARGS   ?=
 sens-extracted: views $(PLOT_VENV)/installed
 	$(PLOT_VENV)/bin/python benches/char/sens_extracted.py $(SENS_ARGS)
 
-# Compare KLU with the default solver and a 10 ps step with 5 ps, outside CI
+# Compare KLU with the default solver, a 10 ps step with 5 ps and the merged
+# fingers with Magic's full extraction, outside CI
+# SOLVER_ARGS passes options such as --netlist merged.
+SOLVER_ARGS ?=
+
 solver-step: views
-	python3 benches/char/solver_step.py
+	python3 benches/char/solver_step.py $(SOLVER_ARGS)
 
 # Find the wiring budget with every node loaded together, outside CI
 # BUDGET_ARGS passes options such as --grid 0.8,1.2,1.6,2.0,2.4.

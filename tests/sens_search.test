@@ -142,6 +142,67 @@ test step-locked {the stand-in's locked step, read back, gives a verdict of 1} -
     list $rc [string match "*: divides, ratio 2.0000*" $out] [string match "*let divides = 1*" $text]
 } -result {0 1 1}
 
+# Write a record whose input speeds up before the window closes
+# The input runs at 500 ps to edge 62, then at 150 ps. I rises 400 ps after
+# each even input edge and Q after each odd one, so both keep a fixed pairing
+# while the 24th output edge of each falls past its window's last input edge.
+# Each window then holds 48 input and 23 output edges, a ratio of 2.087, the
+# nearest above 2 that a 48-edge window can give. Times are in ps, on a 5 ps
+# grid so that every transition starts and ends on a sample.
+proc write_slow_record {path} {
+    # Place the edges
+    set inputs {}
+    for {set n 0} {$n <= 70} {incr n} {
+        lappend inputs [expr {$n <= 62 ? 500 + 500 * $n : 31500 + 150 * ($n - 62)}]
+    }
+    set clock {}
+    foreach rise [lrange $inputs 0 end-1] next [lrange $inputs 1 end] {
+        lappend clock $rise [expr {($rise + $next) / 2}]
+    }
+    set output_i {}
+    foreach rise $inputs {lappend output_i [expr {$rise + 400}]}
+    set output_q [lrange $output_i 1 end]
+
+    # Sample each signal, low before its first transition
+    # Each transition centre alternates rising and falling and takes 20 ps.
+    set end 33000
+    set columns {}
+    foreach transitions [list $clock $output_i $output_q] amplitude {0.3 0.2 0.2} {
+        set values {}
+        set index 0
+        set level -1
+        for {set t 0} {$t <= $end} {incr t 5} {
+            while {$index < [llength $transitions] && $t >= [lindex $transitions $index] + 10} {
+                set level [expr {-$level}]
+                incr index
+            }
+            set value [expr {$level * $amplitude}]
+            if {$index < [llength $transitions] && $t > [lindex $transitions $index] - 10} {
+                set value [expr {-$level * $amplitude * ($t - [lindex $transitions $index]) / 10.0}]
+            }
+            lappend values $value
+        }
+        lappend columns $values
+    }
+
+    # Write the rows
+    set text "time clk iout qout isupply\n"
+    set row 0
+    foreach clk [lindex $columns 0] iout [lindex $columns 1] qout [lindex $columns 2] {
+        append text [format "%.6e %.6e %.6e %.6e %.6e\n" [expr {$row * 5e-12}] $clk $iout $qout 7.5e-5]
+        incr row
+    }
+    write_text $path $text
+}
+
+test step-ratio-past-high {48 input edges to 23 output edges, a ratio of 2.087, gives a verdict of 0} -body {
+    set data [file join $work slow.dat]
+    write_slow_record $data
+    lassign [run_step slow $data] rc out text
+    list $rc [string match "slow: does not divide, ratio 2.0870. *I ok (*48 input and 23 output edges*Q ok (*48 input and 23 output edges*" $out] \
+        [string match "*let divides = 0*" $text]
+} -result {0 1 1}
+
 test step-usage {a missing argument exits 2} -body {
     catch {exec $tclsh $step only_one 2>@1} out opts
     dict get $opts -errorcode

@@ -638,4 +638,19 @@ test check-missing {a missing netlist fails} -body {
     list $code [string match "*$path: no such netlist*" $err]
 } -result {1 1}
 
+# Run the check on a PATH of one empty folder
+# tclsh is still found, since the test and the check call it by its full path.
+test check-no-ngspice {with no ngspice on PATH the check fails, naming it} -setup {
+    set saved_path $env(PATH)
+    set empty [file join $work no_ngspice]
+    file mkdir $empty
+    set env(PATH) $empty
+} -body {
+    lassign [run_check $netlist] code out err
+    list $code [string match "*check: benches/char/latch_dc.sp: ngspice is not on PATH*" $err] \
+        [string match "*check: pass*" $out]
+} -cleanup {
+    set env(PATH) $saved_path
+} -result {1 1 0}
+
 cleanupTests

@@ -366,6 +366,30 @@ test study-solvers {the script reads both solvers of a log that names two, so th
     study "print(s.solvers_of('$path') == \[s.VARIANTS\['klu_5ps'\]\[1\]\])"
 } -result False
 
+test merge-pairs {the merge comparison pairs the full extraction with the merged one at the same step} -body {
+    study {print(s.pairs_of(["extraction", "merged"])[-1], len(s.pairs_of(["schematic"])), len(s.pairs_of(["merged"])))}
+} -result {('merge', 'klu_10ps', 'extraction', 'klu_10ps', 'merged') 2 1}
+
+test merge-jobs {the merge runs give each netlist its own file, once each, at the step corners} -body {
+    study {
+configs = {v: v + ".toml" for v in s.VARIANTS}
+jobs = s.jobs_of(["extraction", "merged"], configs, "layout.gds", "full.spice", "merged.spice")
+keys = [(j["variant"], j["netlist"], j["bench"], j["corner"], j["temp"], j["fin_mhz"]) for j in jobs]
+merged = [j for j in jobs if j["netlist"] == "merged"]
+print(len(keys) == len(set(keys)), len(merged), {j["extracted"] for j in merged}, sorted({j["corner"] for j in merged}))
+}
+} -result {True 18 {'merged.spice'} ['ff_1v08_rhi', 'ff_1v08_rlo']}
+
+test reference-step-line {solver.spi without its step line is refused, whatever step it held} -body {
+    set path [file join $work nostep.spi]
+    write_text $path "* solver\n.option klu\n"
+    study "s.SOLVER = '$path'\ns.check_reference()"
+} -returnCodes error -match glob -result {*solver.spi lacks a line *time_step*, so no variant can be written*}
+
+test reference-current {the benches' own solver.spi at 10 ps is a valid reference for the variants} -body {
+    study {s.check_reference(); print("ok")}
+} -result ok
+
 # Real runs
 
 test run-uses-klu {the idd bench through signoff on the schematic runs with KLU, its include inlined} -setup {

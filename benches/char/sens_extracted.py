@@ -193,8 +193,10 @@ def digest(path):
 
 
 def run_signoff(extra, out, jobs):
-    """Run the sens bench on the extraction, echo and return its output and exit."""
-    command = ["signoff", "sim", CONFIG, "sens", "-D", "divider_layout=build/gds/{cell}.gds"] + extra \
+    """Run the sens bench on Magic's full extraction, echo and return its output and exit."""
+    # Give no netlist of the project's, so that signoff extracts the layout
+    # itself, as it did for the committed table.
+    command = ["signoff", "sim", CONFIG, "sens", "-D", "divider_extracted="] + extra \
         + ["-j", str(jobs), "--out", out]
     stdout, stderr, rc = run_echoed(command, ROOT)
     if rc not in (0, 1):

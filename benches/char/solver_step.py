@@ -69,6 +69,12 @@ VARIANTS = {
 # Comparisons: name, reference and variant
 COMPARISONS = [("solver", "klu_5ps", "sparse_5ps"), ("step", "klu_5ps", "klu_10ps")]
 
+# Merged fingers against Magic's full extraction, at the benches' own step
+MERGE_VARIANT = "klu_10ps"
+MERGE_SCRIPT = os.path.join(ROOT, "gen", "merge_fingers.py")
+MERGE_CHECK = os.path.join(ROOT, "gen", "merge_check.py")
+TARGETS = os.path.join(ROOT, "benches", "cmldiv2_wiring.txt")
+
 print_lock = threading.Lock()
 
 
@@ -91,11 +97,11 @@ def write(path, text):
 # Variants
 
 def check_reference():
-    """The benches' own solver.spi must be the reference: KLU and 5 ps."""
+    """The benches' own solver.spi must set KLU and a step once each, which the variants edit."""
     text = read(SOLVER)
-    for pattern in (r"^\.option klu$", r"^\.csparam time_step=5p$"):
+    for pattern in (r"^\.option klu$", STEP_LINE):
         if len(re.findall(pattern, text, re.M)) != 1:
-            sys.exit("solver_step: benches/solver.spi lacks a line %s, so it is not the reference" % pattern)
+            sys.exit("solver_step: benches/solver.spi lacks a line %s, so no variant can be written" % pattern)
 
 
 def write_variant(name, schematic):
@@ -206,7 +212,7 @@ def simulate(job):
         raise RuntimeError("signoff printed no figure of %s or a void run, see %s.log" % (bench, os.path.relpath(out, ROOT)))
 
     # Check that the run simulated the one extraction
-    if netlist == "extraction":
+    if netlist != "schematic":
         used = os.path.join(out, "netlists", "cmldiv2.spice")
         strip = lambda path: [line for line in read(path).splitlines() if not line.startswith("*")]
         if not os.path.isfile(used) or strip(used) != strip(os.path.join(ROOT, job["extracted"])):
@@ -238,24 +244,38 @@ def simulate(job):
     return runs
 
 
-def jobs_of(netlists, configs, layout, extracted):
-    """Every run of both comparisons."""
-    jobs = []
-    for netlist in netlists:
-        def add(variant, bench, corner, temp, fin_mhz, samples=0):
-            jobs.append({"variant": variant, "netlist": netlist, "bench": bench, "corner": corner,
-                         "temp": temp, "fin_mhz": fin_mhz, "samples": samples,
-                         "config": configs[variant], "layout": layout, "extracted": extracted})
+def jobs_of(netlists, configs, layout, extracted, merged=""):
+    """Every run of the comparisons, each once."""
+    jobs, keys = [], set()
+
+    def add(variant, netlist, bench, corner, temp, fin_mhz, samples=0):
+        key = (variant, netlist, bench, corner, temp, fin_mhz)
+        if key in keys:
+            return
+        keys.add(key)
+        jobs.append({"variant": variant, "netlist": netlist, "bench": bench, "corner": corner,
+                     "temp": temp, "fin_mhz": fin_mhz, "samples": samples, "config": configs[variant],
+                     "layout": layout, "extracted": merged if netlist == "merged" else extracted})
+    for netlist in [n for n in netlists if n != "merged"]:
         for variant in ("sparse_5ps", "klu_5ps"):
             for corner, temp in PROCESS_CORNERS:
-                add(variant, "point", corner, temp, POINT_MHZ)
-            add(variant, "mc", *SAMPLE_CORNER, POINT_MHZ, SAMPLES)
+                add(variant, netlist, "point", corner, temp, POINT_MHZ)
+            add(variant, netlist, "mc", *SAMPLE_CORNER, POINT_MHZ, SAMPLES)
         for variant in ("klu_5ps", "klu_10ps"):
             for corner, temp in STEP_CORNERS[netlist]:
                 for fin_mhz in BAND_MHZ:
-                    add(variant, "point", corner, temp, fin_mhz)
-                    add(variant, "sens", corner, temp, fin_mhz)
-                    add(variant, "iq", corner, temp, fin_mhz, SAMPLES)
+                    add(variant, netlist, "point", corner, temp, fin_mhz)
+                    add(variant, netlist, "sens", corner, temp, fin_mhz)
+                    add(variant, netlist, "iq", corner, temp, fin_mhz, SAMPLES)
+
+    # Run the merge comparison at the extraction's step corners
+    if "merged" in netlists:
+        for netlist in ("extraction", "merged"):
+            for corner, temp in STEP_CORNERS["extraction"]:
+                for fin_mhz in BAND_MHZ:
+                    add(MERGE_VARIANT, netlist, "point", corner, temp, fin_mhz)
+                    add(MERGE_VARIANT, netlist, "sens", corner, temp, fin_mhz)
+                    add(MERGE_VARIANT, netlist, "iq", corner, temp, fin_mhz, SAMPLES)
     return jobs
 
 
@@ -305,36 +325,44 @@ def judge(figure, reference, variant):
     return difference, "shown", ""
 
 
-def compare(results, netlists):
-    """Rows of both comparisons from the runs."""
-    rows = []
-    for netlist in netlists:
-        for comparison, reference, variant in COMPARISONS:
-            keys = sorted({key[2:] for key in results if key[0] == variant and key[1] == netlist})
-            for key in keys:
-                bench, corner, temp, fin_mhz = key
-                base = {run["sample"]: run for run in results[(reference, netlist) + key]}
-                for run in results[(variant, netlist) + key]:
-                    ref = base[run["sample"]]
-                    where = {"comparison": comparison, "netlist": netlist, "bench": bench, "corner": corner,
-                             "temp": temp, "fin_mhz": fin_mhz, "sample": run["sample"],
-                             "reference_s": ref["seconds"], "variant_s": run["seconds"]}
-                    for figure in sorted(run["figures"]):
-                        if figure == "transients":
-                            continue
-                        difference, criterion, verdict = judge(figure, ref["figures"][figure], run["figures"][figure])
-                        rows.append(dict(where, figure=figure, reference=ref["figures"][figure],
-                                         variant=run["figures"][figure], difference=difference,
-                                         criterion=criterion, verdict=verdict))
+def pairs_of(netlists):
+    """Each comparison as its name, reference variant and netlist, and variant and netlist."""
+    pairs = [(comparison, reference, netlist, variant, netlist) for netlist in netlists if netlist != "merged"
+             for comparison, reference, variant in COMPARISONS]
+    if "merged" in netlists:
+        pairs.append(("merge", MERGE_VARIANT, "extraction", MERGE_VARIANT, "merged"))
+    return pairs
 
-                    # Compare the waveforms of the solver comparison
-                    if comparison == "solver":
-                        data = os.path.basename([f for f in os.listdir(ref["folder"]) if f.endswith(".dat")][0])
-                        waves = [read_waves(os.path.join(r["folder"], data)) for r in (ref, run)]
-                        for name in ("iout", "qout"):
-                            largest = 1000.0 * largest_difference(waves[0], waves[1], name)
-                            rows.append(dict(where, figure=name + "_largest_mv", reference=0.0, variant=largest,
-                                             difference=largest, criterion="shown", verdict=""))
+
+def compare(results, netlists):
+    """Rows of every comparison from the runs."""
+    rows = []
+    for comparison, reference, netlist, variant, other in pairs_of(netlists):
+        keys = sorted({key[2:] for key in results if key[0] == variant and key[1] == other})
+        for key in keys:
+            bench, corner, temp, fin_mhz = key
+            base = {run["sample"]: run for run in results[(reference, netlist) + key]}
+            for run in results[(variant, other) + key]:
+                ref = base[run["sample"]]
+                where = {"comparison": comparison, "netlist": other, "bench": bench, "corner": corner,
+                         "temp": temp, "fin_mhz": fin_mhz, "sample": run["sample"],
+                         "reference_s": ref["seconds"], "variant_s": run["seconds"]}
+                for figure in sorted(run["figures"]):
+                    if figure == "transients":
+                        continue
+                    difference, criterion, verdict = judge(figure, ref["figures"][figure], run["figures"][figure])
+                    rows.append(dict(where, figure=figure, reference=ref["figures"][figure],
+                                     variant=run["figures"][figure], difference=difference,
+                                     criterion=criterion, verdict=verdict))
+
+                # Compare the waveforms of the solver comparison and the merged points
+                if comparison == "solver" or (comparison == "merge" and bench == "point"):
+                    data = os.path.basename([f for f in os.listdir(ref["folder"]) if f.endswith(".dat")][0])
+                    waves = [read_waves(os.path.join(r["folder"], data)) for r in (ref, run)]
+                    for name in ("iout", "qout"):
+                        largest = 1000.0 * largest_difference(waves[0], waves[1], name)
+                        rows.append(dict(where, figure=name + "_largest_mv", reference=0.0, variant=largest,
+                                         difference=largest, criterion="shown", verdict=""))
     return rows
 
 
@@ -378,12 +406,13 @@ def copy_input(path, folder, name, what):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Compare KLU with the default solver and 10 ps with 5 ps on cmldiv2.")
-    parser.add_argument("--netlist", choices=["schematic", "extraction", "both"], default="both")
+    parser = argparse.ArgumentParser(description="Compare KLU with the default solver, 10 ps with 5 ps and merged fingers with Magic's full extraction on cmldiv2.")
+    parser.add_argument("--netlist", choices=["schematic", "extraction", "merged", "all"], default="all",
+                        help="merged runs the merge comparison alone")
     parser.add_argument("--schematic", default=NETLIST, help="the divider's schematic netlist, copied before the runs")
     parser.add_argument("--layout", default=LAYOUT, help="the divider's GDS, copied before the runs")
     arguments = parser.parse_args()
-    netlists = ["schematic", "extraction"] if arguments.netlist == "both" else [arguments.netlist]
+    netlists = ["schematic", "extraction", "merged"] if arguments.netlist == "all" else [arguments.netlist]
 
     # Check the tools and inputs
     check_reference()
@@ -395,7 +424,7 @@ def main():
     # build/.
     schematic, schematic_text = copy_input(arguments.schematic, "netlist", "cmldiv2.spice", "schematic")
     layout, layout_text = "", "no layout"
-    if "extraction" in netlists:
+    if "extraction" in netlists or "merged" in netlists:
         copy, layout_text = copy_input(arguments.layout, "layout", "cmldiv2.gds", "layout")
         layout = os.path.relpath(os.path.join(os.path.dirname(copy), "{cell}.gds"), ROOT)
     inputs = "%s; %s" % (schematic_text, layout_text)
@@ -423,7 +452,22 @@ def main():
         say("extracted %s: %d devices, %d resistors, %d capacitors" % (
             extracted, len(re.findall(r"^X", text, re.M)), len(re.findall(r"^R", text, re.M)),
             len(re.findall(r"^C", text, re.M))))
-    jobs = jobs_of(netlists, configs, layout, extracted)
+
+    # Merge its fingers
+    merged = ""
+    if "merged" in netlists:
+        path = os.path.join(WORK, "merged", "cmldiv2.spice")
+        os.makedirs(os.path.dirname(path), exist_ok=True)
+        for command in ([sys.executable, MERGE_SCRIPT, extracted, path],
+                        [sys.executable, MERGE_CHECK, extracted, path, TARGETS]):
+            say("running " + " ".join(os.path.relpath(c, ROOT) if os.path.isabs(c) else c for c in command))
+            done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+            if done.returncode != 0:
+                sys.exit("solver_step: %s failed (exit %d)\n%s%s" % (
+                    os.path.basename(command[1]), done.returncode, done.stdout, done.stderr))
+        merged = os.path.relpath(path, ROOT)
+        inputs += "; merged by gen/merge_fingers.py"
+    jobs = jobs_of(netlists, configs, layout, extracted, merged)
     say("%d signoff runs, %d at a time" % (len(jobs), JOBS))
 
     # Run the slowest first
@@ -447,17 +491,17 @@ def main():
     # Compare and write the table
     rows = compare(results, netlists)
     print_table(rows)
-    path = TABLE if arguments.netlist == "both" else os.path.join(WORK, "table_%s.csv" % arguments.netlist)
+    path = TABLE if arguments.netlist == "all" else os.path.join(WORK, "table_%s.csv" % arguments.netlist)
     write_table(path, rows, inputs)
 
     # Print the verdict of each comparison and netlist
-    for netlist in netlists:
-        for comparison, _, variant in COMPARISONS:
-            judged = [r for r in rows if r["netlist"] == netlist and r["comparison"] == comparison and r["verdict"]]
-            missed = [r for r in judged if r["verdict"] != "pass"]
-            say("%s on the %s: %d of %d criteria pass, %s" % (
-                comparison, netlist, len(judged) - len(missed), len(judged),
-                "%s agrees" % variant if not missed else "%s differs or has no figure" % variant))
+    for comparison, _, _, variant, netlist in pairs_of(netlists):
+        judged = [r for r in rows if r["netlist"] == netlist and r["comparison"] == comparison and r["verdict"]]
+        missed = [r for r in judged if r["verdict"] != "pass"]
+        say("%s on the %s: %d of %d criteria pass, %s" % (
+            comparison, netlist, len(judged) - len(missed), len(judged),
+            "%s agrees" % (netlist if comparison == "merge" else variant) if not missed
+            else "%s differs or has no figure" % (netlist if comparison == "merge" else variant)))
 
 
 if __name__ == "__main__":

@@ -18,8 +18,8 @@ signoff/cmldiv2.limits.toml: it divides by 2 over 1.6 to 2.08 GHz at 200 and
 | 1 | fk core: fk::diffpair and fk::guardring, and sample cells, each primitive inside its ring, DRC and LVS clean (signoff/fk_cells.toml) |
 | 2 | fk::mirror, fk::resload (rppd), the guard-ring check with its tests |
 | 3 | sizing script, xschem schematics, benches, schematic-level table (divide, idd, swing, sens, mc and iq built, rows 1 to 5 met on the schematic), latch-ratio study |
-| 4 | cmldiv2 layout from the primitives in one column a latch (DRC and LVS clean, wiring per node against its budget), row 1 on the extraction, planted faults (signoff/cmldiv2.toml); the tail current chosen on the extraction is next |
-| 5 | Monte Carlo runner (`make mc`), CACE datasheet (built) |
+| 4 | cmldiv2 layout from the primitives in one column a latch (DRC and LVS clean, wiring per node against its budget), the tail current chosen on the extraction, planted faults (signoff/cmldiv2.toml) |
+| 5 | the whole run on the merged-finger extraction, every row and fault (built); Monte Carlo runner (`make mc`) and CACE on the extraction (next; CACE on the schematic is built) |
 | 6 | fk::gmcell with CMFB, its sizing script, gm/ro stretch rows |
 | next | gm-C biquad channel filter, switched-capacitor variant, 4/5 prescaler, PFD with charge pump |
 
@@ -252,15 +252,46 @@ with the reference between both tails at the bottom. The slave column is the
 master turned about a vertical axis, and the outputs cross between the two
 sense pairs on four short fk::bus straps. Everything is placed and wired with
 fk::place and fk::wire inside one fk::guardring. `make views` writes
-build/gds/cmldiv2.gds, and `make layout-checks` runs signoff's drc, lvs and
-pex on it, the ring check and the wiring check:
+build/gds/cmldiv2.gds, which signoff/cmldiv2.toml names, so the full run
+judges drc, lvs and pex on it and every row on its extraction. `make
+layout-checks` runs signoff's drc, lvs and pex, the ring check and the
+wiring check:
 
-    signoff run signoff/cmldiv2.toml -D divider_layout=build/gds/{cell}.gds --only drc,lvs,pex
+    signoff run signoff/cmldiv2.toml --only drc,lvs,pex
 
-signoff/cmldiv2.toml names no layout by default, so the full run judges the
-rows on the schematic. One extracted transient still takes more than its
-budget, and the pending list says what stands in the way. `make picture`
-draws doc/cmldiv2_layout.png from the GDS with gen/picture.py.
+`make picture` draws doc/cmldiv2_layout.png from the GDS with gen/picture.py.
+
+### The extracted netlist
+
+signoff simulates the rows on build/merged/cmldiv2.spice, which `make
+extracted` writes from Magic's extraction with wire resistance. It takes
+signoff's own netlist first:
+
+    signoff extract signoff/cmldiv2.toml cmldiv2 -D divider_extracted= --out build/extracted/signoff --to build/extracted
+
+That netlist gives every finger its own device and every finger terminal its
+own node of the wire network. gen/merge_fingers.py makes the fingers of each
+device one device with m fingers. Fingers belong together when their model,
+width, length and other parameters agree and their drain, gate, source and
+bulk lie on the same nets. Their terminals join into one node for each
+terminal. Each merged device carries the mean drain and source areas and
+perimeters of its fingers, so its whole junction area stays as extracted.
+Every wire and capacitor between two nodes that stay apart is kept. Only the
+wires inside a joined node, the straps between parallel fingers, are
+dropped, together with any capacitor inside one. A floating net's tie of
+1e15 ohm is no wire. Then gen/merge_check.py compares every node of
+benches/cmldiv2_wiring.txt in both netlists:
+
+    python3 gen/merge_check.py build/extracted/cmldiv2.spice build/merged/cmldiv2.spice benches/cmldiv2_wiring.txt
+
+It prints each node's total capacitance, its coupling to the other signal
+nets and its coupling to its complement, and it exits 1 when any of them
+moves by more than 5 %. The Makefile keeps the merged netlist only when it
+passes. signoff requires the netlist to match the schematic and to hold at
+least half of Magic's capacitance, and merge_check holds each node to 5 %,
+since half of an output's wiring would pass signoff and hide a slow layout.
+On the rows, the merged netlist is compared with the full one by `make
+solver-step SOLVER_ARGS="--netlist merged"` (Solver and time step, below).
 
 ### Wiring
 
@@ -291,8 +322,11 @@ sets ngspice's KLU solver and the transient step, 10 ps. Change them only
 there. signoff inlines the file into each run deck, benches/ngspice.tcl copies
 it beside the decks the tests run, and tests/solver.test fails when a deck
 stops reading it. `make solver-step` compares KLU with the default solver and
-a 10 ps step with 5 ps on the schematic and the extraction, outside CI, and
-writes doc/cmldiv2_solver_step.csv.
+a 10 ps step with 5 ps on the schematic and the extraction, and the merged
+netlist with Magic's full extraction at 10 ps, outside CI, and writes
+doc/cmldiv2_solver_step.csv. All three comparisons simulate one extraction of
+the layout. `SOLVER_ARGS="--netlist merged"` runs the merge comparison alone
+and writes its table to build/solver_step/table_merged.csv.
 
 The benches benches/divide.sp, idd.sp and swing.sp write their transients to
 the run folder, and benches/meas/post.tcl prints the figures of the
@@ -388,7 +422,7 @@ The generators run in Magic batch mode with the kit's rc file, for example:
 
 ## Commands
 
-    make signoff    the main job: builds the views, then runs signoff on signoff/fk_cells.toml and signoff/cmldiv2.toml
+    make signoff    the main job: builds the views and the divider's extracted netlist, then runs signoff on signoff/fk_cells.toml and signoff/cmldiv2.toml
     make test       unit tests, the sample rings' check, the divider's layout checks, make signoff, then prints signoff/pending
     make views      draws the fk sample cells, writes their GDS and netlists the divider, all under build/
     make check-ring CELL=x [PORT=vss] [TAP=ptap] [MAG=build/mag]
@@ -399,13 +433,14 @@ The generators run in Magic batch mode with the kit's rc file, for example:
                     one bench while designing
     make char       the sg13_lv_nmos table of the sizing script, nine ngspice runs in build/char (committed with its generator)
     make crossings  the divider's crossings study on its schematic, outside CI (the divide and swing benches)
+    make extracted  the divider's merged-finger netlist from Magic's extraction, checked node by node
     make layout-checks
                     drc, lvs and pex of the divider's layout, its ring check and its wiring check
     make wiring     the divider's wiring per node against its targets
     make wiring-budget
                     the wiring the divider tolerates on its schematic, outside CI
     make solver-step
-                    KLU against the default solver and 10 ps against 5 ps on the divider, outside CI
+                    KLU against the default solver, 10 ps against 5 ps and the merged netlist against the full one, outside CI
     make picture    the divider's layout picture from its GDS
     make cace       the divider's CACE datasheet on its netlist, outside CI
     make sens-curve the divider's sensitivity curves from 0.5 to 4 GHz, outside CI
