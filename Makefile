@@ -173,8 +173,9 @@ check-rings: mag
 	done; exit $$rc
 
 # Sign off every configuration
+# Print the passed items too, so that the log shows every row's figure.
 signoff: views extracted
-	@rc=0; for c in $(CONFIGS); do $(SIGNOFF) run $$c || rc=1; done; exit $$rc
+	@rc=0; for c in $(CONFIGS); do $(SIGNOFF) run $$c -v || rc=1; done; exit $$rc
 
 # Run the crossings study, outside CI
 crossings: views

@@ -6,8 +6,8 @@ This table keeps every finding of the design reviews of fukuro-cells: R1 to
 R13 from the first round on the plan, R14 from schematic probes after it, S1
 and S2 from the second review, R15 to R19 from the review of the changed
 plan, and R20 to R29 from the review after the first layout and the review of
-the plan that followed it. R21, R23 and R24 join the table with the steps
-that cover them. Severity is high for a wrong sign-off verdict or a row missed in
+the plan that followed it. R24 joins the table with the step that covers
+it, the gm cell. Severity is high for a wrong sign-off verdict or a row missed in
 silicon, medium for a budget or a flow broken, and low for cost or clarity.
 A row closes only when the test or run named beside it exists and passes.
 What is still open also stands on the pending list (signoff/pending).
@@ -40,9 +40,8 @@ What is still open also stands on the pending list (signoff/pending).
        periods. The budget is stated as transients times seconds.
      - .ci/run timed on two cores (taskset -c 0,1), see the timing
        paragraph below
-     - open: 18 min 31 s at commit 06495a0 with the rows on the schematic,
-       while the rows after extraction stay out of CI until a transient
-       meets the target of R28
+     - done: 40 min 11 s, 40 min 28 s and 40 min 30 s at commit 50d2da9
+       with every row and fault on the extraction
    * - R3
      - A lone primitive cannot pass the kit's DRC or LVS: N+ diffusion past
        the LU.b distance from a tap, and a floating bulk pin.
@@ -58,10 +57,10 @@ What is still open also stands on the pending list (signoff/pending).
      - medium
      - One [[fault]] entry, on the row the schematic study shows the fault
        breaking, with that evidence in the divider's datasheet.
-     - the latch-ratio study in the divider's datasheet: at ratio 1.0 no
-       row breaks, so the fault has no entry and stays on the pending list
-       as fault:strong-latch with the sweep as its reason
-     - done, the fault a listed miss
+     - the latch-ratio study in the divider's datasheet names row 4, and
+       the fault strong_latch of signoff/cmldiv2.toml fails spec:sensitivity
+       on the extraction (R23)
+     - done
    * - R5
      - ``make gds drc lvs pex cace`` on a clean clone judges missing or
        stale views.
@@ -137,10 +136,10 @@ What is still open also stands on the pending list (signoff/pending).
        merged-finger extraction given with ``extracted =``. No row, corner
        or fault is dropped.
      - one extracted transient at 1.6 GHz timed on one core, the divider's
-       datasheet, section Simulation cost: 178 and 192 s on the first
-       layout, 20.7 s on the column layout at 10 ps with KLU
-     - open, about twice the target of R28. The full run names no layout
-       until a transient fits
+       datasheet, sections Simulation cost and The merged netlist: 178 and
+       192 s on the first layout, 20.7 s on the column layout at 10 ps with
+       KLU, 6.4 and 6.6 s on the merged extraction of the 225 uA layout
+     - done with the merged extraction (R22, R25)
    * - R12
      - The sensitivity search costs a third of the run: 162 bisection
        transients, again in its fault.
@@ -189,9 +188,11 @@ What is still open also stands on the pending list (signoff/pending).
        that fails at either frequency fails. The corner with the least lock
        margin goes to the specification's owner.
      - the row mc_divides_low_band of signoff/cmldiv2.toml, 50 samples at
-       1.6 GHz at two corners. On the schematic all 100 divide
-     - done. The corner goes to the specification's owner as
-       owner:lock-margin-corner on the pending list
+       1.6 GHz at two corners, in the whole run on the extraction, where all
+       100 divide
+     - done. The specification keeps rows 4 and 5 at 2.08 GHz, and the
+       project's rows cover the least margin at the corners found on the
+       extraction (R26)
    * - R15
      - The transient ends before the counting window does: 40 ns at
        1.6 GHz is exactly 32 output periods, so a late output reads 0.
@@ -212,8 +213,9 @@ What is still open also stands on the pending list (signoff/pending).
        loses state there.
      - the divider's datasheet, section on mismatch: at 1.6 GHz
        ff_1v08_rlo, 85 C needs 162.5 mVpp, the most of 18 points, and
-       row 5's condition 137.5 mVpp. The row runs at both
-     - done on the schematic
+       row 5's condition 137.5 mVpp. The row runs at both, on the
+       extraction in the whole run
+     - done
    * - R17
      - CI was budgeted against the platform's 120 minutes, but the
        specification says 60.
@@ -221,9 +223,8 @@ What is still open also stands on the pending list (signoff/pending).
      - The budget is 60 minutes on two cores. Extraction remedies come
        first if over. Nothing is dropped.
      - .ci/run timed on two cores, see the timing paragraph below
-     - open: 18 min 31 s at commit 06495a0 with the rows on the schematic,
-       while the rows after extraction stay out of CI until a transient
-       meets the target of R28
+     - done: at most 40 min 30 s in three runs at commit 50d2da9, with the
+       whole run on the extraction
    * - R18
      - The crossings study re-ran points that row 1 already holds.
      - low
@@ -259,6 +260,20 @@ What is still open also stands on the pending list (signoff/pending).
        target (outputs 19.7 to 20.6 fF effective against 30.0 fF), and all 90
        row-1 points divide on the extraction (150 uA: 19 fF against 11.0 fF
        and 86 of 90)
+   * - R21
+     - The whole run judged no layout: signoff/cmldiv2.toml set it to ""
+       unless make passed -D, so CI judged every row on the schematic and
+       skipped drc, lvs and pex.
+     - high
+     - signoff/cmldiv2.toml names build/gds/cmldiv2.gds and the merged
+       extraction with no empty default. Rows missed after extraction stay
+       on the pending list with their figure.
+     - the whole run of ``make signoff`` in .ci/run, which lists drc, lvs
+       and pex as passed on the layout just built and prints each row's
+       figure on the extraction (the divider's datasheet, section Sign-off
+       on the extraction)
+     - done at commit 50d2da9: every row of the specification met after
+       extraction
    * - R22
      - One extracted transient costs many times its budget: 119 s with the
        default solver on the first layout, 37 s with KLU.
@@ -267,11 +282,22 @@ What is still open also stands on the pending list (signoff/pending).
        step only where it agrees with 5 ps, fewer and wider fingers, then a
        merged-finger extraction (R25), in that order.
      - the timed extracted transient and ``make solver-step`` in the
-       divider's datasheet, section Simulation cost
-     - open: the 225 uA layout's 4 um fingers kept the extraction's cost
-       where it was, 31.1 s a transient against 32.2 s for the 150 uA layout
-       in one session (20.7 s when first timed, 334 s with the default
-       solver), about twice the target of about 9.6 s
+       divider's datasheet, sections Simulation cost and The merged netlist
+     - done: the merged extraction takes 6.4 and 6.6 s a transient against
+       20.3 and 24.3 s for Magic's full one and 3.1 to 3.3 s for the
+       schematic, in one session on an idle machine, within the target of
+       about 9.6 s
+   * - R23
+     - A named fault had no [[fault]] entry: the strong-latch patch existed,
+       but only a project row listed it, so no run showed the miss.
+     - medium
+     - A [[fault]] entry on the row the latch-ratio study names, row 4,
+       listed as a miss under signoff's key if it breaks nothing.
+     - the fault strong_latch of signoff/cmldiv2.toml in the whole run's
+       faults check
+     - done: on the extraction the 17 um latch needs 225 mVpp at
+       ff_1v08_rhi, 85 C, over row 4's 200 mVpp, so the fault is caught and
+       needs no pending row
    * - R25
      - A merged-finger extraction could drop half the wiring and still pass
        signoff, which asks for half of Magic's capacitance.
@@ -279,9 +305,13 @@ What is still open also stands on the pending list (signoff/pending).
      - If ``extracted =`` is ever used, every output, tail and clock-drain
        node keeps its total and coupling capacitance within 5 % of Magic's
        full extraction, checked by a test written with that netlist.
-     - signoff/cmldiv2.toml gives no ``extracted =``: every row is judged on
-       Magic's full extraction
-     - not used
+     - gen/merge_check.py, run by ``make extracted`` before the merged
+       netlist is kept, with tests/merge.test (a total 5.17 % low or high
+       fails and 4.83 % passes, a complement coupling 5.3 % low fails, a
+       missing node, file or garbled target fails), and the merge
+       comparison of ``make solver-step`` at the least-margin corners
+     - done: every node's total, coupling and complement coupling equal in
+       both netlists (make extracted at commit 50d2da9)
    * - R26
      - After extraction 2.08 GHz is weakest at tt, where no gated mismatch
        runs, and the current rule looked at one corner for both band edges.
@@ -315,9 +345,10 @@ What is still open also stands on the pending list (signoff/pending).
      - Every term budgeted and the per-transient target taken from what is
        left. The layout is named in the same change that brings the
        transient within it.
-     - the budget paragraph below, from the timed clean-clone run
-     - open: about 9.6 s a transient unit, from the clean-clone run of
-       commit 06495a0, against 20.7 s measured
+     - the budget paragraph below, from the timed clean-clone runs
+     - done: the layout is named in commit 50d2da9 with the merged
+       extraction at 6.4 to 6.6 s a transient against about 9.6 s, and
+       .ci/run took 40 min 11 s to 40 min 30 s in three runs
    * - R29
      - KLU only in signoff's options would leave make mc and CACE on the
        slow solver.
@@ -394,3 +425,15 @@ idle machine its transient at the same point took 30.7 and 31.5 s, the 150 uA
 layout's extraction 32.2 s and the 225 uA schematic 5.1 s, so that machine
 ran about 1.5 times slower than in the timing above and the wider fingers
 kept the extraction's cost where it was, about twice the 9.6 s target.
+
+The merged extraction of commit 50d2da9 (README, The extracted netlist)
+holds 22 transistors with m fingers, 8 rppd bars, 654 resistors and 390
+capacitors, 271 circuit equations against 691. In one session on an idle
+machine the same transient took 6.4 and 6.6 s on it, 20.3 and 24.3 s on
+Magic's full extraction and 3.1 to 3.3 s on the schematic. signoff/cmldiv2.toml
+names the layout and this netlist in that commit. Three clean-clone runs of
+.ci/run with an empty HOME, started together, each on two cores of its own
+(taskset -c 0,1, 2,3 and 4,5), took 40 min 11 s, 40 min 28 s and 40 min 30 s,
+all green with SIGNOFF PASS on both configurations. In the first, the
+divider's rows took 1509 s, its six faults 505 s and everything else
+6 min 37 s.

@@ -193,7 +193,7 @@ def merge(netlist):
         merged["devices"].append({"name": device["name"], "model": device["model"],
                                   "nodes": [name[n] for n in device["nodes"]], "parameters": device["parameters"]})
 
-    # Keep every wire and capacitor between two joined nodes
+    # Keep every wire and capacitor between two different nodes
     for kind in ("resistors", "capacitors"):
         for element in netlist[kind]:
             first, second = (name[n] for n in element["nodes"])

@@ -380,6 +380,18 @@ print(len(keys) == len(set(keys)), len(merged), {j["extracted"] for j in merged}
 }
 } -result {True 18 {'merged.spice'} ['ff_1v08_rhi', 'ff_1v08_rlo']}
 
+test merge-samples-unjudged {a merged mismatch sample is shown unjudged, a search on both netlists is judged} -body {
+    study {
+def run(figures, sample=0):
+    return [{"sample": sample, "figures": figures, "folder": "none", "seconds": 1.0, "wall": 1.0}]
+results = {("klu_10ps", "extraction", "iq", "ff_1v08_rhi", 85, 2080): run({"err_deg": -4.8}, 1),
+           ("klu_10ps", "merged", "iq", "ff_1v08_rhi", 85, 2080): run({"err_deg": 1.9}, 1),
+           ("klu_10ps", "extraction", "sens", "ff_1v08_rhi", 85, 2080): run({"vmin_mvpp": 100.0, "transients": 5}),
+           ("klu_10ps", "merged", "sens", "ff_1v08_rhi", 85, 2080): run({"vmin_mvpp": 112.5, "transients": 5})}
+print(*[(r["bench"], r["criterion"], r["verdict"] or "none") for r in s.compare(results, ["merged"])])
+}
+} -result {('iq', 'other draws', 'none') ('sens', 'within 12.5 mVpp', 'pass')}
+
 test reference-step-line {solver.spi without its step line is refused, whatever step it held} -body {
     set path [file join $work nostep.spi]
     write_text $path "* solver\n.option klu\n"

@@ -351,6 +351,12 @@ def compare(results, netlists):
                     if figure == "transients":
                         continue
                     difference, criterion, verdict = judge(figure, ref["figures"][figure], run["figures"][figure])
+
+                    # Show the merge comparison's mismatch samples unjudged
+                    # Seed k draws other mismatch on a netlist with other
+                    # devices, one a finger against one a merged device.
+                    if comparison == "merge" and run["sample"]:
+                        criterion, verdict = "other draws", ""
                     rows.append(dict(where, figure=figure, reference=ref["figures"][figure],
                                      variant=run["figures"][figure], difference=difference,
                                      criterion=criterion, verdict=verdict))
@@ -411,7 +417,10 @@ def main():
                         help="merged runs the merge comparison alone")
     parser.add_argument("--schematic", default=NETLIST, help="the divider's schematic netlist, copied before the runs")
     parser.add_argument("--layout", default=LAYOUT, help="the divider's GDS, copied before the runs")
+    parser.add_argument("--jobs", type=int, default=JOBS, help="parallel signoff runs, one ngspice each (default 3)")
     arguments = parser.parse_args()
+    if arguments.jobs < 1:
+        sys.exit("solver_step: --jobs must be at least 1")
     netlists = ["schematic", "extraction", "merged"] if arguments.netlist == "all" else [arguments.netlist]
 
     # Check the tools and inputs
@@ -468,13 +477,13 @@ def main():
         merged = os.path.relpath(path, ROOT)
         inputs += "; merged by gen/merge_fingers.py"
     jobs = jobs_of(netlists, configs, layout, extracted, merged)
-    say("%d signoff runs, %d at a time" % (len(jobs), JOBS))
+    say("%d signoff runs, %d at a time" % (len(jobs), arguments.jobs))
 
     # Run the slowest first
     # The default solver on the extraction and the searches take longest.
     order = sorted(jobs, key=lambda j: (j["netlist"] != "extraction", j["variant"] != "sparse_5ps", j["bench"] != "sens"))
     results, failures = {}, []
-    with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
         futures = {pool.submit(simulate, job): job for job in order}
         for count, future in enumerate(concurrent.futures.as_completed(futures), 1):
             job = futures[future]

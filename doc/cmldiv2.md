@@ -7,9 +7,11 @@ the layout and its extraction. The block runs 225 uA a tail, the least
 current whose extraction divides at every point of row 1 and needs at most
 137.5 mVpp at either band edge. The layout is drawn in one column a latch, is
 clean in DRC and LVS, and keeps every node's wiring within its target. The
-full sign-off run still judges the rows on the schematic, which lacks the
-layout's wiring and misses the bottom of the band at one corner. The pending
-list holds what is open.
+full sign-off run judges every row and fault on the extraction of that
+layout, with each device's fingers merged, meets every row of the
+specification and catches every planted fault, and ends SIGNOFF PASS. The
+I/Q stretch rows, which gate nothing, are missed. The pending list holds what
+is open.
 
 ## Circuit
 
@@ -237,7 +239,8 @@ The design is chosen on its extraction (Layout, below), and the schematic
 carries none of the layout's wiring, about 20 fF effective on each output.
 Without it the block free-runs faster, at 1.13 to 1.39 GHz, and the bottom of
 the band is harder to reach on the schematic than on the extraction. The full
-run still judges the rows on the schematic, since it names no layout yet.
+run judges the rows on the extraction (Sign-off on the extraction, below).
+The figures here are the schematic's own, for comparison.
 
 From `signoff run signoff/cmldiv2.toml --only spec` at commit e3e63cb, on
 build/sch/cmldiv2.spice:
@@ -251,7 +254,7 @@ build/sch/cmldiv2.spice:
 The point that fails is the one the extraction's wiring brings into reach: at
 ff_1v08_rlo, 85 C the schematic free-runs at 1.39 GHz at its output and
 cannot be pulled down to 0.8 GHz with 200 mVpp, while the extraction divides
-there (After extraction, below). The pending list holds the miss.
+there (After extraction, below).
 
 Swing at each point, mVpp:
 
@@ -307,8 +310,10 @@ The curve has its floor near twice the free-running frequency, about 2.1 to
 2.3 GHz, as an injection-locked divider does. Within the band, the bottom
 needs the most input. At 1.6 GHz the worst corner needs 162.5 mVpp, which
 leaves 37.5 mVpp against the 200 mVpp of row 1, against 137.5 mVpp at the
-2.08 GHz point that row 4 judges. signoff/pending carries this for the
-specification's owner.
+2.08 GHz point that row 4 judges. The specification keeps rows 4 and 5 at
+2.08 GHz, and the project's own Monte Carlo rows at 1.6 GHz cover the bottom
+of the band at the corners the extraction shows weakest (Monte Carlo at the
+band edges, below).
 
 ### Mismatch (row 5 and the band edges)
 
@@ -351,7 +356,10 @@ latch pairs, has not been broken down.
 
 The error falls with the clock amplitude. At 800 mVpp the clock-pair share
 would be a quarter of it. These rows are stretch rows and gate nothing. They
-stay on signoff/pending.
+stay on signoff/pending. On the merged extraction the same 50 samples give
+-5.26 to 4.59 degrees, 6 of them outside 3 degrees, and 5.71 degrees 3 sigma
+(sigma 1.90), against the hand estimate of 1.59 degrees sigma for the clock
+pairs alone (Sign-off on the extraction, below).
 
 tests/iq_delay.test checks the sign and scale of the figure on the
 schematic. 20 ps of ideal delay added to Q must add 7.49 degrees within
@@ -412,15 +420,16 @@ the layout of commit e3e63cb and on a copy of it with the wider latch.
 
 ### Planted faults on the schematic
 
+Before the layout was named, the faults ran on the schematic:
+
 | fault | patch | row it must break | result on the schematic |
 |---|---|---|---|
 | tail device width halved | tests/faults/tail_w_halved.patch, 10.5 um in place of 21 um | swing and mc_swing | caught: swing 72.3 to 327.3 mVpp, 7 of 8 points under 300 mVpp |
-| latch stronger than the design's | tests/faults/strong_latch.patch, 17 um in place of 14 um | divides or sensitivity | not caught, a listed miss |
+| latch stronger than the design's | tests/faults/strong_latch.patch, 17 um in place of 14 um | sensitivity | not caught |
 
 The tail fault's swing comes from `signoff sim signoff/cmldiv2.toml swing
 --schematic` on a copy with the patch applied, on the sources of commit
-e3e63cb. CI runs it through signoff's faults check, which judges the rows on
-the schematic while the block has no layout.
+e3e63cb.
 
 The plan's fault draws the latch as strong as the sense pair, and this
 design's latch already is, at a ratio of 1.0. The patch therefore draws it
@@ -428,10 +437,10 @@ at 17 um, a ratio of 1.21. With it the schematic meets every row: ratio
 2.0000 at all 90 points of row 1, least swing 497.9 mVpp, and at most
 62.5 mVpp in row 4 (`signoff sim signoff/cmldiv2.toml divide sens swing
 --schematic` on the patched copy). On the extraction the same latch, with the
-swing lowered to 820 mVpp, needed 200 mVpp at 2.08 GHz at ff_1v08_rhi 85 C,
-row 4's limit itself (Latch-ratio study, above). The fault has no [[fault]]
-entry and stays on the pending list. The design is not weakened to make it
-visible.
+swing lowered to 820 mVpp, needed 200 mVpp at 2.08 GHz at ff_1v08_rhi 85 C
+(Latch-ratio study, above), so its [[fault]] entry is on row 4. The whole run
+judges every fault on the extraction, where this one is caught (Sign-off on
+the extraction, below).
 
 ### CACE
 
@@ -481,7 +490,8 @@ ss and ff with low-sheet rppd at 27 and 85 C, at ff with high-sheet rppd at
 85 C, and at tt 85 C. The weakest corner is ff_1v08_rlo at 85 C, which also
 misses 1.84 GHz at 100 mVpp. The bottom of the band, not the top, holds the
 least margin, so the mismatch run at 1.6 GHz of the plan belongs at that
-corner. signoff/pending carries this for the specification's owner.
+corner. The specification keeps its rows at 2.08 GHz, and the project's own
+rows cover the bottom of the band.
 
 With no clock the block free-runs, as an injection-locked divider of this
 kind does. A copy of the divide deck with the clock amplitude at 0, run on the
@@ -592,7 +602,9 @@ From `make layout-checks` at commit e3e63cb:
 | wiring | every node within its target, see below |
 
 The schematic carries the layout's dummies as shorted devices, one finger
-each, so that both netlists hold the same devices.
+each, so that both netlists hold the same devices. Since commit 50d2da9 pex
+judges the merged netlist of `make extracted`, which holds the same 153.8 fF
+and 654 of the resistors (The merged netlist, below).
 
 ### Wiring budget
 
@@ -670,6 +682,11 @@ The 150 uA layout with 2 um fingers carried 19.2 fF effective on each output,
 output.
 
 ### After extraction
+
+This section and the next two give figures on Magic's full extraction, from
+runs made before signoff/cmldiv2.toml named the layout. The same commands
+now simulate the merged netlist, and take `-D divider_extracted=` for the
+full one. The whole run's figures are in Sign-off on the extraction, below.
 
 `signoff sim signoff/cmldiv2.toml divide sens -D divider_layout=build/gds/{cell}.gds`
 at commit 08c1fe6, on the layout of commit e3e63cb and Magic's extraction
@@ -800,6 +817,75 @@ Every sample divides at both band edges. The extraction's wiring lowers row
 5's swing by about 40 mVpp against the schematic's 486.2 mVpp mean, and
 leaves 122 mVpp over the 300 mVpp limit at the least sample.
 
+### Sign-off on the extraction
+
+signoff/cmldiv2.toml names build/gds/cmldiv2.gds, so the whole run judges
+drc, lvs and pex on the layout that make has just drawn, and every row and
+fault on its extraction. It simulates the merged-finger netlist that `make
+extracted` writes from Magic's extraction with wire resistance (The merged
+netlist, below). From the whole run of `make signoff` in the clean-clone
+.ci/run of commit 50d2da9, with the schematic's figures of commit e3e63cb
+beside it (the circuit is the same):
+
+| row | condition | extraction, worst | where | schematic |
+|---|---|---|---|---|
+| 1 divides | 5 corners, -40, 27 and 85 C, 1.6, 1.84 and 2.08 GHz, 200 and 800 mVpp | ratio 2.0000 at all 90 points | | 89 of 90, 0 at 1.6 GHz, 200 mVpp, ff_1v08_rlo, 85 C |
+| 2 supply current | tt_1v20, 27 C, 2.08 GHz | 515.2 uA | | 523.4 uA |
+| 3 swing | ss, -40 and 85 C, 2.08 GHz, 200 and 800 mVpp | 448.0 mVpp | ss_1v08_rlo, 85 C, 200 mVpp | 489.7 mVpp, same point |
+| 4 sensitivity | 6 corners, -40, 27 and 85 C, 2.08 GHz | 100 mVpp | ff_1v08_rhi, 85 C | 137.5 mVpp, ff_1v08_rlo, 85 C |
+| 5 mc_divides | 50 samples, ss_1v08_rlo, 85 C, 2.08 GHz | 2.0000 in all 50 | | all 50 |
+| 5 mc_swing | the same samples | 418.3 mVpp | sample 1 | 448.1 mVpp, sample 13 |
+| 6 area | layout | 1058.8 um2 | | |
+| mc_divides_low_band (project) | 50 samples at ff_1v08_rlo and at ss_1v08_rlo, 85 C, 1.6 GHz | 2.0000 in all 100 | | 63 of 100, 37 lose lock at ff_1v08_rlo |
+| mc_divides_high_band (project) | 50 samples, ff_1v08_rhi, 85 C, 2.08 GHz | 2.0000 in all 50 | | all 50 |
+| iq_phase_each (stretch) | 50 samples, tt_1v08, 27 C, 2.08 GHz | -5.26 to 4.59 degrees, 6 outside 3 | sample 14 | -4.33 to 4.39, 7 outside |
+| iq_phase_3sigma (stretch) | the same samples | 5.71 degrees, sigma 1.90 | | 6.42 degrees, sigma 2.16 |
+
+Every row of the specification and both of the project's rows are met after
+extraction. Row 4 at each condition, in mVpp:
+
+| corner | -40 C | 27 C | 85 C |
+|---|---|---|---|
+| tt_1v20 | 25 | 37.5 | 37.5 |
+| tt_1v08 | 25 | 37.5 | 37.5 |
+| ss_1v08_rlo | 25 | 25 | 25 |
+| ss_1v08_rhi | 50 | 62.5 | 75 |
+| ff_1v08_rlo | 25 | 25 | 25 |
+| ff_1v08_rhi | 75 | 87.5 | 100 |
+
+Against Magic's full extraction (After extraction, above) two conditions
+moved by one search step, tt_1v20 at -40 C and ss_1v08_rhi at 85 C, each
+12.5 mVpp lower. Row 3's swing at each point, mVpp:
+
+| corner | temp | 200 mVpp in | 800 mVpp in |
+|---|---|---|---|
+| ss_1v08_rlo | -40 C | 468.9 | 561.8 |
+| ss_1v08_rlo | 85 C | 448.0 | 568.0 |
+| ss_1v08_rhi | -40 C | 520.8 | 614.6 |
+| ss_1v08_rhi | 85 C | 498.2 | 625.5 |
+
+The extraction's wiring lowers the swing by about 40 mVpp against the
+schematic, as it does row 5's, and leaves 148 mVpp over the limit at the
+least point.
+
+The faults check runs each planted fault on a patched copy, whose build
+draws the layout and merges its extraction again:
+
+| fault | patch | check it must fail | result |
+|---|---|---|---|
+| tail device width halved | tests/faults/tail_w_halved.patch | spec:swing | caught: 0.6 to 241.3 mVpp, all 8 points under 300 mVpp |
+| tail device width halved | the same | spec:mc_swing | caught: 0.4 to 9.1 mVpp, all 50 samples under 300 mVpp |
+| latch stronger than the design's | tests/faults/strong_latch.patch | spec:sensitivity | caught: 225 mVpp at ff_1v08_rhi, 85 C, against at most 200 |
+| tail source left open | tests/faults/tail_source_open.patch | lvs | caught: three tail-source nets unmatched |
+| guard ring too close to a pair | tests/faults/divider_ring_spacing.patch | drc | caught: pSD.d, 2 places |
+| guard ring segment deleted | tests/faults/ring_segment_deleted.patch | make check-ring | caught: ring open |
+
+On the extraction the halved tail's swing falls to 0.6 to 241.3 mVpp, far
+below the schematic's 72.3 to 327.3 mVpp, since the wiring's load leaves the
+weaker latch almost no swing. The strong latch,
+which the schematic does not notice, needs 225 mVpp at the top of the band
+at the corner where the design needs 100 mVpp.
+
 ### Simulation cost
 
 Every divider bench and both CACE templates include benches/solver.spi, which
@@ -859,38 +945,90 @@ of the two cores). The timed clean-clone run of commit 06495a0 (.ci/run under
 rows and faults: installs, views, unit tests, rings, the layout checks and
 fk_cells. The whole run on the extraction adds its own drc, lvs and pex and
 the layout faults' builds and checks, about 2 minutes more, so about
-53 minutes are left for the transients, 9.6 s a unit. One extracted
-transient at 10 ps takes 20.7 s at 1.6 GHz, about 2.2 times that target, so
-signoff/cmldiv2.toml still names no layout by default, and the pending list
-holds the gap as budget:extracted-transient.
+53 minutes are left for the transients, 9.6 s a unit. One transient of
+Magic's full extraction at 10 ps took 20.7 s at 1.6 GHz, about 2.2 times that
+target.
 
 Fewer and wider fingers, the fourth remedy of the plan, came with the 225 uA
 design: its fingers are 3.5 um wide in place of 2 um, and its rc extraction
 holds 100 devices, 757 resistors and 390 capacitors, against 108 devices,
-782 resistors and 484 capacitors at 150 uA. The same point, timed in one
-session on an otherwise idle machine with `taskset -c 7` on signoff's run
-deck of the layout of commit e3e63cb cut to that one point:
+782 resistors and 484 capacitors at 150 uA. Timed in one session on signoff's
+run deck of the layout of commit e3e63cb cut to that one point, with
+`taskset -c 7`, the 225 uA extraction took 30.7 and 31.5 s and the 150 uA
+one 32.2 s, against 5.1 s for the schematic. The wider fingers of the larger
+devices kept the extraction's cost where it was, about six times the
+schematic's.
 
-| netlist | solver, step | time |
+### The merged netlist
+
+ngspice spent its time on the extraction's size: a profile of that point on
+the same deck (`rusage all`) gave 691 circuit equations, 13.1 s of device
+loading and 12.3 s of matrix factoring in 27.5 s. Each of the 92 transistor fingers was
+its own device with its own terminal nodes in the wire network. The last
+remedy of the plan is therefore in: `make extracted` writes
+build/merged/cmldiv2.spice from Magic's extraction with gen/merge_fingers.py
+(README, The extracted netlist), and signoff simulates it through
+`extracted =`. The fingers of each device become one device with m fingers,
+and their terminals join into one node for each terminal. Every wire and
+capacitor between nodes that stay apart is kept. The 92 fingers become 22
+devices, 654 of the 757 wires stay, and all 390 capacitors stay whole, since
+no capacitor lies inside a joined node. The netlist has 271 circuit
+equations.
+
+Mismatch follows the device, as on the schematic. The kit's model draws the
+threshold and mobility terms with a sigma over the square root of m x W x L,
+so a merged device of m fingers draws them as the whole device does. It
+draws the width and length terms once an instance, so the merged device
+draws one length for all its fingers, as the schematic's device with ng
+fingers does, where Magic's full extraction would draw one a finger and
+average them. The merged netlist's Monte Carlo therefore keeps the
+schematic's length term, 1.86 mV of each clock pair's offset (I/Q phase,
+above).
+
+Before the Makefile keeps the netlist, gen/merge_check.py compares each node
+of the wiring targets in both netlists. From `make extracted` at commit
+50d2da9, in fF:
+
+| node | total | coupling to signal nets | to its complement |
+|---|---|---|---|
+| i_p | 17.954 | 12.363 | 2.599 |
+| i_n | 17.051 | 12.249 | 2.599 |
+| q_p | 17.352 | 12.063 | 2.654 |
+| q_n | 17.789 | 12.748 | 2.654 |
+| xm_tail | 18.963 | 15.369 | |
+| xs_tail | 18.469 | 14.797 | |
+| xm_sense | 16.517 | 15.557 | |
+| xm_hold | 16.321 | 15.160 | |
+| xs_sense | 16.508 | 15.550 | |
+| xs_hold | 16.321 | 15.160 | |
+
+Every figure is the same in both netlists, against the 5 % that the check
+allows. The total and the complement give each output's effective wiring,
+20.55 fF on i_p, within the 19.7 to 20.6 fF that the wiring script reads from
+the extraction with capacitance alone (Wiring per node, above).
+
+One transient at the same point, 1.6 GHz and 200 mVpp at tt_1v08 and 27 C,
+on one core of an otherwise idle machine (`taskset -c 7`, ngspice-45, KLU,
+10 ps), twice each in one session, on the netlists of commit 50d2da9:
+
+| netlist | devices, wires, capacitors | time |
 |---|---|---|
-| schematic of the 225 uA design | KLU, 10 ps | 5.1 s |
-| extraction of the 225 uA design | KLU, 10 ps | 30.7 and 31.5 s, two runs |
-| extraction of the 150 uA design | KLU, 10 ps | 32.2 s |
+| schematic | 37 devices | 3.3 and 3.1 s |
+| Magic's full extraction | 100, 757, 390 | 20.3 and 24.3 s |
+| merged extraction | 30, 654, 390 | 6.4 and 6.6 s |
 
-The machine ran about 1.5 times slower in that session than when the table
-above was taken, where the 150 uA extraction took 20.7 s and its schematic
-3.4 s, so the figures compare within a session only. Against the schematic
-the extraction costs about six times as much at both currents: the wider
-fingers of the larger devices kept the extraction's size and cost where they
-were. One extracted transient therefore still takes about twice the 9.6 s
-target of the CI run of commit 06495a0, and the pending list holds the gap as
-budget:extracted-transient. A merged-finger extraction given to signoff with
-`extracted =` is not used, so every figure on the extraction is on Magic's
-full one.
+The merged extraction runs about 3.4 times as fast as the full one and about
+twice as long as the schematic, within the target of about 9.6 s a transient
+unit.
+
+With the layout named, .ci/run on a clean clone with an empty HOME took
+40 min 11 s, 40 min 28 s and 40 min 30 s at commit 50d2da9, in three runs
+started together, each on two cores of its own (taskset -c 0,1, 2,3 and 4,5).
+In the first, the divider's rows took 1509 s, its six faults 505 s, and the
+installs, unit tests, rings, layout checks and fk_cells 6 min 37 s. That is
+within the specification's 60 minutes for CI.
 
 ## Not done yet
 
-- The whole run on the extraction, within CI's 60 minutes on two cores. Until
-  then the full run judges the schematic.
 - Monte Carlo with make mc N=500 and the CACE datasheet on the extracted
   netlist.
