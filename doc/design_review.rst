@@ -311,7 +311,9 @@ What is still open also stands on the pending list (signoff/pending).
        missing node, file or garbled target fails), and the merge
        comparison of ``make solver-step`` at the least-margin corners
      - done: every node's total, coupling and complement coupling equal in
-       both netlists (make extracted at commit 50d2da9)
+       both netlists (make extracted at commit 50d2da9), and 18 of 18
+       criteria of the merge comparison hold at ff_1v08_rlo and ff_1v08_rhi,
+       85 C (make solver-step at commit 097067f)
    * - R26
      - After extraction 2.08 GHz is weakest at tt, where no gated mismatch
        runs, and the current rule looked at one corner for both band edges.

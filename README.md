@@ -326,7 +326,8 @@ a 10 ps step with 5 ps on the schematic and the extraction, and the merged
 netlist with Magic's full extraction at 10 ps, outside CI, and writes
 doc/cmldiv2_solver_step.csv. All three comparisons simulate one extraction of
 the layout. `SOLVER_ARGS="--netlist merged"` runs the merge comparison alone
-and writes its table to build/solver_step/table_merged.csv.
+and writes its table to build/solver_step/table_merged.csv, and
+`SOLVER_ARGS="--jobs 4"` runs four signoff runs at a time in place of three.
 
 The benches benches/divide.sp, idd.sp and swing.sp write their transients to
 the run folder, and benches/meas/post.tcl prints the figures of the

@@ -357,9 +357,10 @@ latch pairs, has not been broken down.
 The error falls with the clock amplitude. At 800 mVpp the clock-pair share
 would be a quarter of it. These rows are stretch rows and gate nothing. They
 stay on signoff/pending. On the merged extraction the same 50 samples give
--5.26 to 4.59 degrees, 6 of them outside 3 degrees, and 5.71 degrees 3 sigma
-(sigma 1.90), against the hand estimate of 1.59 degrees sigma for the clock
-pairs alone (Sign-off on the extraction, below).
+-5.26 to 4.59 degrees, 6 of them outside 3 degrees, and 5.71 degrees for the
+mean plus 3 sigma (mean -0.49, sigma 2.07), against the hand estimate of
+1.59 degrees sigma for the clock pairs alone (Sign-off on the extraction,
+below).
 
 tests/iq_delay.test checks the sign and scale of the figure on the
 schematic. 20 ps of ideal delay added to Q must add 7.49 degrees within
@@ -839,7 +840,7 @@ beside it (the circuit is the same):
 | mc_divides_low_band (project) | 50 samples at ff_1v08_rlo and at ss_1v08_rlo, 85 C, 1.6 GHz | 2.0000 in all 100 | | 63 of 100, 37 lose lock at ff_1v08_rlo |
 | mc_divides_high_band (project) | 50 samples, ff_1v08_rhi, 85 C, 2.08 GHz | 2.0000 in all 50 | | all 50 |
 | iq_phase_each (stretch) | 50 samples, tt_1v08, 27 C, 2.08 GHz | -5.26 to 4.59 degrees, 6 outside 3 | sample 14 | -4.33 to 4.39, 7 outside |
-| iq_phase_3sigma (stretch) | the same samples | 5.71 degrees, sigma 1.90 | | 6.42 degrees, sigma 2.16 |
+| iq_phase_3sigma (stretch) | the same samples | 5.71 degrees, mean -0.49, sigma 2.07 | | 6.42 degrees, mean -0.07, sigma 2.16 |
 
 Every row of the specification and both of the project's rows are met after
 extraction. Row 4 at each condition, in mVpp:
@@ -898,30 +899,39 @@ same solver and step. Change them only in this file. tests/solver.test fails
 when a deck or template stops reading it.
 
 `make solver-step` (benches/char/solver_step.py, outside CI) compares KLU
-with the default solver (Sparse 1.3) and a 10 ps step with 5 ps, and writes
-doc/cmldiv2_solver_step.csv. It extracts the layout once and simulates that
-one netlist in every run, because signoff's rc extraction gives a slightly
-different netlist on each run of the same GDS (the pending list holds this as
-tool:cmldiv2-extraction-order). Its run at commit aff10be on the 150 uA
-design, 70 runs three at a time on a busy machine, gave:
+with the default solver (Sparse 1.3), a 10 ps step with 5 ps, and the merged
+netlist with Magic's full extraction, and writes doc/cmldiv2_solver_step.csv.
+It extracts the layout once and simulates that one netlist in every run,
+because signoff's rc extraction gives a slightly different netlist on each
+run of the same GDS (the pending list holds this as
+tool:cmldiv2-extraction-order), and it merges that same netlist for the
+merge comparison. Its run at commit 097067f on the 225 uA design, 88 runs
+four at a time (`--jobs 4`), gave:
 
 | comparison | points | result |
 |---|---|---|
-| KLU against the default solver, extraction | 1.84 GHz, 200 mVpp at tt_1v08 27 C, ss_1v08_rlo 85 C and ff_1v08_rlo -40 C; Monte Carlo samples 1 and 2 at ss_1v08_rlo 85 C | the same ratio and swing at every point; iout and qout differ by at most 0.0084 mV over the run |
-| KLU against the default solver, schematic | the same points | the same ratio and swing; the waveforms differ by at most 2.3e-5 mV |
-| 10 ps against 5 ps, schematic | 1.6, 1.84 and 2.08 GHz at ff_1v08_rlo 85 C | 15 of 15 criteria hold: the same ratio, swings within 0.2 mVpp, the same least amplitude (162.5, 125, 75 mVpp), I/Q errors within 0.01 degree |
-| 10 ps against 5 ps, extraction | the same points | 15 of 15 hold: swings within 0.3 mVpp, the same least amplitude (50, 37.5, 125 mVpp), I/Q errors within 0.01 degree |
-| 10 ps against 5 ps, extraction | 1.6, 1.84 and 2.08 GHz at ff_1v08_rhi 85 C, where the extraction fails first | 13 of 13 measurable criteria hold: the same ratio (0 at 2.08 GHz at both steps), swings within 0.4 mVpp, the same least amplitude (62.5, 175, 325 mVpp), I/Q errors equal at 1.6 and 1.84 GHz |
+| KLU against the default solver, extraction | 1.84 GHz, 200 mVpp at tt_1v08 27 C, ss_1v08_rlo 85 C and ff_1v08_rlo -40 C; Monte Carlo samples 1 and 2 at ss_1v08_rlo 85 C | 10 of 10 criteria hold: the same ratio and swing at every point; iout and qout differ by at most 4.7e-5 mV over the run |
+| KLU against the default solver, schematic | the same points | 10 of 10 hold; the waveforms differ by at most 7.4e-5 mV |
+| 10 ps against 5 ps, extraction | 1.6, 1.84 and 2.08 GHz at ff_1v08_rlo and ff_1v08_rhi, 85 C | 30 of 30 hold: the same ratio, swings within 0.2 mVpp, the same least amplitude (137.5, 87.5, 25 and 75, 25, 100 mVpp), I/Q errors within 0.01 degree |
+| 10 ps against 5 ps, schematic | 1.6, 1.84 and 2.08 GHz at ff_1v08_rlo 85 C | 13 of 15 hold: the same ratio, swings within 1.9 mVpp, the same least amplitude (212.5, 175, 137.5 mVpp), I/Q errors within 0.01 degree at 1.84 and 2.08 GHz |
+| merged against full extraction, 10 ps | 1.6, 1.84 and 2.08 GHz at ff_1v08_rlo and ff_1v08_rhi, 85 C | 18 of 18 hold: the same ratio, swings within 1.0 mVpp (0.21 %), the same least amplitude at all six points; iout and qout differ by at most 1.6 mV over the run |
 
 The criteria are those of the plan: the same ratio, a swing within 1 %, a
 least amplitude within one search step (12.5 mVpp) and an I/Q error within
-0.1 degree. At ff_1v08_rhi, 85 C and 2.08 GHz the I/Q error has no figure at
-either step, because neither divides at 200 mVpp there, so that one criterion
-is not compared. The 225 uA extraction divides there, and the comparison
-has not run on it yet, so the pending list holds it. Every other criterion
-holds at every point, so the benches run at 10 ps since commit 602dac2. The
-225 uA design's worst corners are the same two, ff_1v08_rlo and ff_1v08_rhi
-at 85 C.
+0.1 degree. The two criteria without a figure are the schematic's I/Q error
+at 1.6 GHz at ff_1v08_rlo, 85 C, where the schematic divides at neither step
+at 200 mVpp, the point that row 1 misses on the schematic alone. On the
+extraction every criterion holds at both worst corners, the I/Q error at
+2.08 GHz at ff_1v08_rhi included, which the 150 uA design's run at commit
+aff10be could not compare. The benches therefore keep 10 ps.
+
+The merge comparison runs the same two I/Q mismatch samples on both netlists
+and shows them unjudged. Seed k draws other mismatch on a netlist with other
+devices, one draw a finger on the full extraction and one a merged device on
+the merged netlist, so sample k of one is no sample of the other (Mismatch
+follows the device, in The merged netlist, below). The whole run's 50 I/Q
+samples on the merged netlist give a sigma of 2.07 degrees against 2.16 on
+the schematic, whose devices draw their mismatch the same way.
 
 One extracted transient on one core, timed on an otherwise idle machine with
 `taskset -c 7` and ngspice-45: the divide bench's point at 1.6 GHz and
