@@ -23,7 +23,7 @@ DIV_CELLS   := dp_sense dp_latch dp_clock rl_load bias latch bridges clocks cmld
 DIV_MAG     := $(foreach c,$(DIV_CELLS),build/mag/$(c).mag build/mag/$(c).pins build/mag/$(c).spice)
 DIV_GDS     := build/gds/cmldiv2.gds
 
-.PHONY: all views mag gds sch extracted char crossings sens-curve sens-extracted latch-study solver-step wiring-budget picture drc lvs pex layout-checks wiring signoff test unit sim check-ring check-rings cace cace-venv
+.PHONY: all views mag gds sch extracted char crossings sens-curve sens-extracted latch-study solver-step wiring-budget mc picture drc lvs pex layout-checks wiring signoff test unit sim check-ring check-rings cace cace-venv
 .DELETE_ON_ERROR:
 
 # Build the views
@@ -224,6 +224,20 @@ solver-step: views
 wiring-budget: views
 	$${PYTHON_EXE:-python3} benches/char/wiring_budget.py $(BUDGET_ARGS)
 
+# Run the mismatch samples, outside CI
+# N samples at each condition of the Monte Carlo rows, JOBS ngspice runs at a
+# time. SCHEMATIC=1 takes the schematic in place of the extraction, and
+# MC_PARALLEL_ARGS passes options to GNU parallel, such as --sshloginfile FILE.
+N                ?= 500
+JOBS             ?= $(shell nproc)
+SCHEMATIC        ?=
+MC_PARALLEL_ARGS ?=
+MC_NETLIST       := $(if $(filter 1,$(SCHEMATIC)),$(SCH_NET),$(MERGED_NET))
+
+mc: $(MC_NETLIST) $(PLOT_VENV)/installed
+	PDK_ROOT=$(PDK_ROOT) $(PLOT_VENV)/bin/python benches/mc/runner.py --samples $(N) --jobs $(JOBS) \
+		--netlist $(MC_NETLIST) --parallel-args="$(MC_PARALLEL_ARGS)"
+
 # Characterize the divider with CACE
 # The venv in build/cace holds the pinned CACE. CACE_NETLIST selects the
 # netlist under test, CACE_JOBS the parallel ngspice runs, and CACE_ARGS
@@ -243,7 +257,7 @@ $(CACE_STAMP): cace/requirements.txt
 	$(CACE_VENV)/bin/cace --version
 	@touch $@
 
-cace: views cace-venv
+cace: views cace-venv $(CACE_NETLIST)
 	PDK_ROOT=$(PDK_ROOT) $(CACE_VENV)/bin/python cace/run.py --netlist $(CACE_NETLIST) --jobs $(CACE_JOBS) $(CACE_ARGS)
 
 # Run the unit tests
@@ -257,6 +271,7 @@ test:
 	$(MAKE) --no-print-directory check-rings || rc=1; \
 	$(MAKE) --no-print-directory layout-checks || rc=1; \
 	$(MAKE) --no-print-directory signoff || rc=1; \
+	$(MAKE) --no-print-directory mc N=2 JOBS=2 || rc=1; \
 	echo "--- signoff/pending ---"; cat signoff/pending; \
 	echo "--- unit tests ---"; cat build/test/summary 2>/dev/null || { echo "0 passed, 1 failed"; rc=1; }; \
 	exit $$rc

@@ -102,9 +102,10 @@ default_conditions:
     enumerate: [20]
 
 # Parameters
-# Each transient writes ratio, swing and supply current, measured by
-# benches/meas/divider.tcl through cace/measure.tcl. A row judges one of them
-# and keeps the others for reading.
+# Each transient of transient.sch writes ratio, swing and supply current,
+# measured by benches/meas/divider.tcl through cace/measure.tcl. A row judges
+# one of them and keeps the others for reading. iq.sch writes the I/Q phase
+# error with the same code.
 parameters:
   divides:
     display: Division ratio
@@ -260,9 +261,65 @@ parameters:
       amplitude:
         enumerate: [200]
 
+  iq_phase:
+    display: I/Q phase
+    description: >-
+      Stretch rows iq_phase_each and iq_phase_3sigma. I/Q phase error of 50
+      samples with the fixed seeds 1 to 50 at 1.08 V tt, 27 C, 2.08 GHz and
+      200 mVpp: the mean over 24 output periods after settling of
+      360 (tQ - tI) / Tout - 90 degrees, measured by benches/meas/divider.tcl
+      as signoff's iq bench. 999 degrees when a sample does not divide. Each
+      sample lies within -3 to 3 degrees.
+    spec:
+      err:
+        display: iq_phase_each
+        unit: deg
+        minimum:
+          value: -3
+        maximum:
+          value: 3
+    tool:
+      ngspice:
+        template: iq.sch
+        format: ascii
+        suffix: .data
+        variables: [err]
+    conditions:
+      models:
+        enumerate: [mismatch]
+      corner:
+        enumerate: [tt_1v08]
+      temperature:
+        enumerate: [27]
+      sample:
+        enumerate:
+          [1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16, 17,
+           18, 19, 20, 21, 22, 23, 24, 25, 26, 27, 28, 29, 30, 31, 32, 33, 34,
+           35, 36, 37, 38, 39, 40, 41, 42, 43, 44, 45, 46, 47, 48, 49, 50]
+      frequency:
+        enumerate: [2080]
+      amplitude:
+        enumerate: [200]
+
+# Rows that cace/run.py forms from a parameter's results
+# CACE 2.13 judges only the least, greatest, median or mean of a result, so
+# cace/run.py forms these rows itself and leaves this section out of the
+# datasheet that CACE runs. A 3sigma row is the mean minus and plus three
+# sample standard deviations, as signoff forms it: a maximum is judged
+# against the mean plus 3 sigma, a minimum against the mean minus 3 sigma.
+statistics:
+  iq_phase_3sigma:
+    display: iq_phase_3sigma
+    description: >-
+      Stretch row iq_phase_3sigma. The mean plus three sample standard
+      deviations of the 50 samples of iq_phase is at most 3 degrees.
+    parameter: iq_phase
+    result: err
+    statistic: 3sigma
+    unit: deg
+    maximum:
+      value: 3
+
 # Rows that CACE does not run
-# iq_phase_each and iq_phase_3sigma, the stretch rows, need the I/Q phase
-# bench, which does not exist yet. CACE also judges only the least, greatest,
-# median or mean of a result, not the 3 sigma spread of iq_phase_3sigma.
 # area is a layout row and DRC and LVS are layout checks, all judged by
 # signoff.

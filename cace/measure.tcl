@@ -6,6 +6,7 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] b
 proc usage {message} {
     puts stderr "measure.tcl: $message"
     puts stderr "usage: tclsh cace/measure.tcl transient DATA RESULT"
+    puts stderr "       tclsh cace/measure.tcl iq DATA RESULT"
     puts stderr "       tclsh cace/measure.tcl search VMIN_MVPP TRANSIENTS RESULT"
     exit 2
 }
@@ -43,6 +44,22 @@ proc transient {data} {
         [format %.6e [expr {[number idd $idd] * 1e-6}]]]
 }
 
+# Measure the I/Q phase error of one transient
+# Returns the error in degrees. A run that does not divide has no phase and
+# gets 999 degrees, the failing value of benches/meas/post.tcl iq, so that it
+# misses the row as it does in signoff. A missing or unreadable transient
+# stays an error.
+proc iq {data} {
+    lassign [measure_divide $data] ratio note
+    if {$ratio == 0} {
+        puts "measure.tcl: I/Q phase error 999 degrees, the run does not divide. $note"
+        return [list 999]
+    }
+    lassign [measure_iq $data] phase note
+    puts "measure.tcl: I/Q phase error $phase degrees. $note"
+    return [list [number phase $phase]]
+}
+
 # Take the search's result
 # Returns the least dividing amplitude in V.
 proc search {vmin count} {
@@ -60,6 +77,11 @@ switch -- $kind {
         if {$argc != 3} {usage "transient takes DATA and RESULT"}
         lassign $argv - data result
         set command [list transient $data]
+    }
+    iq {
+        if {$argc != 3} {usage "iq takes DATA and RESULT"}
+        lassign $argv - data result
+        set command [list iq $data]
     }
     search {
         if {$argc != 4} {usage "search takes VMIN_MVPP, TRANSIENTS and RESULT"}

@@ -5,6 +5,7 @@ import math
 import os
 import re
 import shutil
+import statistics
 import subprocess
 import sys
 import time
@@ -17,13 +18,14 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # Rows that CACE does not run
 NOT_RUN = {
-    "iq_phase_each": "the I/Q phase bench does not exist yet",
-    "iq_phase_3sigma": "the I/Q phase bench does not exist yet, and CACE judges no 3 sigma spread",
     "area": "a layout row, judged by signoff",
 }
 
+# Statistics that cace/run.py forms from a parameter's samples
+STATISTICS = {"3sigma"}
+
 # Scale of each unit of the locked file, in SI
-UNIT_SCALE = {"": 1.0, "uA": 1e-6, "mVpp": 1e-3}
+UNIT_SCALE = {"": 1.0, "uA": 1e-6, "mVpp": 1e-3, "deg": 1.0}
 
 NUMBER = re.compile(r"^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$")
 
@@ -42,7 +44,7 @@ def parse_arguments():
     parser.add_argument("--limits", default=os.path.join(ROOT, "signoff", "cmldiv2.limits.toml"))
     parser.add_argument("--netlist", default=os.path.join(ROOT, "build", "sch", "cmldiv2.spice"))
     parser.add_argument("--out", default=os.path.join(ROOT, "build", "cace"))
-    parser.add_argument("--jobs", type=int, default=os.cpu_count())
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     parser.add_argument("--parameter", nargs="+", default=None, help="run only these parameters")
     parser.add_argument("--set", action="append", default=[], metavar="PARAMETER.CONDITION=VALUE[,VALUE]",
                         help="run a parameter at other conditions; its row is then not judged against the specification")
@@ -82,14 +84,31 @@ def values_of(condition, name):
 
 
 def results_of(datasheet):
-    """The locked row name of each spec entry, from its display."""
+    """The locked row name of each spec entry and statistic, from its display.
+
+    Each row maps to its parameter, result, spec entry and statistic, which
+    is "worst" for the spec entries that CACE judges.
+    """
+    entries = [(name, result, spec, "worst") for name, parameter in datasheet["parameters"].items()
+               for result, spec in parameter["spec"].items()]
+    for row, spec in (datasheet.get("statistics") or {}).items():
+        for key in ("parameter", "result", "statistic"):
+            if key not in spec:
+                raise Refused(f"statistic {row} names no {key}")
+        if spec["statistic"] not in STATISTICS:
+            raise Refused(f"statistic {row}: cace/run.py forms no {spec['statistic']}")
+        parameter = datasheet["parameters"].get(spec["parameter"])
+        if parameter is None:
+            raise Refused(f"statistic {row}: no parameter {spec['parameter']}")
+        if spec["result"] not in parameter["tool"]["ngspice"]["variables"]:
+            raise Refused(f"statistic {row}: parameter {spec['parameter']} writes no {spec['result']}")
+        entries.append((spec["parameter"], spec["result"], spec, spec["statistic"]))
     found = {}
-    for name, parameter in datasheet["parameters"].items():
-        for result, spec in parameter["spec"].items():
-            row = spec.get("display", "")
-            if row in found:
-                raise Refused(f"two spec entries show row {row}")
-            found[row] = (name, result, spec)
+    for name, result, spec, statistic in entries:
+        row = spec.get("display", "")
+        if row in found:
+            raise Refused(f"two entries show row {row}")
+        found[row] = (name, result, spec, statistic)
     return found
 
 
@@ -154,7 +173,7 @@ def check_against_locked(datasheet, corners, rows, narrowed):
             if name not in NOT_RUN:
                 raise Refused(f"row {name} of the locked file is missing from the datasheet")
             continue
-        parameter, result, spec = shown[name]
+        parameter, result, spec, statistic = shown[name]
 
         # Compare the limits
         unit = row.get("unit", "")
@@ -167,8 +186,8 @@ def check_against_locked(datasheet, corners, rows, narrowed):
             have = spec.get(entry, {}).get("value")
             if (want is None) != (have is None) or (want is not None and not math.isclose(float(have), want)):
                 raise Refused(f"row {name}: the datasheet's {entry} is {have}, the locked {key} is {want}")
-        if row.get("statistic", "worst") != "worst":
-            raise Refused(f"row {name}: CACE judges no {row['statistic']}")
+        if row.get("statistic", "worst") != statistic:
+            raise Refused(f"row {name}: the datasheet forms {statistic}, the locked row {row.get('statistic', 'worst')}")
         if parameter in narrowed:
             continue
 
@@ -189,8 +208,8 @@ def check_against_locked(datasheet, corners, rows, narrowed):
 
 
 def write_datasheet(datasheet, netlist, out):
-    """The datasheet that CACE runs: paths from the project root and the netlist condition."""
-    derived = dict(datasheet)
+    """The datasheet that CACE runs: paths from the project root, the netlist condition, no statistics."""
+    derived = {key: value for key, value in datasheet.items() if key != "statistics"}
     derived["paths"] = dict(datasheet["paths"], root=ROOT,
                             runs=os.path.relpath(os.path.join(out, "runs"), ROOT),
                             netlist=os.path.relpath(os.path.join(out, "netlist"), ROOT))
@@ -267,6 +286,11 @@ def run_cace(path, names, templates, out, jobs):
 
 # Results
 
+def expected_runs(datasheet, name):
+    """Runs that CACE makes for a parameter, one for each combination of its conditions."""
+    return math.prod(len(values_of(condition, key)) for key, condition in conditions_of(datasheet, name).items())
+
+
 def read_results(run_dir, datasheet, name):
     """Values of each variable of one parameter, with their conditions. Returns (values, faults)."""
     parameter = datasheet["parameters"][name]
@@ -277,7 +301,8 @@ def read_results(run_dir, datasheet, name):
     values, faults = [], []
     if not os.path.isdir(folder):
         return values, [f"{name}: CACE wrote no results"]
-    for run in sorted(d for d in os.listdir(folder) if d.startswith("run_")):
+    runs = sorted(d for d in os.listdir(folder) if d.startswith("run_"))
+    for run in runs:
         where = os.path.join(folder, run)
         conditions_file = os.path.join(where, "conditions.yaml")
         if not os.path.isfile(conditions_file):
@@ -292,21 +317,24 @@ def read_results(run_dir, datasheet, name):
         with open(result) as f:
             lines = [line.split() for line in f.read().splitlines() if line.strip()]
         if len(lines) != 1 or len(lines[0]) != len(variables) or not all(NUMBER.match(v) for v in lines[0]):
-            faults.append(f"{name} {run}: unparsed result {lines}")
+            faults.append(f"{name} {run} ({describe(conditions)}): unparsed result {lines}")
             continue
         values.append((conditions, dict(zip(variables, map(float, lines[0])))))
-    if not values and not faults:
-        faults.append(f"{name}: no runs")
+
+    # Count the runs against the conditions
+    expected = expected_runs(datasheet, name)
+    if len(runs) != expected:
+        faults.append(f"{name}: CACE made {len(runs)} runs, the conditions give {expected}")
     return values, faults
 
 
-def describe(conditions):
+def describe(conditions, seed=True):
     parts = [conditions["corner"], f"{float(conditions['temperature']):g} C"]
     if "frequency" in conditions:
         parts.append(f"{float(conditions['frequency']) / 1e6:g} MHz")
     if "amplitude" in conditions:
         parts.append(f"{float(conditions['amplitude']) * 1e3:g} mVpp")
-    if conditions.get("models") == "mismatch":
+    if seed and conditions.get("models") == "mismatch":
         parts.append(f"seed {conditions['sample']}")
     return " ".join(parts)
 
@@ -324,6 +352,17 @@ def limit_text(row):
     return f"at most {row['max']:g}{unit}"
 
 
+def value_text(value, unit):
+    if not unit:
+        return f"{value:.4f}"
+    return f"{two_places(value)} {unit}" if unit == "deg" else f"{value:.1f} {unit}"
+
+
+def two_places(value):
+    text = f"{value:.2f}"
+    return "0.00" if text == "-0.00" else text
+
+
 def cace_status(run_dir):
     """CACE's status of each row, from its summary."""
     status = {}
@@ -335,6 +374,150 @@ def cace_status(run_dir):
                 if len(cells) == 10 and cells[0] not in ("Parameter", "") and not cells[0].startswith(":"):
                     status[cells[0]] = cells[-1].split()[0]
     return status
+
+
+# Statistics
+
+def three_sigma(values):
+    """Mean, sample standard deviation, and the mean minus and plus 3 sigma.
+
+    signoff forms its 3sigma rows so: the standard deviation with n - 1, and
+    both ends about the mean.
+    """
+    if len(values) < 2:
+        raise ValueError(f"a 3 sigma needs at least 2 samples, there are {len(values)}")
+    mean = statistics.fmean(values)
+    sigma = statistics.stdev(values)
+    return mean, sigma, mean - 3 * sigma, mean + 3 * sigma
+
+
+def judged_end(low, high, row):
+    """The end judged and its margin, as (margin, figure).
+
+    A minimum is judged against the mean minus 3 sigma and a maximum against
+    the mean plus 3 sigma, as signoff judges them. With both, the end with
+    the lesser margin.
+    """
+    ends = []
+    if "min" in row:
+        ends.append((low - row["min"], low))
+    if "max" in row:
+        ends.append((row["max"] - high, high))
+    if not ends:
+        raise ValueError(f"row {row['name']} has no limit")
+    return min(ends)
+
+
+# Judging
+
+def judge_worst(row, points, cace):
+    """Judge a row at its worst point. Returns (table line, value lines, problems, misses)."""
+    name, unit = row["name"], row.get("unit", "")
+    conditions, worst = min(points, key=lambda point: margin(point[1], row))
+    missed = sum(margin(value, row) < 0 for _, value in points)
+    status = "met" if not missed else f"missed at {missed} of {len(points)}"
+    problems = []
+    if (cace == "Pass") != (not missed):
+        problems.append(f"row {name}: CACE says {cace}, the values say {status}")
+    line = [name, value_text(worst, unit), limit_text(row), f"{len(points)}",
+            status, f"(CACE {cace}), worst at {describe(conditions)}"]
+    values = [(describe(conditions), value) for conditions, value in points]
+    return line, values, problems, missed
+
+
+def judge_three_sigma(row, points):
+    """Judge a 3sigma row for each group of samples at equal conditions.
+
+    Returns (table line, value lines, problems, misses).
+    """
+    name, unit = row["name"], row.get("unit", "")
+    groups = {}
+    for conditions, value in points:
+        groups.setdefault(describe(conditions, seed=False), []).append(value)
+    formed, values, problems = [], [], []
+    for where, samples in groups.items():
+        if len(samples) < 2:
+            problems.append(f"row {name}: {len(samples)} sample at {where}, a 3 sigma needs at least 2")
+            continue
+        mean, sigma, low, high = three_sigma(samples)
+        end_margin, figure = judged_end(low, high, row)
+        formed.append((end_margin, figure, where, len(samples), mean, sigma, low, high))
+        for label, value in (("mean", mean), ("sigma", sigma), ("mean-3sigma", low), ("mean+3sigma", high)):
+            values.append((f"{where} {label} of {len(samples)} samples", value))
+    if not formed:
+        return [name, "no figure", limit_text(row), f"{len(points)}", "error", ""], values, problems, 0
+    end_margin, figure, where, count, mean, sigma, low, high = min(formed)
+    missed = sum(entry[0] < 0 for entry in formed)
+    status = "met" if not missed else ("missed" if len(formed) == 1 else f"missed at {missed} of {len(formed)}")
+    line = [name, value_text(figure, unit), limit_text(row), f"{count}", status,
+            f"(cace/run.py), mean {two_places(mean)}, sigma {two_places(sigma)}, mean - 3 sigma {two_places(low)}, "
+            f"mean + 3 sigma {two_places(high)} at {where}"]
+    return line, values, problems, missed
+
+
+def judge_rows(rows, shown, names, results, incomplete, statuses, narrowed):
+    """Judge every locked row. Returns (table, value lines, failures).
+
+    results holds each parameter's (conditions, values) pairs, and
+    incomplete names the parameters that lack a result. A stretch row that
+    misses is printed and fails nothing.
+    """
+    table, csv_lines, failures = [], ["row,parameter,result,conditions,value,unit"], []
+    for row in rows:
+        name, unit = row["name"], row.get("unit", "")
+        if name not in shown:
+            table.append((name, "not run", limit_text(row) if "min" in row or "max" in row else "", "", NOT_RUN[name]))
+            continue
+        parameter, result, spec, statistic = shown[name]
+        if parameter not in names:
+            table.append((name, "not selected", limit_text(row), "", ""))
+            continue
+
+        # Take the row's values
+        points = [(conditions, value[result] / UNIT_SCALE[unit]) for conditions, value in results[parameter]]
+        if not points:
+            table.append((name, "no result", limit_text(row), "", "error"))
+            failures.append(f"row {name}: no result")
+            continue
+
+        # Judge them
+        # A 3 sigma of fewer samples than were drawn would hide a failed
+        # sample, so a parameter that lacks a result forms none.
+        if statistic == "worst":
+            line, values, problems, missed = judge_worst(row, points, statuses.get(name, "none"))
+        elif parameter in incomplete:
+            line = [name, "no figure", limit_text(row), f"{len(points)}", "error", f"{parameter} lacks a sample"]
+            values, problems, missed = [], [f"row {name}: no 3 sigma, {parameter} lacks a sample"], 0
+        else:
+            line, values, problems, missed = judge_three_sigma(row, points)
+        failures += problems
+        for where, value in values:
+            csv_lines.append(f"{name},{parameter},{result},{where},{value:.6g},{unit}")
+
+        # Mark the status
+        if parameter in narrowed:
+            line[4] += " at conditions set by --set"
+        if row.get("stretch"):
+            line[4] += ", stretch"
+        elif missed:
+            failures.append(f"row {name}: {line[4]}")
+        table.append((line[0], line[1], line[2], line[3], " ".join(line[4:]).strip()))
+    return table, csv_lines, failures
+
+
+def accepted_exit(code, shown, names, statuses, rows):
+    """Whether CACE's exit code leaves the run passing.
+
+    CACE exits 2 when a result misses its limit, a stretch row's too, so an
+    exit 2 passes when every row of the selected parameters that CACE does
+    not pass is a stretch row that it fails.
+    """
+    if code == 0:
+        return True
+    stretch = {row["name"] for row in rows if row.get("stretch")}
+    judged = [row for row, (parameter, _, _, statistic) in shown.items() if parameter in names and statistic == "worst"]
+    failing = [row for row in judged if statuses.get(row) != "Pass"]
+    return code == 2 and bool(failing) and all(statuses.get(row) == "Fail" and row in stretch for row in failing)
 
 
 def main():
@@ -371,53 +554,30 @@ def main():
     if run_dir is None:
         say("CACE made no run folder")
         return 1
-    if code != 0:
-        failures.append(f"CACE exited {code}, see {os.path.relpath(os.path.join(out, 'cace.log'), ROOT)}")
 
     # Read every result
-    results = {}
+    results, incomplete = {}, set()
     for name in names:
         values, faults = read_results(run_dir, datasheet, name)
         results[name] = values
+        if faults:
+            incomplete.add(name)
         failures += faults
+
+    # Judge CACE's exit
+    shown = results_of(datasheet)
+    statuses = cace_status(run_dir)
+    if code != 0 and accepted_exit(code, shown, names, statuses, rows):
+        say(f"CACE exited {code} for stretch rows alone, which gate nothing")
+    elif code != 0:
+        failures.append(f"CACE exited {code}, see {os.path.relpath(os.path.join(out, 'cace.log'), ROOT)}")
 
     # Judge each locked row
     # Judge the values here, since CACE 2.13 exits 0 when a result that misses
     # its limit is exactly 0, such as the ratio of a divider that does not
     # divide.
-    shown = results_of(datasheet)
-    statuses = cace_status(run_dir)
-    table, csv_lines = [], ["row,parameter,result,conditions,value,unit"]
-    for row in rows:
-        name, unit = row["name"], row.get("unit", "")
-        kind = "stretch" if row.get("stretch") else "binding"
-        if name not in shown:
-            table.append((name, "not run", limit_text(row) if "min" in row or "max" in row else "", "", NOT_RUN[name]))
-            continue
-        parameter, result, spec = shown[name]
-        if parameter not in names:
-            table.append((name, "not selected", limit_text(row), "", ""))
-            continue
-        points = [(conditions, value[result] / UNIT_SCALE[unit]) for conditions, value in results[parameter]]
-        for conditions, value in points:
-            csv_lines.append(f"{name},{parameter},{result},{describe(conditions)},{value:.6g},{unit}")
-        if not points:
-            table.append((name, "no result", limit_text(row), "", "error"))
-            failures.append(f"row {name}: no result")
-            continue
-        conditions, worst = min(points, key=lambda point: margin(point[1], row))
-        missed = sum(margin(value, row) < 0 for _, value in points)
-        status = "met" if not missed else f"missed at {missed} of {len(points)}"
-        if parameter in narrowed:
-            status += " at conditions set by --set"
-        cace = statuses.get(name, "none")
-        if (cace == "Pass") != (not missed):
-            failures.append(f"row {name}: CACE says {cace}, the values say {status}")
-        if missed and kind == "binding":
-            failures.append(f"row {name}: {status}")
-        shown_value = f"{worst:.4f}" if not unit else f"{worst:.1f} {unit}"
-        table.append((name, shown_value, limit_text(row), f"{len(points)}",
-                      f"{status} (CACE {cace}), worst at {describe(conditions)}"))
+    table, csv_lines, problems = judge_rows(rows, shown, names, results, incomplete, statuses, narrowed)
+    failures += problems
 
     # Print and keep the table
     header = ("row", "worst", "limit", "runs", "status")

@@ -12,7 +12,7 @@ file mkdir $work
 
 # Divider decks and CACE templates that must read benches/solver.spi
 set decks {divide.sp idd.sp swing.sp sens.sp mc.sp iq.sp free.sp}
-set templates {sensitivity.sch transient.sch}
+set templates {iq.sch sensitivity.sch transient.sch}
 
 # The include line of a deck under benches/ and of a CACE template
 set deck_include {^\.include\s+solver\.spi\s*$}

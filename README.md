@@ -36,7 +36,7 @@ signoff/pending.
     signoff/        sign-off configurations, the locked limits copy, pending
     cace/           the CACE datasheet, its templates and corner files
     tests/cases/    inputs the project writes (reference netlists, ring cases, waveforms)
-    tests/fixtures/ files taken from elsewhere (none yet)
+    tests/fixtures/ files taken from elsewhere, each with its source in tests/fixtures/README.md
     tests/faults/   planted patches (each says it is a deliberate test bug)
     doc/            user guides and datasheets (the sample cells, the divider), the design review table
     build/          everything generated, never committed (GDS, extraction, waveforms)
@@ -358,19 +358,114 @@ edge against 150 and 200 mVpp. It then draws the curve at those conditions
 from 1.4 to 2.3 GHz (doc/cmldiv2_sens_extracted.png).
 `SENS_ARGS="--from build/sens_extracted/table.txt"` reuses a saved run.
 
+### Monte Carlo
+
+`make mc` runs the mismatch samples of the Monte Carlo rows with plain
+ngspice, outside signoff, and summarizes them:
+
+    make mc N=500
+
+It takes the conditions from signoff/cmldiv2.toml and the locked file. Each
+row whose figure comes from the mc bench gives its corners, temperatures and
+input frequency, and the I/Q stretch rows give the condition of the iq bench.
+The rows give five conditions today:
+
+| bench | condition | rows |
+|---|---|---|
+| mc | ss_1v08_rlo, 85 C, 2.08 GHz | mc_divides, mc_swing (row 5) |
+| mc | ff_1v08_rlo, 85 C, 1.6 GHz | mc_divides_low_band |
+| mc | ss_1v08_rlo, 85 C, 1.6 GHz | mc_divides_low_band |
+| mc | ff_1v08_rhi, 85 C, 2.08 GHz | mc_divides_high_band |
+| iq | tt_1v08, 27 C, 2.08 GHz | iq_phase_each, iq_phase_3sigma |
+
+Sample k of a condition runs with seed k in its own folder,
+build/mc/CONDITION/sample_k. Its deck is benches/mc.sp or benches/iq.sp
+written as signoff writes a sample, with the kit's mismatch sections of the
+corner, `.option seed=k`, the temperature and the corner's vdd, vicm and fin.
+The kit's .spiceinit and benches/solver.spi lie beside it. Seed k gives the
+same sample as signoff's sample k. Every deck reads one copy of the netlist,
+build/mc/cmldiv2.spice, and a `make extracted` during the run changes no
+sample. GNU parallel runs JOBS samples at a time, one thread each, and shows
+its progress bar, or one line a sample when the output goes to a log.
+benches/meas/post.tcl measures each sample.
+
+| variable | sets | default |
+|---|---|---|
+| N | samples at each condition, seeds 1 to N | 500 |
+| JOBS | parallel ngspice runs on each host, or a share of its cores such as 100% | nproc |
+| SCHEMATIC | 1 runs build/sch/cmldiv2.spice in place of build/merged/cmldiv2.spice | none |
+| MC_PARALLEL_ARGS | more options of GNU parallel, such as `--sshloginfile hosts.txt` | none |
+
+benches/mc/summary.py writes its results to build/mc/, each naming the
+commit, N and the netlist:
+
+| file | holds |
+|---|---|
+| summary.md | the tables of every condition and the failed samples |
+| summary.csv | one line a condition: how many samples divide and failed, the least swing with its sample, the swing's mean and sigma, and at the iq condition the mean, sigma, 3 sigma and range of the I/Q error |
+| samples.csv | each sample's figures or its failure |
+| swing_CONDITION.png, error_CONDITION.png | histograms with the rows' limits dashed |
+
+A sample divides when its ratio lies within 1.99 to 2.01. A sample fails when
+ngspice exits non-zero or prints an error, when one of its files is missing
+or garbled, or when post.tcl gives no figure, as for a run that ends early. A
+failed sample counts among the N samples and never among those that divide.
+It enters the least swing as 0 mVpp and the range of the I/Q error as 999
+degrees, post.tcl's failing values. The means and sigmas cover the measured
+samples. To summarize a finished run again:
+
+    build/plot-venv/bin/python benches/mc/summary.py
+
+make mc exits non-zero when it cannot run: without ngspice, GNU parallel
+(Debian package parallel), tclsh, the kit under PDK_ROOT or the netlist, or
+when parallel reports a job that could not record its sample. A sample that
+fails is counted in the summary and is no error of the runner. The run is
+bounded by its count of samples, never by a time limit. One sample of the
+extraction takes 6 to 9 s on one core, so N=500 at five conditions, 2500
+runs, should take about 40 min on eight cores. make test runs it with N=2
+on every CI run, outside the sign-off.
+
+#### On several machines
+
+GNU parallel runs the same jobs on other hosts over ssh. List the hosts in a
+file, one a line, such as `user@host` or `8/host` for a host with eight
+cores, and `:` for this machine. Give the file to make mc, with a path from
+the project's root:
+
+    make mc N=500 JOBS=100% MC_PARALLEL_ARGS="--sshloginfile hosts.txt"
+
+JOBS=100% runs one sample a core on each host. Each host needs
+
+- this tree at the same path, on a shared file system, since every job reads
+  its deck and writes its results in place,
+- the kit at the same PDK_ROOT,
+- ngspice 45, tclsh 8.6 and GNU parallel on its PATH,
+- ssh from this machine without a password.
+
+The project builds no scheduler. GNU parallel hands out the jobs, and another
+engine, such as a Slurm array, can run the same list, build/mc/jobs.txt, one
+line a sample given to benches/mc/sample.sh.
+
 ### The CACE datasheet
 
 cace/cmldiv2.yaml is the divider's datasheet for CACE 2.13.0 (the pip package
 cace, with its dependencies pinned in cace/requirements.txt). It holds rows 1
-to 5 of the locked specification with the locked limits and conditions. Run
-it with
+to 5 of the locked specification and its two I/Q stretch rows, with the
+locked limits and conditions. Run it on the schematic with
 
     make cace
 
 This builds the views, installs CACE into a venv in build/cace/venv the first
-time, runs every row on build/sch/cmldiv2.spice and prints one line a row. It
-exits non-zero when CACE fails, a result is missing or unparsed, or a binding
-row misses. A full run is 239 transients, about 2 min 15 s on eight cores.
+time, runs every row on build/sch/cmldiv2.spice and prints one line a row.
+To run it on the merged extraction that signoff simulates, name that
+netlist, which make cace then builds first:
+
+    make cace CACE_NETLIST=build/merged/cmldiv2.spice
+
+CACE takes the merged netlist as it is, each device with the kit's m and
+pre_layout. make cace exits non-zero when CACE fails, a result is missing or
+unparsed, or a binding row misses. A full run is 289 transients, about
+14 min on the extraction with CACE_JOBS=2.
 
 | variable | sets | default |
 |---|---|---|
@@ -380,20 +475,45 @@ row misses. A full run is 239 transients, about 2 min 15 s on eight cores.
 
 Each row's condition `corner` names a corner of the locked file, and
 cace/corners/NAME.spice holds its model sections, vdd and vicm, so no pair of
-MOS and rppd corners outside the specification runs. Before it runs,
-cace/run.py checks every limit, corner and temperature of the datasheet
-against signoff/cmldiv2.limits.toml and refuses one that differs. The
-templates in cace/templates are xschem testbenches, since CACE 2.13
+MOS and rppd corners outside the specification runs. The mismatch rows take
+cace/mismatch/NAME.spice, the same corner with the kit's mismatch sections,
+and the seeds 1 to 50, which draw the same samples as signoff's seeds. Before
+it runs, cace/run.py checks every limit, corner and temperature of the
+datasheet against signoff/cmldiv2.limits.toml and refuses one that differs.
+The templates in cace/templates are xschem testbenches, since CACE 2.13
 substitutes only .sch templates. They measure with the project's division
-counter, swing and current code through cace/measure.tcl, and the sensitivity
-template sources the same search as benches/sens.sp.
+counter, swing, current and I/Q phase code through cace/measure.tcl, and the
+sensitivity template sources the same search as benches/sens.sp.
 
-CACE does not run the I/Q stretch rows, whose bench does not exist yet and
-whose 3 sigma figure CACE cannot form, nor the area row, which signoff judges
-from the layout. make cace prints these as "not run". CACE 2.13 exits 0 when a
-failing result is exactly 0, such as the ratio of a divider that does not
-divide, so cace/run.py judges every value itself. It writes table.md,
-summary.md (CACE's own), values.csv and cace.log under build/cace/.
+The I/Q rows run cace/templates/iq.sch, the transient of benches/iq.sp, at
+tt_1v08, 27 C, 2.08 GHz and 200 mVpp for each of the 50 seeds. CACE judges
+iq_phase_each, every sample within -3 to 3 degrees. CACE 2.13 forms no 3 sigma
+figure, so cace/run.py forms iq_phase_3sigma from the same samples as signoff
+forms its 3sigma rows. It takes the mean and the sample standard deviation
+(n - 1), and judges the maximum of 3 degrees against the mean plus 3 sigma.
+The mean minus 3 sigma is printed beside it, and a negative mean lowers the
+figure judged. The datasheet's `statistics` section holds this row, and
+cace/run.py leaves the section out of the datasheet that CACE runs. A sample
+that does not divide reads 999 degrees, as in signoff. A sample without a
+result fails the run and leaves the 3 sigma row without a figure.
+
+Both I/Q rows are stretch rows and gate nothing. make cace prints them as met
+or missed and fails on them only when they cannot be formed. CACE exits 2
+when any result misses its limit, so cace/run.py passes that exit only when
+every row that CACE fails is a stretch row.
+
+CACE does not run the area row, which signoff judges from the layout. make
+cace prints it as "not run". CACE 2.13 exits 0 when a failing result is
+exactly 0, such as the ratio of a divider that does not divide, so
+cace/run.py judges every value itself. It writes table.md, summary.md
+(CACE's own), values.csv and cace.log under build/cace/. values.csv holds
+every run's value, and for the 3 sigma row the mean, sigma and both ends.
+
+tests/cace.test runs supply_current, divides and swing at tt on the schematic
+and on the merged extraction, and requires each to agree within 1 % with
+idd.sp, divide.sp and swing.sp on the same netlist. It also runs iq_phase at
+seeds 1 to 3 and requires seed 2 to agree within 0.015 degrees with iq.sp
+drawn at the same seed.
 
 The sizing script prints the design from the tail current, swing and load
 (`tclsh sizing/cmldiv2.tcl`), and `tclsh sizing/check.tcl` compares it with a
@@ -408,7 +528,8 @@ schematic-level results and the commands that made them.
   over rppd with gen/extblock.py, since Magic's GDS has none
 - ngspice 45
 - CACE 2.13.0 from PyPI, which `make cace` installs into build/cace/venv, and
-  matplotlib 3.9.2, which `make sens-curve` installs into build/plot-venv
+  matplotlib 3.9.2, which `make sens-curve` and `make mc` install into build/plot-venv
+- GNU parallel (Debian package parallel) for `make mc`
 - xschem
 - tclsh 8.6 with tcltest
 - GNU make
@@ -424,7 +545,7 @@ The generators run in Magic batch mode with the kit's rc file, for example:
 ## Commands
 
     make signoff    the main job: builds the views and the divider's extracted netlist, then runs signoff on signoff/fk_cells.toml and signoff/cmldiv2.toml
-    make test       unit tests, the sample rings' check, the divider's layout checks, make signoff, then prints signoff/pending
+    make test       unit tests, the sample rings' check, the divider's layout checks, make signoff, make mc N=2, then prints signoff/pending
     make views      draws the fk sample cells, writes their GDS and netlists the divider, all under build/
     make check-ring CELL=x [PORT=vss] [TAP=ptap] [MAG=build/mag]
                     the ring check of one cell, drawing the views first when MAG is build/mag, the default
@@ -449,6 +570,8 @@ The generators run in Magic batch mode with the kit's rc file, for example:
                     the divider's latch-ratio sweep, outside CI
     make sens-extracted
                     the divider's sensitivity on its extraction, 45 table points and the curves at the worst conditions, outside CI
+    make mc [N=500] [JOBS=n] [SCHEMATIC=1] [MC_PARALLEL_ARGS="--sshloginfile hosts.txt"]
+                    the mismatch samples of the Monte Carlo rows, with GNU parallel on this machine or the listed hosts, and their summary in build/mc, outside CI
     tclsh tests/run.tcl [FILE ...]
                     the unit tests, or the named test files, from the project's root, ending with
                     "N passed, N failed" and keeps each file's log in build/test/
