@@ -91,8 +91,8 @@ What is still open also stands on the pending list (signoff/pending).
        fail.
      - tests/divider_meas.test: cut-70-ratio, cut-70-swing, cut-70-idd
        (0, 0 and 9999 uA), and mc-cut for the Monte Carlo bench (ratio 0,
-       swing 0). The summary test of make mc comes with that runner
-     - done for the counter and the Monte Carlo bench, open for make mc
+       swing 0). tests/mc.test for the summary of make mc
+     - done
    * - R8
      - A measurement that errors voids signoff's run, so a search step where
        the latch does not toggle fails a good design.
@@ -438,4 +438,5 @@ names the layout and this netlist in that commit. Three clean-clone runs of
 (taskset -c 0,1, 2,3 and 4,5), took 40 min 11 s, 40 min 28 s and 40 min 30 s,
 all green with SIGNOFF PASS on both configurations. In the first, the
 divider's rows took 1509 s, its six faults 505 s and everything else
-6 min 37 s.
+6 min 37 s. A fourth run, at commit 097067f under taskset -c 0,1 while the
+other six cores ran make solver-step and make mc, took 38 min 41 s.

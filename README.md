@@ -19,7 +19,7 @@ signoff/cmldiv2.limits.toml: it divides by 2 over 1.6 to 2.08 GHz at 200 and
 | 2 | fk::mirror, fk::resload (rppd), the guard-ring check with its tests |
 | 3 | sizing script, xschem schematics, benches, schematic-level table (divide, idd, swing, sens, mc and iq built, rows 1 to 5 met on the schematic), latch-ratio study |
 | 4 | cmldiv2 layout from the primitives in one column a latch (DRC and LVS clean, wiring per node against its budget), the tail current chosen on the extraction, planted faults (signoff/cmldiv2.toml) |
-| 5 | the whole run on the merged-finger extraction, every row and fault (built); Monte Carlo runner (`make mc`) and CACE on the extraction (next; CACE on the schematic is built) |
+| 5 | the whole run on the merged-finger extraction, every row and fault; Monte Carlo runner (`make mc`) and the CACE datasheet on the extraction (built) |
 | 6 | fk::gmcell with CMFB, its sizing script, gm/ro stretch rows |
 | next | gm-C biquad channel filter, switched-capacitor variant, 4/5 prescaler, PFD with charge pump |
 

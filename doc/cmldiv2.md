@@ -358,7 +358,7 @@ The error falls with the clock amplitude. At 800 mVpp the clock-pair share
 would be a quarter of it. These rows are stretch rows and gate nothing. They
 stay on signoff/pending. On the merged extraction the same 50 samples give
 -5.26 to 4.59 degrees, 6 of them outside 3 degrees, and 5.71 degrees for the
-mean plus 3 sigma (mean -0.49, sigma 2.07), against the hand estimate of
+mean plus 3 sigma (mean -0.49, sigma 2.06), against the hand estimate of
 1.59 degrees sigma for the clock pairs alone (Sign-off on the extraction,
 below).
 
@@ -445,33 +445,40 @@ the extraction, below).
 
 ### CACE
 
-`make cace CACE_JOBS=6` ran the CACE datasheet (CACE 2.13.0) at commit
-746f589 on the schematic netlist of the 150 uA design, 239 transients in
-about 3 min on six cores, and has not run on the 225 uA design yet. Rows 1 to
-4 gave the figures of the signoff runs of that design.
+The CACE datasheet (CACE 2.13.0) runs rows 1 to 5 and both I/Q stretch rows.
+`make cace CACE_NETLIST=build/merged/cmldiv2.spice CACE_JOBS=2` at commit
+addb5bf ran it on the merged extraction that signoff simulates, 289
+transients in 750 s on two cores:
 
-| row | worst | limit | runs |
-|---|---|---|---|
-| divides | 2.0000 | 1.99 to 2.01 | 90 |
-| supply_current | 333.1 uA | at most 750 uA | 1 |
-| swing | 482.9 mVpp, ss_1v08_rlo 85 C | at least 300 mVpp | 8 |
-| sensitivity | 62.5 mVpp, ff_1v08_rlo 85 C | at most 200 mVpp | 18 |
-| mc_divides | 2.0000 | 1.99 to 2.01 | 50 |
-| mc_swing | 430.6 mVpp, seed 38 | at least 300 mVpp | 50 |
+| row | worst | where | limit | runs |
+|---|---|---|---|---|
+| divides | 2.0000 | every point | 1.99 to 2.01 | 90 |
+| supply_current | 515.2 uA | tt_1v20, 27 C | at most 750 uA | 1 |
+| swing | 448.0 mVpp | ss_1v08_rlo, 85 C, 200 mVpp | at least 300 mVpp | 8 |
+| sensitivity | 100 mVpp | ff_1v08_rhi, 85 C | at most 200 mVpp | 18 |
+| mc_divides | 2.0000 | all 50 seeds | 1.99 to 2.01 | 50 |
+| mc_swing | 418.3 mVpp | seed 1 | at least 300 mVpp | 50 |
+| iq_phase_each (stretch) | -5.26 degrees, 6 of 50 outside | seed 14 | -3 to 3 degrees | 50 |
+| iq_phase_3sigma (stretch) | 5.71 degrees, mean -0.49, sigma 2.06 | the same seeds | at most 3 degrees | 50 |
 
-The Monte Carlo rows use the kit's mos_ss_mismatch and res_bcs_mismatch
-sections with seeds 1 to 50 at ss_1v08_rlo, 85 C. They stand unchecked against
-a second simulation until the Monte Carlo bench of signoff exists.
+Every figure is the whole run's on the same netlist (Sign-off on the
+extraction, below). CACE forms no 3 sigma figure, so cace/run.py forms it as
+signoff does, the mean plus 3 times the sample sigma, with the mean minus
+3 sigma, -6.68 degrees, printed beside it.
 
 tests/cace.test compares CACE with the plain benches on the same netlist and
 models at tt, and requires agreement within 1 %. Both sides measure with the
-same Tcl procedures.
+same Tcl procedures. On the sources of commit addb5bf:
 
-| figure | point | CACE | plain bench |
+| figure | point | schematic, CACE / plain bench | merged extraction, CACE / plain bench |
 |---|---|---|---|
-| supply current | tt_1v20, 27 C, 2.08 GHz, 200 mVpp | 333.12 uA | 333.12 uA |
-| ratio | tt_1v08, 27 C, 2.08 GHz, 200 mVpp | 2.0000 | 2.0000 |
-| swing | tt_1v08, 27 C, 2.08 GHz, 200 mVpp | 548.5 mVpp | 548.5 mVpp |
+| supply current | tt_1v20, 27 C, 2.08 GHz, 200 mVpp | 523.35 / 523.35 uA | 515.18 / 515.18 uA |
+| ratio | tt_1v08, 27 C, 2.08 GHz, 200 mVpp | 2.0000 / 2.0000 | 2.0000 / 2.0000 |
+| swing | tt_1v08, 27 C, 2.08 GHz, 200 mVpp | 563.1 / 563.1 mVpp | 505.2 / 505.2 mVpp |
+| I/Q error, seed 2 | tt_1v08, 27 C, 2.08 GHz, 200 mVpp | 1.66 / 1.66 degrees | not run |
+
+The Monte Carlo rows use the kit's mismatch sections with seeds 1 to 50,
+which draw the same samples as signoff's.
 
 ### With a wiring estimate
 
@@ -818,6 +825,39 @@ Every sample divides at both band edges. The extraction's wiring lowers row
 5's swing by about 40 mVpp against the schematic's 486.2 mVpp mean, and
 leaves 122 mVpp over the 300 mVpp limit at the least sample.
 
+### Monte Carlo with make mc
+
+`make mc N=500 JOBS=6` ran 500 mismatch samples at each condition of the
+Monte Carlo rows and the I/Q rows on the merged extraction at commit addb5bf,
+2500 transients in about 39 min on six cores, seeds 1 to 500 (README, Monte
+Carlo). Seed k draws signoff's sample k, so the first 50 are the whole run's.
+
+| condition | rows | divide | swing, least / mean / sigma |
+|---|---|---|---|
+| ss_1v08_rlo, 85 C, 2.08 GHz | mc_divides, mc_swing (row 5) | 500 of 500 | 405.1 mVpp (sample 415) / 443.4 / 15.3 mVpp |
+| ff_1v08_rlo, 85 C, 1.6 GHz | mc_divides_low_band | 500 of 500 | 483.7 mVpp (sample 58) / 531.7 / 17.6 mVpp |
+| ss_1v08_rlo, 85 C, 1.6 GHz | mc_divides_low_band | 500 of 500 | 448.2 mVpp (sample 359) / 493.9 / 16.5 mVpp |
+| ff_1v08_rhi, 85 C, 2.08 GHz | mc_divides_high_band | 500 of 500 | 475.2 mVpp (sample 415) / 522.6 / 16.7 mVpp |
+
+| condition | rows | mean | sigma | 3 sigma | range | outside 3 degrees |
+|---|---|---|---|---|---|---|
+| tt_1v08, 27 C, 2.08 GHz | iq_phase_each, iq_phase_3sigma | -0.80 degrees | 2.09 degrees | 6.28 degrees | -7.32 (sample 173) to 5.05 degrees (sample 348) | 85 of 500 |
+
+No sample failed. Every sample divides at every condition, and row 5's least
+swing over 500 samples, 405.1 mVpp, keeps 105 mVpp over its limit, about
+2.5 sigma below the mean. The mean plus 3 sigma, the figure signoff judges,
+is 5.48 degrees.
+
+The I/Q sigma of 500 samples, 2.09 degrees, agrees with the 2.06 degrees of
+signoff's 50, within the spread of a sigma from 50 samples, about 0.2
+degrees. The hand estimate of the clock pairs alone is 1.59 degrees (I/Q
+phase, above), so the clock pairs give about 58 % of the variance, and the
+rest has not been broken down.
+
+![Swing of row 5 in 500 samples](cmldiv2_mc_swing.png)
+
+![I/Q phase error in 500 samples](cmldiv2_mc_iq.png)
+
 ### Sign-off on the extraction
 
 signoff/cmldiv2.toml names build/gds/cmldiv2.gds, so the whole run judges
@@ -840,7 +880,7 @@ beside it (the circuit is the same):
 | mc_divides_low_band (project) | 50 samples at ff_1v08_rlo and at ss_1v08_rlo, 85 C, 1.6 GHz | 2.0000 in all 100 | | 63 of 100, 37 lose lock at ff_1v08_rlo |
 | mc_divides_high_band (project) | 50 samples, ff_1v08_rhi, 85 C, 2.08 GHz | 2.0000 in all 50 | | all 50 |
 | iq_phase_each (stretch) | 50 samples, tt_1v08, 27 C, 2.08 GHz | -5.26 to 4.59 degrees, 6 outside 3 | sample 14 | -4.33 to 4.39, 7 outside |
-| iq_phase_3sigma (stretch) | the same samples | 5.71 degrees, mean -0.49, sigma 2.07 | | 6.42 degrees, mean -0.07, sigma 2.16 |
+| iq_phase_3sigma (stretch) | the same samples | 5.71 degrees, mean -0.49, sigma 2.06 | | 6.42 degrees, mean -0.07, sigma 2.16 |
 
 Every row of the specification and both of the project's rows are met after
 extraction. Row 4 at each condition, in mVpp:
@@ -930,7 +970,7 @@ and shows them unjudged. Seed k draws other mismatch on a netlist with other
 devices, one draw a finger on the full extraction and one a merged device on
 the merged netlist, so sample k of one is no sample of the other (Mismatch
 follows the device, in The merged netlist, below). The whole run's 50 I/Q
-samples on the merged netlist give a sigma of 2.07 degrees against 2.16 on
+samples on the merged netlist give a sigma of 2.06 degrees against 2.16 on
 the schematic, whose devices draw their mismatch the same way.
 
 One extracted transient on one core, timed on an otherwise idle machine with
@@ -1035,10 +1075,13 @@ With the layout named, .ci/run on a clean clone with an empty HOME took
 40 min 11 s, 40 min 28 s and 40 min 30 s at commit 50d2da9, in three runs
 started together, each on two cores of its own (taskset -c 0,1, 2,3 and 4,5).
 In the first, the divider's rows took 1509 s, its six faults 505 s, and the
-installs, unit tests, rings, layout checks and fk_cells 6 min 37 s. That is
-within the specification's 60 minutes for CI.
+installs, unit tests, rings, layout checks and fk_cells 6 min 37 s. A fourth
+run, at commit 097067f under taskset -c 0,1 while the other six cores ran
+make solver-step and make mc, took 38 min 41 s. Each is within the
+specification's 60 minutes for CI.
 
 ## Not done yet
 
-- Monte Carlo with make mc N=500 and the CACE datasheet on the extracted
-  netlist.
+- The I/Q stretch rows are missed: 85 of 500 samples lie outside 3 degrees
+  (Monte Carlo with make mc). They gate nothing, and no change of the design
+  for them has been tried.
