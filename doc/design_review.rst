@@ -439,4 +439,6 @@ names the layout and this netlist in that commit. Three clean-clone runs of
 all green with SIGNOFF PASS on both configurations. In the first, the
 divider's rows took 1509 s, its six faults 505 s and everything else
 6 min 37 s. A fourth run, at commit 097067f under taskset -c 0,1 while the
-other six cores ran make solver-step and make mc, took 38 min 41 s.
+other six cores ran make solver-step and make mc, took 38 min 41 s, and one
+at commit 735ff86 under taskset -c 0,1 on an otherwise idle machine, with
+make mc N=2 in make test, took 38 min 5 s.

@@ -1077,8 +1077,10 @@ started together, each on two cores of its own (taskset -c 0,1, 2,3 and 4,5).
 In the first, the divider's rows took 1509 s, its six faults 505 s, and the
 installs, unit tests, rings, layout checks and fk_cells 6 min 37 s. A fourth
 run, at commit 097067f under taskset -c 0,1 while the other six cores ran
-make solver-step and make mc, took 38 min 41 s. Each is within the
-specification's 60 minutes for CI.
+make solver-step and make mc, took 38 min 41 s, and one at commit 735ff86
+under taskset -c 0,1 on an otherwise idle machine, with make mc N=2 added to
+make test, took 38 min 5 s. Each is within the specification's 60 minutes
+for CI.
 
 ## Not done yet
 
