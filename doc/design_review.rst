@@ -5,11 +5,12 @@ Design review
 This table keeps every finding of the design reviews of fukuro-cells: R1 to
 R13 from the first round on the plan, R14 from schematic probes after it, S1
 and S2 from the second review, R15 to R19 from the review of the changed
-plan, and R20 to R29 from the review after the first layout and the review of
-the plan that followed it. R24 joins the table with the step that covers
-it, the gm cell. Severity is high for a wrong sign-off verdict or a row missed in
-silicon, medium for a budget or a flow broken, and low for cost or clarity.
-A row closes only when the test or run named beside it exists and passes.
+plan, R20 to R29 from the review after the first layout and the review of
+the plan that followed it, and R30 from a report on the divider's datasheet.
+R24 joins the table with the step that covers it, the gm cell. Severity is
+high for a wrong sign-off verdict or a row missed in silicon, medium for a
+budget or a flow broken, and low for cost or clarity. A row closes only when
+the test or run named beside it exists and passes.
 What is still open also stands on the pending list (signoff/pending).
 
 .. list-table::
@@ -359,6 +360,14 @@ What is still open also stands on the pending list (signoff/pending).
        includes, compared once with the default solver at each process
        corner and on one Monte Carlo seed.
      - tests/solver.test and ``make solver-step`` (doc/cmldiv2_solver_step.csv)
+     - done
+   * - R30
+     - The datasheet gave neither the clock common mode nor the output load
+       that row 1 needs.
+     - high
+     - Both stated under the Pins table, the layout's lower free-running
+       frequency in Sizing.
+     - the divider's datasheet, Pins
      - done
 
 Arithmetic behind S1

@@ -33,7 +33,7 @@ signoff/pending.
     sizing/         sizing scripts (tclsh)
     xschem/         schematics and symbols
     benches/        ngspice decks and their measurement scripts
-    signoff/        sign-off configurations, the locked limits copy, pending
+    signoff/        sign-off configurations, the locked limits copies, pending
     cace/           the CACE datasheet, its templates and corner files
     tests/cases/    inputs the project writes (reference netlists, ring cases, waveforms)
     tests/fixtures/ files taken from elsewhere, each with its source in tests/fixtures/README.md

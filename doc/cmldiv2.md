@@ -35,10 +35,19 @@ build/sch/cmldiv2.spice.
 |---|---|---|
 | vdd | supply | 1.2 V nominal, rows 1, 3 and 5 at 1.08 V |
 | vss | supply | ground, substrate |
-| clk_p, clk_n | in | differential clock, DC-coupled, common mode vicm |
+| clk_p, clk_n | in | differential clock, DC-coupled, common mode vdd - 0.2 V (0.88 V at 1.08 V, 1.0 V at 1.2 V) |
 | ibias | in | bias reference current into the mirror's diode |
 | i_p, i_n | out | master output (I) |
 | q_p, q_n | out | slave output (Q) |
+
+Every figure of this datasheet holds at that common mode alone. Its
+tolerance has not been measured, and the block fails to divide when the
+common mode lies nearer vdd, as a CML buffer's does at 200 mVpp, or at half
+the supply, as an LC VCO's does.
+
+Every figure holds with 20 fF on each of i_p, i_n, q_p and q_n. The block
+needs that load to lock at the bottom of the band, and with much lighter
+loads it fails to divide at 1.6 GHz at ff with low-sheet rppd and 85 C.
 
 ### Devices
 
@@ -140,9 +149,12 @@ signoff/cmldiv2.toml free --schematic` at commit e3e63cb):
 | ff -40 C | 1.267 GHz | 1.334 GHz | 1.134 GHz | 1.03 |
 
 The estimate follows the simulation within 13 %, and not its trend over
-temperature, which is almost flat in simulation. The divider free-runs at
-1.13 to 1.39 GHz at its output, above the 0.8 to 1.04 GHz it must lock to,
-so the bottom of the band needs the most pull.
+temperature, which is almost flat in simulation. The schematic free-runs at
+1.13 to 1.39 GHz at its output, above the 0.8 to 1.04 GHz it must lock to.
+With the layout's wiring it free-runs lower, at about half the frequency
+where the extracted sensitivity curves have their floor (The tail current,
+below), so with no clock the block puts out a signal within or next to the
+output band.
 
 ### Comparison with the schematic
 
@@ -168,7 +180,8 @@ fails on the widths and on the sense gain.
 ## Benches
 
 benches/divide.sp, idd.sp and swing.sp drive the block with a differential
-sine around vicm, 20 fF on each output and 75 uA at ibias. Each transient runs
+sine around the clock common mode of the Pins table (`.param vicm`), the
+output loads of that section and 75 uA at ibias. Each transient runs
 68 input periods, one thread: 8 output periods to settle, 24 measured and 2
 spare. The step and ngspice's solver come from benches/solver.spi, which every
 bench includes (Simulation cost, below). The step is 10 ps since commit
