@@ -527,7 +527,9 @@ schematic-level results and the commands that made them.
 - Python with KLayout's module (`$PYTHON_EXE`, else python3): make gds adds EXTBlock
   over rppd with gen/extblock.py, since Magic's GDS has none
 - ngspice 45
-- CACE 2.13.0 from PyPI, which `make cace` installs into build/cace/venv, and
+- CACE 2.13.0 from PyPI, which `make cace` installs into build/cace/venv with
+  python3, whose venv and tkinter modules it needs (Debian's python3-venv and
+  python3-tk, which .ci/run installs when they are missing), and
   matplotlib 3.9.2, which `make sens-curve` and `make mc` install into build/plot-venv
 - GNU parallel (Debian package parallel) for `make mc`
 - xschem
