@@ -528,8 +528,7 @@ schematic-level results and the commands that made them.
   over rppd with gen/extblock.py, since Magic's GDS has none
 - ngspice 45
 - CACE 2.13.0 from PyPI, which `make cace` installs into build/cace/venv with
-  python3, whose venv and tkinter modules it needs (Debian's python3-venv and
-  python3-tk, which .ci/run installs when they are missing), and
+  python3 (Debian's python3-venv and python3-tk, which .ci/run installs), and
   matplotlib 3.9.2, which `make sens-curve` and `make mc` install into build/plot-venv
 - GNU parallel (Debian package parallel) for `make mc`
 - xschem
