@@ -122,6 +122,8 @@ def main():
         full = capacitance(args.full, nodes, False)
         merged = capacitance(args.merged, nodes, True)
     except CheckError as error:
+        # Flush the progress first, so that the error ends a merged log
+        sys.stdout.flush()
         print("merge_check: FAIL %s" % error, file=sys.stderr)
         return 1
 

@@ -233,6 +233,8 @@ def main():
             netlist = parse(handle.read(), args.full)
         merged = merge(netlist)
     except (OSError, NetlistError) as error:
+        # Flush the progress first, so that the error ends a merged log
+        sys.stdout.flush()
         print("merge_fingers: FAIL %s" % error, file=sys.stderr)
         return 1
     print("merge_fingers: %s has %d devices, %d wires and %d capacitors" % (

@@ -400,6 +400,8 @@ def main(argv=None):
     try:
         return study(args)
     except (ValueError, RuntimeError, OSError) as error:
+        # Flush the progress first, so that the error ends a merged log
+        sys.stdout.flush()
         print("sens_extracted: %s" % error, file=sys.stderr)
         return 1
 

@@ -357,6 +357,8 @@ def main(argv=None):
     try:
         return run(args)
     except (ValueError, RuntimeError, OSError) as error:
+        # Flush the progress first, so that the error ends a merged log
+        sys.stdout.flush()
         print("mc: %s" % error, file=sys.stderr)
         return 2
 

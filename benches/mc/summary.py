@@ -377,6 +377,8 @@ def main(argv=None):
         print("wrote %s, %s, %s" % tuple(os.path.relpath(os.path.join(args.work, name))
                                          for name in ("summary.csv", "samples.csv", "summary.md")))
     except (ValueError, OSError) as error:
+        # Flush the progress first, so that the error ends a merged log
+        sys.stdout.flush()
         print("mc summary: %s" % error, file=sys.stderr)
         return 1
     return 0
